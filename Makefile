@@ -1,0 +1,43 @@
+# VELTA: matched primitives for IHP SG13G2
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON ?= python3
+
+RECORDS := $(wildcard cells/*.params)
+CELLS := $(notdir $(RECORDS:.params=))
+GDS := $(CELLS:%=build/gds/%.gds)
+SPICE := $(CELLS:%=build/spice/%.spice)
+LIB := $(wildcard lib/velta/*.tcl) lib/build.tcl lib/netlist.tcl
+
+.PHONY: all gds spice test check clean
+
+all: gds spice
+
+gds: $(GDS)
+spice: $(SPICE)
+
+build/gds/%.gds: cells/%.params $(LIB)
+	@mkdir -p $(dir $@)
+	$(MAGIC) lib/build.tcl $< $@ > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -s $@
+
+build/spice/%.spice: cells/%.params $(LIB)
+	tclsh lib/netlist.tcl $< $@
+
+test: all
+	tclsh tests/cases/all.tcl
+	$(PYTHON) -m pytest -q tests/cases
+
+check: test
+	@status=0; \
+	for config in signoff/primitives.toml signoff/sosdm.toml; do \
+	    start=$$(date +%s); \
+	    signoff run $$config || status=1; \
+	    echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "open list (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

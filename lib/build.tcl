@@ -1,0 +1,27 @@
+# magic -dnull -noconsole -rcfile <kit magicrc> lib/build.tcl RECORD GDS
+# Draws one parameter record and writes its GDS.
+lappend auto_path [file dirname [file normalize [info script]]]
+package require velta
+
+proc fail {message} {
+    puts stderr $message
+    quit -noprompt
+    exit 1
+}
+
+set arguments [lrange $argv [expr {[llength $argv] - 2}] end]
+lassign $arguments record gds
+if {![string match *.gds $gds]} {
+    fail "usage: magic ... lib/build.tcl cells/NAME.params OUT.gds"
+}
+if {[catch {
+    lassign [velta::record_options $record] family options
+    drc off
+    set cell [velta::$family {*}$options]
+    select top cell
+    file mkdir [file dirname $gds]
+    gds write $gds
+} message]} {
+    fail $message
+}
+quit -noprompt

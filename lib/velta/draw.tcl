@@ -1,0 +1,291 @@
+# Magic drawing: unit MOS fingers, metal tracks, guard ring, labels.
+# All coordinates are whole nanometres.
+
+namespace eval velta::draw {
+    # unit MOS, measured from the gate's lower left corner
+    variable diff_ext 340
+    variable cont_in 110
+    variable cont 160
+    variable stub 210
+    variable pad 300
+    variable pad_gap 180
+    variable poly_end 180
+    variable diff_space 210
+    # metal2 tracks and vias
+    variable track 300
+    variable track_pitch 600
+    variable via 200
+    # ring
+    variable ring 300
+    variable ring_gap 800
+    variable jumper_pitch 600
+    variable layers {
+        nmos {gate nfet diff ndiff cont ndc tap ptap tapc ptapc well {}}
+        pmos {gate pfet diff pdiff cont pdc tap ntap tapc ntapc well nwell}
+    }
+}
+
+proc velta::draw::um {nm} {
+    return [format %.3fum [expr {$nm / 1000.0}]]
+}
+
+proc velta::draw::rect {layer x0 y0 x1 y1} {
+    if {$x1 < $x0} {lassign [list $x1 $x0] x0 x1}
+    if {$y1 < $y0} {lassign [list $y1 $y0] y0 y1}
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc velta::draw::via1 {x y} {
+    variable via
+    set h [expr {$via / 2}]
+    rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    # metal1 end caps of 0.05 um above and below the cut
+    rect m1 [expr {$x - $h - 5}] [expr {$y - $h - 45}] [expr {$x + $h + 5}] [expr {$y + $h + 45}]
+}
+
+# One finger with its gate at x0..x0+l, channel y0..y0+w.
+# Returns the x of the source, drain and gate stubs.
+proc velta::draw::finger {type x0 y0 w l} {
+    variable diff_ext
+    variable cont_in
+    variable cont
+    variable stub
+    variable pad
+    variable pad_gap
+    variable poly_end
+    variable layers
+    set kind [dict get $layers $type]
+    set x1 [expr {$x0 + $l}]
+    set y1 [expr {$y0 + $w}]
+
+    # channel and diffusion
+    rect [dict get $kind gate] $x0 $y0 $x1 $y1
+    rect [dict get $kind diff] [expr {$x0 - $diff_ext}] $y0 $x0 $y1
+    rect [dict get $kind diff] $x1 $y0 [expr {$x1 + $diff_ext}] $y1
+
+    # contact columns, metal1 over them
+    set xs [expr {$x0 - $cont_in - $cont / 2}]
+    set xd [expr {$x1 + $cont_in + $cont / 2}]
+    foreach xc [list $xs $xd] {
+        rect [dict get $kind cont] [expr {$xc - $cont / 2}] [expr {$y0 + 70}] [expr {$xc + $cont / 2}] [expr {$y1 - 70}]
+        rect m1 [expr {$xc - $stub / 2}] [expr {$y0 + 20}] [expr {$xc + $stub / 2}] [expr {$y1 - 20}]
+    }
+
+    # poly end cap below, contact pad above
+    set xg [expr {$x0 + $l / 2}]
+    rect poly $x0 [expr {$y0 - $poly_end}] $x1 $y0
+    set pad_y0 [expr {$y1 + $pad_gap}]
+    set pad_y1 [expr {$pad_y0 + $pad}]
+    rect poly $x0 $y1 $x1 $pad_y1
+    rect poly [expr {min($x0, $xg - $pad / 2)}] $pad_y0 [expr {max($x1, $xg + $pad / 2)}] $pad_y1
+    rect pc [expr {$xg - 80}] [expr {$pad_y0 + 70}] [expr {$xg + 80}] [expr {$pad_y0 + 230}]
+    rect m1 [expr {$xg - $pad / 2}] $pad_y0 [expr {$xg + $pad / 2}] $pad_y1
+    return [list $xs $xd $xg $pad_y1]
+}
+
+# Unique names in order of first appearance, body last
+proc velta::draw::track_order {names body} {
+    set order {}
+    foreach name $names {
+        if {$name ne $body && $name ni $order} {
+            lappend order $name
+        }
+    }
+    if {$body in $names} {
+        lappend order $body
+    }
+    return $order
+}
+
+# A MOS array: rows of units, each unit {gate drain source} net names.
+# Source and drain tracks run below each row, gate tracks above it.
+# Nets on tracks of several rows are joined by metal1 jumpers left of the array.
+# The guard ring is the body net; ports are labelled in the given order.
+proc velta::draw::mos_array {type w l rows ports body} {
+    variable diff_ext
+    variable diff_space
+    variable stub
+    variable track
+    variable track_pitch
+    variable ring
+    variable ring_gap
+    variable jumper_pitch
+    variable layers
+    set kind [dict get $layers $type]
+    set pitch [expr {$l + 2 * $diff_ext + $diff_space}]
+    set columns [llength [lindex $rows 0]]
+    foreach row $rows {
+        if {[llength $row] != $columns} {
+            error "velta: rows of unequal length"
+        }
+    }
+    set left [expr {-$diff_ext}]
+    set right [expr {($columns - 1) * $pitch + $l + $diff_ext}]
+    set half [expr {$track / 2}]
+
+    # tracks[net] = list of {y x_min x_max} ; vias[net] = list of {x y}
+    set tracks [dict create]
+    set vias [dict create]
+    set y [expr {$ring_gap + $half}]
+    foreach row $rows {
+        set lower {}
+        set upper {}
+        foreach unit $row {
+            lassign $unit g d s
+            lappend lower $s
+            lappend upper $g
+        }
+        foreach unit $row {
+            lappend lower [lindex $unit 1]
+        }
+        set lower [track_order $lower $body]
+        set upper [track_order $upper $body]
+
+        # source and drain tracks, nearest the row first
+        set level [dict create]
+        set count [llength $lower]
+        set i 0
+        foreach net $lower {
+            dict set level $net [expr {$y + ($count - 1 - $i) * $track_pitch}]
+            incr i
+        }
+        set y0 [expr {$y + ($count - 1) * $track_pitch + 500}]
+        set gate_level [dict create]
+        set i 0
+        foreach net $upper {
+            dict set gate_level $net [expr {$y0 + $w + 1000 + $i * $track_pitch}]
+            incr i
+        }
+
+        set x0 0
+        foreach unit $row {
+            lassign $unit g d s
+            lassign [finger $type $x0 $y0 $w $l] xs xd xg pad_top
+            foreach {net x from level_dict} [list $s $xs [expr {$y0 + $w - 20}] $level \
+                                                 $d $xd [expr {$y0 + $w - 20}] $level \
+                                                 $g $xg $pad_top $gate_level] {
+                set yt [dict get $level_dict $net]
+                set reach [expr {$yt < $from ? $yt - 145 : $yt + 145}]
+                rect m1 [expr {$x - $stub / 2}] $from [expr {$x + $stub / 2}] $reach
+                dict lappend vias $net [list $x $yt]
+            }
+            incr x0 $pitch
+        }
+        foreach levels [list $level $gate_level] {
+            dict for {net yt} $levels {
+                dict lappend tracks $net $yt
+            }
+        }
+        set y [expr {[lindex [lsort -integer [dict values $gate_level]] end] + $track_pitch + $track_pitch}]
+    }
+    set top [expr {$y - 2 * $track_pitch + $half}]
+
+    # jumpers for nets with tracks in several rows
+    set jumpers [dict create]
+    set jx [expr {$left - 700}]
+    dict for {net levels} $tracks {
+        if {$net ne $body && [llength $levels] > 1} {
+            dict set jumpers $net $jx
+            set jx [expr {$jx - $jumper_pitch}]
+        }
+    }
+    set inner_left [expr {min($left, $jx + $jumper_pitch - 250) - $ring_gap}]
+    set inner_right [expr {$right + $ring_gap}]
+    set inner_bottom 0
+    set inner_top [expr {$top + $ring_gap}]
+    set ring_left [expr {$inner_left - $ring / 2}]
+    set ring_right [expr {$inner_right + $ring / 2}]
+
+    # metal2 tracks with their vias
+    dict for {net levels} $tracks {
+        foreach yt $levels {
+            set xs {}
+            foreach v [dict get $vias $net] {
+                lassign $v x yv
+                if {$yv == $yt} {
+                    via1 $x $yt
+                    lappend xs $x
+                }
+            }
+            set xs [lsort -integer $xs]
+            set x_min [expr {[lindex $xs 0] - 250}]
+            set x_max [expr {[lindex $xs end] + 250}]
+            if {$net eq $body} {
+                set x_min [expr {$ring_left - $half}]
+                set x_max [expr {$ring_right + $half}]
+                via1 $ring_left $yt
+                via1 $ring_right $yt
+            } elseif {[dict exists $jumpers $net]} {
+                set x_min [expr {[dict get $jumpers $net] - 250}]
+                via1 [dict get $jumpers $net] $yt
+            }
+            rect m2 $x_min [expr {$yt - $half}] $x_max [expr {$yt + $half}]
+        }
+    }
+    dict for {net x} $jumpers {
+        set levels [lsort -integer [dict get $tracks $net]]
+        rect m1 [expr {$x - $stub / 2}] [expr {[lindex $levels 0] - 145}] [expr {$x + $stub / 2}] [expr {[lindex $levels end] + 145}]
+    }
+
+    # guard ring: tap diffusion, contact strip and metal1 all round
+    set outer [list [expr {$inner_left - $ring}] [expr {$inner_bottom - $ring}] \
+                    [expr {$inner_right + $ring}] [expr {$inner_top + $ring}]]
+    ring_loop [dict get $kind tap] [dict get $kind tapc] $inner_left $inner_bottom $inner_right $inner_top
+    if {[dict get $kind well] ne ""} {
+        lassign $outer ox0 oy0 ox1 oy1
+        rect [dict get $kind well] [expr {$ox0 - 310}] [expr {$oy0 - 310}] [expr {$ox1 + 310}] [expr {$oy1 + 310}]
+    }
+
+    # port labels: on the first track of each net, the body on the ring below
+    set index 1
+    foreach net $ports {
+        if {$net eq $body} {
+            set lx [expr {($inner_left + $inner_right) / 2}]
+            set ly [expr {$inner_bottom - $ring / 2}]
+            set layer m1
+        } else {
+            set yt [lindex [dict get $tracks $net] 0]
+            set xs {}
+            foreach v [dict get $vias $net] {
+                lassign $v x yv
+                if {$yv == $yt} {lappend xs $x}
+            }
+            set xs [lsort -integer $xs]
+            set lx [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
+            set ly $yt
+            set layer m2
+        }
+        box [um [expr {$lx - 50}]] [um [expr {$ly - 50}]] [um [expr {$lx + 50}]] [um [expr {$ly + 50}]]
+        label $net c $layer
+        port make $index
+        incr index
+    }
+    return $outer
+}
+
+proc velta::draw::ring_loop {tap tapc x0 y0 x1 y1} {
+    variable ring
+    set a [expr {$x0 - $ring}]
+    set b [expr {$y0 - $ring}]
+    set c [expr {$x1 + $ring}]
+    set d [expr {$y1 + $ring}]
+    foreach side [list [list $a $b $c $y0] [list $a $y1 $c $d] [list $a $b $x0 $d] [list $x1 $b $c $d]] {
+        rect $tap {*}$side
+        rect m1 {*}$side
+    }
+    set m [expr {($ring - 160) / 2}]
+    foreach side [list [list [expr {$a + $m}] [expr {$b + $m}] [expr {$c - $m}] [expr {$y0 - $m}]] \
+                       [list [expr {$a + $m}] [expr {$y1 + $m}] [expr {$c - $m}] [expr {$d - $m}]] \
+                       [list [expr {$a + $m}] [expr {$b + $m}] [expr {$x0 - $m}] [expr {$d - $m}]] \
+                       [list [expr {$x1 + $m}] [expr {$b + $m}] [expr {$c - $m}] [expr {$d - $m}]]] {
+        rect $tapc {*}$side
+    }
+}
+
+proc velta::draw::new_cell {name} {
+    load $name -silent
+    box values 0 0 0 0
+    select top cell
+    erase *
+}

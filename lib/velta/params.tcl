@@ -1,0 +1,150 @@
+# Parameter parsing and checks shared by the generators and the netlister
+
+namespace eval velta {}
+
+# A length in um (optionally with a trailing u) to whole nanometres on the 5 nm grid
+proc velta::length_nm {option value} {
+    set text [string trim $value]
+    if {[string index $text end] eq "u"} {
+        set text [string range $text 0 end-1]
+    }
+    if {$text eq "" || ![string is double -strict $text]} {
+        error "velta: $option '$value' is not a length in um"
+    }
+    set nm [expr {$text * 1000.0}]
+    set whole [expr {round($nm)}]
+    if {abs($nm - $whole) > 1e-6 || $whole % 5 != 0} {
+        error "velta: $option $value um is off the 5 nm grid"
+    }
+    return $whole
+}
+
+proc velta::count {option value} {
+    if {![string is integer -strict $value]} {
+        error "velta: $option '$value' is not a whole number"
+    }
+    return [expr {int($value)}]
+}
+
+# Option list to dict; every name in required must be given, nothing else is accepted
+proc velta::options {command arguments required {optional {}}} {
+    if {[llength $arguments] % 2 != 0} {
+        set last [lindex $arguments end]
+        error "velta::$command: missing value for $last"
+    }
+    set result [dict create]
+    foreach {key value} $arguments {
+        set name [string trimleft $key -]
+        if {[string index $key 0] ne "-" || ($name ni $required && $name ni $optional)} {
+            error "velta::$command: unknown option $key (takes -[join [concat $required $optional] { -}])"
+        }
+        if {[dict exists $result $name]} {
+            error "velta::$command: option $key given twice"
+        }
+        if {[string index $value 0] eq "-" && ![string is double -strict $value]} {
+            error "velta::$command: missing value for $key"
+        }
+        dict set result $name $value
+    }
+    foreach name $required {
+        if {![dict exists $result $name]} {
+            error "velta::$command: missing option -$name"
+        }
+    }
+    return $result
+}
+
+proc velta::mos_type {command value} {
+    if {$value ni {nmos pmos}} {
+        error "velta::$command: unknown -type '$value' (takes nmos or pmos)"
+    }
+    return $value
+}
+
+# W and L against the kit's minimum and the least width that holds a contact row
+proc velta::mos_size {command type w l} {
+    variable kit_min
+    set w_nm [length_nm -w $w]
+    set l_nm [length_nm -l $l]
+    set model [dict get $velta::model $type]
+    set w_min [dict get $kit_min $type w]
+    set l_min [dict get $kit_min $type l]
+    if {$w_nm < $w_min} {
+        error "velta::$command: -w $w um is under the $model minimum of [expr {$w_min / 1000.0}] um"
+    }
+    if {$l_nm < $l_min} {
+        error "velta::$command: -l $l um is under the $model minimum of [expr {$l_min / 1000.0}] um"
+    }
+    if {$w_nm < 300} {
+        error "velta::$command: -w $w um is under 0.3 um, the least finger width that holds a contact row"
+    }
+    return [list $w_nm $l_nm]
+}
+
+proc velta::pair_params {arguments} {
+    set given [options pair $arguments {w l fingers type} {name}]
+    set type [mos_type pair [dict get $given type]]
+    lassign [mos_size pair $type [dict get $given w] [dict get $given l]] w l
+    set fingers [count -fingers [dict get $given fingers]]
+    if {$fingers < 2} {
+        error "velta::pair: -fingers $fingers is under 2; ABBA needs two fingers per side"
+    }
+    if {$fingers % 2 != 0} {
+        error "velta::pair: -fingers $fingers is odd; the ABBA pattern needs an even count per side"
+    }
+    if {[dict exists $given name]} {
+        set name [dict get $given name]
+    } else {
+        set name velta_pair
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "velta::pair: -name '$name' is not a cell name"
+    }
+    return [dict create name $name type $type w $w l $l fingers $fingers]
+}
+
+# Parameter record: one 'key value' pair a line, # starts a comment
+proc velta::read_record {path} {
+    if {![file readable $path]} {
+        error "velta: no parameter record at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set record [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} size] || $size != 2} {
+            error "velta: $path:$number: expected 'key value', got '$line'"
+        }
+        lassign $line key value
+        if {[dict exists $record $key]} {
+            error "velta: $path:$number: $key given twice"
+        }
+        dict set record $key $value
+    }
+    if {![dict exists $record family]} {
+        error "velta: $path has no family"
+    }
+    if {[dict get $record family] ni {pair}} {
+        error "velta: $path: unknown family '[dict get $record family]'"
+    }
+    return $record
+}
+
+# Record to the option list of its generator, cell name from the file name
+proc velta::record_options {path} {
+    set record [read_record $path]
+    set family [dict get $record family]
+    dict unset record family
+    set arguments [list -name [file rootname [file tail $path]]]
+    dict for {key value} $record {
+        lappend arguments -$key $value
+    }
+    return [list $family $arguments]
+}

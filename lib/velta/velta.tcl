@@ -1,0 +1,19 @@
+# Matched layout primitives for IHP SG13G2
+
+namespace eval velta {
+    variable here [file dirname [file normalize [info script]]]
+    variable kit_min {nmos {w 150 l 130} pmos {w 150 l 130}}
+    variable model {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+}
+
+source [file join $velta::here params.tcl]
+source [file join $velta::here pattern.tcl]
+source [file join $velta::here netlist.tcl]
+
+# drawing needs Magic
+if {[info commands ::box] ne "" && [info commands ::paint] ne ""} {
+    source [file join $velta::here draw.tcl]
+    source [file join $velta::here pair.tcl]
+}
+
+package provide velta 0.1
