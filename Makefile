@@ -27,7 +27,9 @@ build/spice/%.spice: cells/%.params $(LIB)
 
 test: all
 	tclsh tests/cases/all.tcl
-	$(PYTHON) -m pytest -q tests/cases
+	$(MAGIC) tests/cases/draw.tcl > build/draw_test.log 2>&1 || { cat build/draw_test.log; exit 1; }
+	@grep '^magic:' build/draw_test.log
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/cases
 
 check: test
 	@status=0; \

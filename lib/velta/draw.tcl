@@ -102,6 +102,7 @@ proc velta::draw::track_order {names body} {
 # Source and drain tracks run below each row, gate tracks above it.
 # Nets on tracks of several rows are joined by metal1 jumpers left of the array.
 # The guard ring is the body net; ports are labelled in the given order.
+# Returns the ring's outer box, the track levels of each net and the array's left and right edges.
 proc velta::draw::mos_array {type w l rows ports body} {
     variable diff_ext
     variable diff_space
@@ -261,7 +262,7 @@ proc velta::draw::mos_array {type w l rows ports body} {
         port make $index
         incr index
     }
-    return $outer
+    return [dict create outer $outer tracks $tracks left $left right $right]
 }
 
 proc velta::draw::ring_loop {tap tapc x0 y0 x1 y1} {

@@ -28,23 +28,24 @@ proc velta::count {option value} {
 
 # Option list to dict; every name in required must be given, nothing else is accepted
 proc velta::options {command arguments required {optional {}}} {
-    if {[llength $arguments] % 2 != 0} {
-        set last [lindex $arguments end]
-        error "velta::$command: missing value for $last"
-    }
+    set names [concat $required $optional]
     set result [dict create]
-    foreach {key value} $arguments {
-        set name [string trimleft $key -]
-        if {[string index $key 0] ne "-" || ($name ni $required && $name ni $optional)} {
-            error "velta::$command: unknown option $key (takes -[join [concat $required $optional] { -}])"
+    set i 0
+    while {$i < [llength $arguments]} {
+        set key [lindex $arguments $i]
+        set name [string range $key 1 end]
+        if {[string index $key 0] ne "-" || $name ni $names} {
+            error "velta::$command: unknown option $key (takes -[join $names { -}])"
         }
         if {[dict exists $result $name]} {
             error "velta::$command: option $key given twice"
         }
-        if {[string index $value 0] eq "-" && ![string is double -strict $value]} {
+        set value [lindex $arguments [expr {$i + 1}]]
+        if {$i + 1 >= [llength $arguments] || ([string index $value 0] eq "-" && [string range $value 1 end] in $names)} {
             error "velta::$command: missing value for $key"
         }
         dict set result $name $value
+        incr i 2
     }
     foreach name $required {
         if {![dict exists $result $name]} {

@@ -1,0 +1,45 @@
+# magic -dnull -noconsole -rcfile <kit magicrc> tests/cases/draw.tcl
+# Draws generator variants beyond the acceptance cells and checks them with Magic's own rules.
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib]
+package require velta
+drc off
+
+set passed 0
+set failed 0
+proc check {name ok detail} {
+    if {$ok} {
+        incr ::passed
+    } else {
+        incr ::failed
+        puts "FAILED $name: $detail"
+    }
+}
+
+foreach {name options} {
+    pmos_minimum {-w 0.3 -l 0.13 -fingers 2 -type pmos}
+    nmos_two_rows {-w 0.5 -l 0.13 -fingers 10 -type nmos}
+    pmos_two_rows {-w 1 -l 1 -fingers 8 -type pmos}
+} {
+    velta::pair -name $name {*}$options
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set why [drc listall why]
+    drc off
+    check "$name drc" [expr {$why eq ""}] $why
+    set ports {}
+    for {set index [port first]} {$index >= 0 && $index != ""} {set index [port $index next]} {
+        lappend ports [port $index name]
+        if {[llength $ports] > 20} break
+    }
+    check "$name ports" [expr {$ports eq {da db ga gb s b}}] $ports
+}
+
+check "bad parameters stop drawing" [catch {velta::pair -name bad -w 1 -l 0.5 -fingers 3 -type nmos}] "odd fingers drew"
+
+puts "magic: $passed passed, $failed failed"
+if {$failed > 0} {
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,51 @@
+package require tcltest
+namespace import ::tcltest::*
+package require velta
+
+proc letters {rows letter} {
+    set n 0
+    foreach row $rows {
+        foreach unit $row {
+            if {$unit eq $letter} {incr n}
+        }
+    }
+    return $n
+}
+
+foreach fingers {2 4 6 8 10 12 16} {
+    set rows [velta::pair_pattern $fingers]
+    test pattern-count-$fingers "A and B each have $fingers units" -body {
+        list [letters $rows A] [letters $rows B]
+    } -result [list $fingers $fingers]
+    test pattern-centroid-$fingers "A and B share one centroid" -body {
+        lassign [velta::centroid $rows A] ax ay
+        lassign [velta::centroid $rows B] bx by
+        list [expr {abs($ax - $bx) < 1e-9}] [expr {abs($ay - $by) < 1e-9}]
+    } -result {1 1}
+    test pattern-dummies-$fingers "every row ends in dummies" -body {
+        set ends {}
+        foreach row $rows {
+            lappend ends [lindex $row 0] [lindex $row end] [expr {"D" in [lrange $row 1 end-1]}]
+        }
+        lsort -unique $ends
+    } -result {0 D}
+}
+test pattern-rows "one row below 8 fingers, two from 8" -body {
+    list [llength [velta::pair_pattern 6]] [llength [velta::pair_pattern 8]]
+} -result {1 2}
+test pattern-abba "small pair is ABBA" -body {
+    velta::pair_pattern 2
+} -result {{D A B B A D}}
+test pattern-swap "second row swaps A and B" -body {
+    velta::pair_pattern 8
+} -result {{D A B B A A B B A D} {D B A A B B A A B D}}
+test centroid-moved "a moved unit breaks the centroid" -body {
+    set rows {{D A B A B D}}
+    lassign [velta::centroid $rows A] ax
+    lassign [velta::centroid $rows B] bx
+    expr {$bx - $ax}
+} -result 1.0
+test centroid-missing "a letter that is not there" -body {
+    catch {velta::centroid {{D A B B A D}} C} message
+    set message
+} -match glob -result {*no unit C*}

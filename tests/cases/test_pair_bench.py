@@ -1,0 +1,140 @@
+"""Hand checks of the pair bench with known threshold shifts on the schematic cells."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "cells" / "benches" / "pair.sp"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+SIZES = ("small", "medium", "large")
+FINGERS = {"small": 2, "medium": 4, "large": 8}
+FIGURE = re.compile(r"^(offset_\w+_mv) = (\S+)\s*$", re.MULTILINE)
+CELL_INCLUDE = re.compile(r"^\.include \S*/velta_pair_\w+\.spice\n", re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def schematics(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlists")
+    texts = {}
+    for size in SIZES:
+        name = f"velta_pair_{size}"
+        out = folder / f"{name}.spice"
+        subprocess.run(
+            ["tclsh", str(ROOT / "lib" / "netlist.tcl"), str(ROOT / "cells" / f"{name}.params"), str(out)],
+            cwd=ROOT, check=True, timeout=120,
+        )
+        texts[size] = out.read_text()
+    return texts
+
+
+def shift_gates(text, devices, shift):
+    """Put a source of `shift` volts in series with the gate of each named device.
+
+    The positive end sits on the cell's gate net, so the finger sees `shift`
+    less gate drive, which at DC is a threshold raised by `shift`.
+    """
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in devices:
+            gate = words[2]
+            words[2] = f"{gate}_{words[0]}"
+            lines.append(" ".join(words))
+            lines.append(f"Vshift_{words[0]} {gate} {words[2]} {shift}")
+        else:
+            lines.append(line)
+    assert len(lines) == len(text.splitlines()) + len(devices), "a device to shift is missing"
+    return "\n".join(lines) + "\n"
+
+
+def run_bench(folder, cells):
+    """Run a copy of the product deck on `cells` and return (exit code, log, figures)."""
+    folder.mkdir()
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / "cells.spice").write_text(cells)
+
+    # cell includes swapped for ours, and the supply that signoff would give
+    deck, count = CELL_INCLUDE.subn("", DECK.read_text())
+    assert count == 3, "the deck's three cell includes were not found"
+    title, rest = deck.split("\n", 1)
+    (folder / "pair.sp").write_text(f"{title}\n.param vdd=1.2\n.include cells.spice\n{rest}")
+
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(
+        ["ngspice", "-b", "pair.sp"], cwd=folder, env=env,
+        capture_output=True, text=True, timeout=600,
+    )
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    figures = {}
+    for name, value in FIGURE.findall(log):
+        assert name not in figures, f"{name} printed twice"
+        figures[name] = float(value)
+    return result.returncode, log, figures
+
+
+def clean_figures(folder, cells):
+    code, log, figures = run_bench(folder, cells)
+    assert code == 0, log
+    assert not re.search(r"^\s*(Error|Warning)", log, re.MULTILINE), log
+    assert sorted(figures) == sorted(f"offset_{size}_mv" for size in SIZES), log
+    return figures
+
+
+def test_schematic_pairs_read_zero(tmp_path, schematics):
+    figures = clean_figures(tmp_path / "bench", "".join(schematics.values()))
+    for value in figures.values():
+        assert abs(value) < 1e-6
+
+
+# One finger of N per side gets a threshold step dV, so that side balances dV/N
+# later (small signal). A weaker A side needs more gate, so +dV/N, and -dV/N on B.
+# With dV = 1 mV: small 0.5 mV, medium 0.25 mV, large 0.125 mV.
+@pytest.mark.parametrize("side, fingers, sign", [
+    ("A", {"small": "XMA1", "medium": "XMA2", "large": "XMA5"}, +1),
+    ("B", {"small": "XMB1", "medium": "XMB3", "large": "XMB8"}, -1),
+])
+def test_one_finger_shift_reads_shift_over_fingers(tmp_path, schematics, side, fingers, sign):
+    shift = 1e-3
+    cells = "".join(shift_gates(schematics[size], {fingers[size]}, shift) for size in SIZES)
+    figures = clean_figures(tmp_path / "bench", cells)
+    for size in SIZES:
+        expected_mv = sign * 1000 * shift / FINGERS[size]
+        assert figures[f"offset_{size}_mv"] == pytest.approx(expected_mv, rel=0.05), size
+
+
+# A step on every finger of one side is an exact offset of that size at any
+# level, so tens of mV must read back to well under 1 uV.
+def test_whole_side_shift_reads_exactly(tmp_path, schematics):
+    steps = {"small": ("A", 30e-3), "medium": ("B", 20e-3), "large": ("A", 10e-3)}
+    cells = ""
+    for size, (side, shift) in steps.items():
+        devices = {f"XM{side}{i}" for i in range(1, FINGERS[size] + 1)}
+        cells += shift_gates(schematics[size], devices, shift)
+    figures = clean_figures(tmp_path / "bench", cells)
+    for size, (side, shift) in steps.items():
+        expected_mv = (1 if side == "A" else -1) * 1000 * shift
+        assert abs(figures[f"offset_{size}_mv"] - expected_mv) < 1e-4, size
+
+
+def test_missing_cell_prints_no_figure(tmp_path, schematics):
+    code, log, figures = run_bench(tmp_path / "bench", schematics["small"] + schematics["large"])
+    assert code != 0, log
+    assert figures == {}, log
+
+
+# Side A's drains cut off from da: the currents no longer respond to the input,
+# so the small pair must leave its figure out while the others still print.
+def test_dead_pair_prints_no_figure(tmp_path, schematics):
+    dead = re.sub(r"^(XMA\d+) da ", r"\1 open_\1 ", schematics["small"], flags=re.MULTILINE)
+    assert dead != schematics["small"]
+    code, log, figures = run_bench(tmp_path / "bench", dead + schematics["medium"] + schematics["large"])
+    assert "offset_small_mv" not in figures, log
+    assert sorted(figures) == ["offset_large_mv", "offset_medium_mv"], log

@@ -1,0 +1,105 @@
+# VELTA
+
+VELTA is a Tcl library of matched layout primitives for IHP SG13G2 and a
+self-oscillating sigma-delta modulator (`velta_sosdm`) built from them. The
+primitives are a common-centroid differential pair, a ratioed current mirror,
+a `cap_cmim` unit array and an `rppd` resistor array, each drawn with end
+dummies and a closed guard ring. The modulator is signed off after extraction
+so that its clock-jitter sensitivity can be studied on a real netlist. Only
+`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim` and `rppd` at 1.2 V are used, plus
+two `sg13g2_stdcell` flip-flops.
+
+Each generator is a proc in the Tcl package `velta` (in `lib/velta`) that runs
+inside Magic in batch mode. It draws the cell with Magic paint commands and a
+separate netlister writes the matching SPICE subcircuit from the same
+parameters, never from the layout.
+
+## Status
+
+The pair family is built: `velta_pair_small`, `velta_pair_medium` and
+`velta_pair_large`. The mirror, cap and res families and the modulator are
+not built yet. Everything that is not built or not met stands in
+`signoff/pending`, which `make check` prints.
+
+## Tools
+
+| tool | version used here | job |
+|---|---|---|
+| Magic | 8.3.629 | layout generators, extraction for LVS |
+| KLayout | 0.30.8, with the kit's DRC and LVS decks | DRC, the layout check |
+| Netgen | 1.5.321 | LVS |
+| ngspice | 45 | benches |
+| Verilator | 5.046 | the CIC decimator through `d_cosim` |
+| OpenVAF | OpenVAF-reloaded | the Verilog-A handover model |
+| Python 3 | 3.11, with numpy, scipy and pytest | models, spectra, tests |
+| Tcl | 8.6 with tcltest | generator tests |
+| IHP SG13G2 kit | 0.3.0 under `$PDK_ROOT` (default `/opt/pdk`) | devices, rules, models |
+| `signoff` | 1.6c | the project's sign-off |
+
+`signoff` is the tool that signs the project off. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the open list.
+
+## Use
+
+Two commands, from the repository's root:
+
+    make          # builds every layout (build/gds) and netlist (build/spice) from source
+    make check    # unit tests, then signoff run on each configuration, then prints signoff/pending
+
+`.ci/run` installs what the tests need and calls `make check`.
+
+A cell is described by a parameter record in `cells/`, one `key value` pair a
+line:
+
+    family  pair
+    type    nmos
+    w       1
+    l       0.5
+    fingers 2
+
+Inside Magic (with the kit's `ihp-sg13g2.magicrc`) the generator can also be
+called directly:
+
+    lappend auto_path lib
+    package require velta
+    velta::pair -name my_pair -w 1 -l 0.5 -fingers 2 -type nmos
+
+## The pair
+
+`velta::pair -w W -l L -fingers N -type nmos|pmos` draws two devices A and B
+of N fingers each, W and L per finger in um. Below 8 fingers per side the
+fingers sit in one row as ABBA repeated; from 8 they sit in two rows, ABBA...
+over BAAB..., so that both devices share one centroid. A dummy finger with all
+terminals on the body closes each end of every row. The ring is a `ptap` ring
+for NMOS and an `ntap` ring in the n-well for PMOS.
+
+| port | meaning |
+|---|---|
+| `da`, `db` | drains of A and B |
+| `ga`, `gb` | gates of A and B |
+| `s` | common source |
+| `b` | body, the guard ring and every dummy terminal |
+
+Ports are labelled on Metal2 tracks, the body on the ring's Metal1. W must be
+at least 0.3 um per finger so that it holds a contact row (the kit's minimum
+is 0.15 um), L at least the kit's 0.13 um, both on the 5 nm grid, and N even.
+
+| cell | W | L | fingers per side |
+|---|---|---|---|
+| `velta_pair_small` | 1 um | 0.5 um | 2 |
+| `velta_pair_medium` | 2 um | 1 um | 4 |
+| `velta_pair_large` | 2 um | 2 um | 8, two rows |
+
+The pair bench (`cells/benches/pair.sp`) prints each cell's input offset at a
+20 uA tail, V(ga) - V(gb) at equal drain currents, on the extracted netlist.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `lib/` | Tcl package `velta`, the Magic build script and the netlister |
+| `cells/` | parameter records of the acceptance cells, and their benches |
+| `signoff/` | sign-off configurations, the locked specification, the open list |
+| `tests/` | `cases/` tests, `faults/` planted bugs |
+| `doc/` | design notes and the design review |
