@@ -117,9 +117,10 @@ Review of the plan
      - Extract the primitives with resistance too (``parasitics = "rc"``)
        and plant a copy per family with one strap drawn asymmetric, which
        must break its row.
-     - Fault ``pair_asymmetric_strap``, which must break a ``pair_offset``
-       row. Built in this issue for the pair family. Mirror, res and cap
-       follow.
+     - Fault ``pair_asymmetric_strap``, caught by ``pair_offset_large``
+       at 0.70 to 0.72 mV over the three corners in the sign-off run of
+       commit f4b6730, where the drawn pair reads under 0.003 mV. Mirror,
+       res and cap follow.
    * - B3
      - The spec check needs about 280 CPU minutes. In row order the long
        runs started late and the comparator bench was left out, so with

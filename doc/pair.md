@@ -1,0 +1,52 @@
+# Common-centroid pair
+
+The pair generator `velta::pair` places two devices, A and B, finger by
+finger in a common-centroid pattern. Every finger is its own active island
+with a source contact row on its left and a drain contact row on its right,
+so that no two fingers share a diffusion and every finger sees the same
+surroundings. Below 8 fingers per side the fingers sit in one row as ABBA
+repeated; from 8 they sit in two rows, with the second row's A and B swapped.
+A dummy finger closes each end of every row, and its gate, source and drain
+are all tied to the guard ring.
+
+Each row has its Metal2 tracks beside it: the common source `s` nearest the
+row, then `da`, `db` and a body track below, and `ga`, `gb` and a body track
+above. Every finger drops a Metal1 strap onto its own track with one via.
+The `s` label sits in the middle of the source vias, so that the outer and
+inner fingers see nearly the same wiring resistance. With two rows, each net
+has one track per row, and the tracks are joined by Metal1 jumpers left of
+the array. The body tracks end on the ring.
+
+## Figures
+
+The figures below come from `signoff run signoff/primitives.toml` in
+`.ci/run` on a clean clone of commit f4b6730 (2026-12-20). The offset is
+V(ga) - V(gb) at equal drain currents, at a 20 uA tail, with both drains and
+gates at vdd/2 + 0.2 V, on the netlist extracted with R and C and no
+mismatch. The spread is one sigma over 40 mismatch samples at typical.
+
+| cell | typical | slow | fast | spread | area |
+|---|---|---|---|---|---|
+| `velta_pair_small` | 0.0024 mV | 0.0024 mV | 0.0024 mV | 6.6 mV | 86.6 um2 |
+| `velta_pair_medium` | -0.0017 mV | -0.0017 mV | -0.0017 mV | 1.49 mV | 193.0 um2 |
+| `velta_pair_large` | -0.0001 mV | -0.0001 mV | -0.0001 mV | 0.98 mV | 574.9 um2 |
+
+The limit is 0.3 mV. The residual offset of the small pair is wiring: its
+outer A fingers have about 0.4 ohm more source resistance than the inner B
+fingers in the extracted netlist, which at 5 uA per finger is 2 uV. The
+kit's NMOS mismatch of 3.9 mV um predicts a spread of 5.5, 1.95 and 0.98 mV
+for the gate areas of 1, 8 and 32 um2 per side. Forty samples leave about
+11 % of statistical error on each figure, and the medium pair reads 24 %
+under its prediction.
+
+The planted fault `pair_asymmetric_strap` adds about 54 ohm of single-cut
+vias in series with side A's sources. In the same run it read 0.70 to
+0.72 mV on `velta_pair_large` over the three corners and was caught by the
+large pair's offset row.
+
+## Using the pair
+
+The body `b` must go to the most negative supply for NMOS and the most
+positive for PMOS, because the dummies are held off through it. W must be at
+least 0.3 um per finger, which leaves room for one contact row, and the
+finger count per side must be even.
