@@ -44,6 +44,13 @@ vias in series with side A's sources. In the same run it read 0.70 to
 0.72 mV on `velta_pair_large` over the three corners and was caught by the
 large pair's offset row.
 
+Two crossings were run once outside CI with `signoff sim signoff/primitives.toml
+pair --samples 0` on the same extracted netlists: slow transistors and
+passives at -40 C (`--corner slow --at temp=-40`) and fast at 1.08 V and
+125 C (`--corner fast --at vdd=1.08 --at temp=125`). The offsets stayed
+within 0.2 uV of the figures above. At slow and cold the small pair leaves
+its tail 0.23 V, the least of all the runs.
+
 ## Using the pair
 
 The body `b` must go to the most negative supply for NMOS and the most
