@@ -3,19 +3,23 @@
 namespace eval velta {}
 
 # Rows of A and B units with a dummy D at each end of every row.
-# One row ABBA... below 8 fingers per side, else two rows, the second with A and B swapped.
+# A row is built of blocks ABBA and BAAB in turn, so that a row of an even
+# count of blocks ends in A on one side and B on the other. Below 8 fingers
+# per side there is one row, else two rows, the second with A and B swapped.
+proc velta::pair_row {count} {
+    set row {}
+    for {set i 0} {$i < $count} {incr i} {
+        set block [expr {($i / 4) % 2 == 0 ? "ABBA" : "BAAB"}]
+        lappend row [string index $block [expr {$i % 4}]]
+    }
+    return $row
+}
+
 proc velta::pair_pattern {fingers} {
     if {$fingers < 8} {
-        set row {}
-        for {set i 0} {$i < $fingers / 2} {incr i} {
-            lappend row A B B A
-        }
-        return [list [concat D $row D]]
+        return [list [concat D [pair_row [expr {2 * $fingers}]] D]]
     }
-    set first {}
-    for {set i 0} {$i < $fingers} {incr i} {
-        lappend first [lindex {A B B A} [expr {$i % 4}]]
-    }
+    set first [pair_row $fingers]
     set second [string map {A B B A} $first]
     return [list [concat D $first D] [concat D $second D]]
 }

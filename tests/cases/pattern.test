@@ -14,6 +14,12 @@ proc letters {rows letter} {
 
 foreach fingers {2 4 6 8 10 12 16} {
     set rows [velta::pair_pattern $fingers]
+    if {$fingers % 4 == 0 || $fingers >= 8} {
+        test pattern-ends-$fingers "A and B hold equally many row ends" -body {
+            set ends [concat {*}[lmap row $rows {list [lindex $row 1] [lindex $row end-1]}]]
+            expr {[llength [lsearch -all $ends A]] - [llength [lsearch -all $ends B]]}
+        } -result 0
+    }
     test pattern-count-$fingers "A and B each have $fingers units" -body {
         list [letters $rows A] [letters $rows B]
     } -result [list $fingers $fingers]
@@ -33,12 +39,18 @@ foreach fingers {2 4 6 8 10 12 16} {
 test pattern-rows "one row below 8 fingers, two from 8" -body {
     list [llength [velta::pair_pattern 6]] [llength [velta::pair_pattern 8]]
 } -result {1 2}
-test pattern-abba "small pair is ABBA" -body {
+test pattern-abba "two per side is ABBA, so A holds both ends" -body {
     velta::pair_pattern 2
 } -result {{D A B B A D}}
+test pattern-six "six per side ends in A on both sides" -body {
+    velta::pair_pattern 6
+} -result {{D A B B A B A A B A B B A D}}
 test pattern-swap "second row swaps A and B" -body {
     velta::pair_pattern 8
-} -result {{D A B B A A B B A D} {D B A A B B A A B D}}
+} -result {{D A B B A B A A B D} {D B A A B A B B A D}}
+test pattern-medium "four per side is ABBA BAAB, one side at each end" -body {
+    velta::pair_pattern 4
+} -result {{D A B B A B A A B D}}
 test centroid-moved "a moved unit breaks the centroid" -body {
     set rows {{D A B A B D}}
     lassign [velta::centroid $rows A] ax

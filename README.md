@@ -69,8 +69,10 @@ called directly:
 
 `velta::pair -w W -l L -fingers N -type nmos|pmos` draws two devices A and B
 of N fingers each, W and L per finger in um. Below 8 fingers per side the
-fingers sit in one row as ABBA repeated; from 8 they sit in two rows, ABBA...
-over BAAB..., so that both devices share one centroid. A dummy finger with all
+fingers sit in one row of blocks ABBA and BAAB in turn; from 8 they sit in two
+rows, the second with A and B swapped, so that both devices share one
+centroid and, where the block count allows, A and B hold equally many row
+ends. A dummy finger with all
 terminals on the body closes each end of every row. The ring is a `ptap` ring
 for NMOS and an `ntap` ring in the n-well for PMOS.
 
@@ -79,7 +81,7 @@ for NMOS and an `ntap` ring in the n-well for PMOS.
 | `da`, `db` | drains of A and B |
 | `ga`, `gb` | gates of A and B |
 | `s` | common source |
-| `b` | body, the guard ring and every dummy terminal |
+| `b` | body, the guard ring and every dummy terminal; for NMOS the ring taps the substrate, so `b` must be the ground (vss) |
 
 Ports are labelled on Metal2 tracks, the body on the ring's Metal1. W must be
 at least 0.3 um per finger so that it holds a contact row (the kit's minimum
