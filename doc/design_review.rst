@@ -244,7 +244,7 @@ Jitter bench resolution
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 For white noise through a Hann window, the summed power of the 11 noise bins
-(3 to 16 without 12 to 14) has a standard deviation of 1.78 dB over 20,000
+(3 to 16 without the three signal bins, 12 to 14 in the case as filed, 4 to 6 for a bin-5 tone) has a standard deviation of 1.78 dB over 20,000
 seeds. Neighbouring bin powers correlate by 0.44, so the 11 bins act like
 about six independent ones (22 degrees of freedom would give 1.31 dB).
 Second-order shaped noise scatters by 2.74 dB, and the difference of two
@@ -258,3 +258,176 @@ Modulators* (Section III.B) gave 0.27 dB with a standard deviation of
 power of one draw over 2048 clocks scatters by 1.61 dB. The 4096-point
 ``sndr`` record has 27 noise bins and scatters by 1.16 dB for white noise,
 which is worth keeping in mind against the small margin of the ``sndr`` row.
+
+Review of the adopted rules and the pair
+----------------------------------------
+
+The rules above change the plan for benches that are not built yet, and the
+pair primitive is new in this issue, so both went to a reviewer who had no
+part in them, with the specification. The reviewer rebuilt the behavioural
+loop of the carrier-orbit case in numpy, ran ngspice probes on copies of the
+extracted pair netlists, and reported the findings below. Each finding on an
+unbuilt part amends its rule and keeps a row ``velta:review:r3_<n>``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 40 10 38
+
+   * - id
+     - rule
+     - failing case
+     - severity
+     - outcome
+   * - R3-1
+     - r2_1
+     - The tone rule accepts k = 1 and k = 3. At k = 3 the signal bins are
+       2 to 4, and leaving out bin 2 loses 0.79 dB of the signal.
+     - minor
+     - The post script also fails when k is under 5. Row ``r3_1``.
+   * - R3-2
+     - r2_1
+     - For the 2048-point tone 3k + 1 is exactly 16, the band edge. A band
+       that stops at bin 15 keeps two of the third harmonic's three bins and
+       leaves 10 noise bins.
+     - minor
+     - The band is bins 0 to N/(2 OSR) inclusive, with a test at that edge.
+       Row ``r3_2``.
+   * - R3-3
+     - sndr
+     - One 4096-point record scatters by 1.2 to 1.7 dB over start states
+       and tone phases. A bitstream at a true 60.4 dB passes all three
+       corners with a probability of about 0.2 to 0.26.
+     - risks a row
+     - The sizing script reports the spread over starts and phases, and the
+       loop is sized so that its 5th percentile is above 60 dB. Row
+       ``r3_3``.
+   * - R3-4
+     - r2_2
+     - No RC delay from 0.5 to 15 ns and no fz from 0 to 6 MHz gives the
+       set {4, 5} alone at all three corners. The delay spread from slow to
+       fast (about 1.5) exceeds the ratio that the lag window allows (1.33
+       for a pure integrator). One more flip-flop makes it possible only for
+       fz at or under 1.5 MHz.
+     - risks a row
+     - The loop structure is decided in the sizing issue before component
+       values: a clocked delay with a lower fz (and the SQNR checked again),
+       or the admissibility rule of R3-5. Row ``r3_4``.
+   * - R3-5
+     - r2_2
+     - Started exactly on a 21.3 MHz orbit the model holds it for 1200
+       clocks. With a 1 % error on the start it leaves within 31 half
+       periods and the 128-cycle figure reads in window. The same loop passes
+       or fails by start error alone. An orbit state needs ``.ic`` on
+       extracted inner nodes and on the flip-flop's latch.
+     - risks a row
+     - Admissible N is computed from the lag that the ``carrier`` bench
+       measures on the extracted circuit (comparator to DAC) and from fz,
+       and the bench gives no figure when N of 3 or less, or 6 or more, is
+       admissible. Row ``r3_5``.
+   * - R3-6
+     - r2_2
+     - Starts from N = 3 and N = 5 miss the orbits that exist at one corner
+       only: N = 6 at slow (10.7 MHz) and N = 2 at fast (32 MHz). N = 5 lies
+       inside the window.
+     - risks a row
+     - At each corner, every admissible N outside 4 and 5 is checked. Row
+       ``r3_6``.
+   * - R3-7
+     - carrier
+     - At fast, 19 of 41 small DC inputs (1e-5 to 1e-2 of full scale) read
+       over 20 MHz over cycles 200 to 2200, while every 128-cycle figure from
+       reset read 16.5 to 20.0 MHz. The offset budget of 0.5 mV lies in that
+       range.
+     - risks a row
+     - The carrier is measured after at least 200 cycles over at least 1000,
+       at zero and at plus and minus 0.5 mV. This costs about 7 CPU minutes
+       a corner, which ``doc/bench_cost.md`` must carry. Row ``r3_7``.
+   * - R3-8
+     - r2_3
+     - Rdac (29.7 nV/sqrt(Hz)) and Rr (6.6 nV/sqrt(Hz)) sit outside the first
+       integrator's cell. Without them the noise reads 42.3 instead of
+       60 nV/sqrt(Hz), and ``sndr_db`` about 0.1 dB high.
+     - risks a row
+     - The noise analysis holds INT1 with Rdac and its switches in each DAC
+       state, and Rr driven from INT2. Row ``r3_8``.
+   * - R3-9
+     - r2_3
+     - INT1 alone has no DC feedback, so the operating point goes to a rail;
+       closing the reset switches changes the noise transfer.
+     - minor
+     - A resistor of 100 MOhm or more across C1 for the analysis, and an
+       operating point checked against the transient mean. Row ``r3_9``.
+   * - R3-10
+     - r2_3
+     - Integrating from bin 3 to the band edge covers 906 kHz, while the 27
+       noise bins cover 844 kHz, which adds 0.31 dB of noise.
+     - minor
+     - The noise PSD times the bin width is added to exactly the bins that
+       the SNDR sums, with the same window scaling, and tested on a
+       synthetic record. Row ``r3_10``.
+   * - R3-11
+     - r2_4
+     - Pn still comes from one 2048-point record. At a true loss of 0.9 dB
+       the printed figure spans 0.47 to 2.23 dB (5 to 95 %) and fails half
+       the time, and it reads about 0.2 dB high.
+     - risks the stretch row
+     - Pn comes from a 4096-point clean record and the figure is printed
+       with its interval. Row ``r3_11``.
+   * - R3-12
+     - r2_4
+     - With Eq. (23) alone the jittered clock never reaches the extracted
+       netlist, so clock buffer, flip-flop and DAC timing cannot move the
+       figure. No concrete failing case was found.
+     - minor
+     - One jittered transient stays. Its DAC edge shifts are measured from
+       the DAC node crossings and Pj uses them, with the edge gain printed.
+       Row ``r3_12``.
+   * - R3-13
+     - r2_4
+     - Read as a noise bandwidth instead of a -3 dB corner, fs/1000 lowers
+       Pj by 2/pi, and a 0.90 dB loss reads 0.59 dB.
+     - minor
+     - The jitter generator's corner is the -3 dB frequency (pole at
+       0.99374), and a test checks its output spectrum. Row ``r3_13``.
+   * - R3-14
+     - pair
+     - Repeated ABBA in one row put A at both row ends for the small and
+       medium pairs, so edge stress and, for PMOS, the well edge fall on A
+       alone (about 3.1 um from the well edge for A and 4.1 um for B at
+       L 0.13 um). The models take geometry only, so no row can see it.
+     - minor
+     - Rows now alternate ABBA and BAAB blocks, so the medium and large
+       pairs share their row ends between A and B (tests
+       ``pattern-ends-*``). The small pair keeps ABBA, with A at both ends,
+       because the plan fixes one row below 8 fingers. Row ``r3_14``.
+   * - R3-15
+     - pair
+     - The fixed track order gives the two sides unequal capacitance: at
+       16 MHz the small pair's drains read 3.28 against 3.01 fF and the
+       medium pair's gates 35.3 against 36.4 fF. The DC row cannot see it.
+     - minor
+     - Open. Row ``r3_15``.
+   * - R3-16
+     - pair
+     - The PMOS variant is checked in CI by Magic's own rules only.
+     - minor
+     - A probe outside CI passed signoff's drc, lvs and pex on a PMOS pair at
+       W 0.3 um, L 0.13 um, 2 fingers, a two-row PMOS pair at W 2 um, L 1 um,
+       8 fingers, and a two-row NMOS pair at W 0.5 um, L 0.13 um, 10 fingers.
+       The PMOS mirror of the next issue brings PMOS into CI. Row ``r3_16``.
+   * - R3-17
+     - pair
+     - The README showed ``b`` as a free port, though an NMOS pair's ring
+       taps the substrate.
+     - minor
+     - Fixed: the README says that ``b`` must be the ground for NMOS.
+
+Sound in the reviewer's cases: the bin-9 and bin-5 tones (odd, coprime with
+their record lengths, third harmonic in band); adding input-referred noise
+as power, since white noise at the loop input raised the in-band output as
+much as in-band noise of the same in-band power, and noise at the comparator
+input is shaped away; Eq. (23) averaged over draws of j, which agreed with
+jittered runs of the behavioural loop within about one sigma at every corner;
+the pair's operating point (tail 0.289 to 0.517 V, every device saturated);
+dummy gates on the body; and the halved-delay fault, which still read
+32 MHz from reset in the reviewer's model.

@@ -4,10 +4,13 @@ The pair generator `velta::pair` places two devices, A and B, finger by
 finger in a common-centroid pattern. Every finger is its own active island
 with a source contact row on its left and a drain contact row on its right,
 so that no two fingers share a diffusion and every finger sees the same
-surroundings. Below 8 fingers per side the fingers sit in one row as ABBA
-repeated; from 8 they sit in two rows, with the second row's A and B swapped.
-A dummy finger closes each end of every row, and its gate, source and drain
-are all tied to the guard ring.
+surroundings. A row is built of the blocks ABBA and BAAB in turn. Below 8
+fingers per side there is one row, and from 8 there are two, with the second
+row's A and B swapped. With an even count of blocks in a row, or with two
+rows, A and B hold equally many row ends. The small pair (ABBA) and any pair
+of 6 fingers per side have A at both ends of their one row. A dummy finger
+closes each end of every row, and its gate, source and drain are all tied to
+the guard ring.
 
 Each row has its Metal2 tracks beside it: the common source `s` nearest the
 row, then `da`, `db` and a body track below, and `ga`, `gb` and a body track
@@ -20,36 +23,38 @@ the array. The body tracks end on the ring.
 ## Figures
 
 The figures below come from `signoff run signoff/primitives.toml` in
-`.ci/run` on a clean clone of commit f4b6730 (2026-12-20). The offset is
+`.ci/run` on a clean clone of commit b3ef7c0 (2026-12-20). The offset is
 V(ga) - V(gb) at equal drain currents, at a 20 uA tail, with both drains and
 gates at vdd/2 + 0.2 V, on the netlist extracted with R and C and no
 mismatch. The spread is one sigma over 40 mismatch samples at typical.
 
 | cell | typical | slow | fast | spread | area |
 |---|---|---|---|---|---|
-| `velta_pair_small` | 0.0024 mV | 0.0024 mV | 0.0024 mV | 6.6 mV | 86.6 um2 |
-| `velta_pair_medium` | -0.0017 mV | -0.0017 mV | -0.0017 mV | 1.49 mV | 193.0 um2 |
-| `velta_pair_large` | -0.0001 mV | -0.0001 mV | -0.0001 mV | 0.98 mV | 574.9 um2 |
+| `velta_pair_small` | 2.39 uV | 2.43 uV | 2.36 uV | 6.6 mV | 86.6 um2 |
+| `velta_pair_medium` | -0.03 uV | -0.04 uV | -0.03 uV | 1.61 mV | 193.0 um2 |
+| `velta_pair_large` | -0.24 uV | -0.29 uV | -0.21 uV | 1.11 mV | 574.9 um2 |
 
 The limit is 0.3 mV. The residual offset of the small pair is wiring: its
 outer A fingers have about 0.4 ohm more source resistance than the inner B
 fingers in the extracted netlist, which at 5 uA per finger is 2 uV. The
 kit's NMOS mismatch of 3.9 mV um predicts a spread of 5.5, 1.95 and 0.98 mV
 for the gate areas of 1, 8 and 32 um2 per side. Forty samples leave about
-11 % of statistical error on each figure, and the medium pair reads 24 %
-under its prediction.
+11 % of statistical error on each figure.
 
-The planted fault `pair_asymmetric_strap` adds about 54 ohm of single-cut
-vias in series with side A's sources. In the same run it read 0.70 to
+The planted fault `pair_asymmetric_strap` adds a single-cut via stack (about
+54 ohm) in series with side A's sources. In the same run it read 0.70 to
 0.72 mV on `velta_pair_large` over the three corners and was caught by the
-large pair's offset row.
+large pair's offset row. In an ngspice probe of the design review, on copies
+of the extracted small pair at typical, 10, 20 and 40 ohm added to each A
+finger's source read 0.060, 0.118 and 0.235 mV, and A fingers drawn 5 nm
+wider read -0.42 mV.
 
 Two crossings were run once outside CI with `signoff sim signoff/primitives.toml
-pair --samples 0` on the same extracted netlists: slow transistors and
+pair --samples 0` on the netlists of the same commit: slow transistors and
 passives at -40 C (`--corner slow --at temp=-40`) and fast at 1.08 V and
 125 C (`--corner fast --at vdd=1.08 --at temp=125`). The offsets stayed
-within 0.2 uV of the figures above. At slow and cold the small pair leaves
-its tail 0.23 V, the least of all the runs.
+within 0.1 uV of the typical figures above. At slow and cold the small pair
+leaves its tail 0.23 V, the least of all the runs.
 
 ## Using the pair
 
