@@ -125,23 +125,15 @@ proc velta::draw::mos_array {type w l rows ports body} {
     set right [expr {($columns - 1) * $pitch + $l + $diff_ext}]
     set half [expr {$track / 2}]
 
-    # tracks[net] = list of {y x_min x_max} ; vias[net] = list of {x y}
+    # track levels of each net, and the via points on them
     set tracks [dict create]
     set vias [dict create]
     set y [expr {$ring_gap + $half}]
     foreach row $rows {
-        set lower {}
-        set upper {}
-        foreach unit $row {
-            lassign $unit g d s
-            lappend lower $s
-            lappend upper $g
-        }
-        foreach unit $row {
-            lappend lower [lindex $unit 1]
-        }
-        set lower [track_order $lower $body]
-        set upper [track_order $upper $body]
+        set sources [lmap unit $row {lindex $unit 2}]
+        set drains [lmap unit $row {lindex $unit 1}]
+        set lower [track_order [concat $sources $drains] $body]
+        set upper [track_order [lmap unit $row {lindex $unit 0}] $body]
 
         # source and drain tracks, nearest the row first
         set level [dict create]
