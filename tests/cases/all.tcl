@@ -4,8 +4,6 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname [file dirname $here]] lib]
 
-set failed 0
-set total 0
 foreach file [lsort [glob -directory $here *.test]] {
     source $file
 }

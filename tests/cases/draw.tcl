@@ -29,7 +29,7 @@ foreach {name options} {
     drc off
     check "$name drc" [expr {$why eq ""}] $why
     set ports {}
-    for {set index [port first]} {$index >= 0 && $index != ""} {set index [port $index next]} {
+    for {set index [port first]} {$index ne "" && $index >= 0} {set index [port $index next]} {
         lappend ports [port $index name]
         if {[llength $ports] > 20} break
     }
