@@ -99,21 +99,38 @@ proc velta::draw::track_order {names body} {
 }
 
 # A MOS array: rows of units, each unit {gate drain source} net names.
-# Source and drain tracks run below each row, gate tracks above it.
-# Nets on tracks of several rows are joined by metal1 jumpers left of the array.
-# The guard ring is the body net; ports are labelled in the given order.
-# Returns the ring's outer box, the track levels of each net and the array's left and right edges.
+# Source and drain tracks run below each row, gate tracks above it, every
+# track across the whole row. Nets on tracks of several rows are joined by
+# metal1 jumpers left of the array. The guard ring is the body net; ports are
+# labelled in the given order.
+# Returns the ring's outer box, the track levels of each net, the via points
+# of each net and the array's left and right edges.
 proc velta::draw::mos_array {type w l rows ports body} {
+    variable layers
+    set kind [dict get $layers $type]
+    set placed [mos_rows $type $w $l $rows $body]
+    set tracks [dict get $placed tracks]
+    set jumpers [jumper_columns $tracks $body [dict get $placed left]]
+    set box [ring_box $placed $jumpers]
+
+    draw_tracks $placed $jumpers $box $body
+    draw_jumpers $tracks $jumpers
+    set outer [guard_ring $kind $box]
+    label_ports $ports $placed $box $body
+    return [dict create outer $outer tracks $tracks vias [dict get $placed vias] \
+                left [dict get $placed left] right [dict get $placed right]]
+}
+
+# Fingers and their metal1 straps, row by row from the bottom.
+# Returns the track levels and via points of each net, the array's edges and
+# the top of its last track.
+proc velta::draw::mos_rows {type w l rows body} {
     variable diff_ext
     variable diff_space
     variable stub
     variable track
     variable track_pitch
-    variable ring
     variable ring_gap
-    variable jumper_pitch
-    variable layers
-    set kind [dict get $layers $type]
     set pitch [expr {$l + 2 * $diff_ext + $diff_space}]
     set columns [llength [lindex $rows 0]]
     foreach row $rows {
@@ -121,13 +138,10 @@ proc velta::draw::mos_array {type w l rows ports body} {
             error "velta: rows of unequal length"
         }
     }
-    set left [expr {-$diff_ext}]
-    set right [expr {($columns - 1) * $pitch + $l + $diff_ext}]
     set half [expr {$track / 2}]
-
-    # track levels of each net, and the via points on them
     set tracks [dict create]
     set vias [dict create]
+    set spans {}
     set y [expr {$ring_gap + $half}]
     foreach row $rows {
         set sources [lmap unit $row {lindex $unit 2}]
@@ -151,7 +165,9 @@ proc velta::draw::mos_array {type w l rows ports body} {
             incr i
         }
 
+        # fingers, each strap dropped onto its own net's track
         set x0 0
+        set row_xs {}
         foreach unit $row {
             lassign $unit g d s
             lassign [finger $type $x0 $y0 $w $l] xs xd xg pad_top
@@ -162,48 +178,76 @@ proc velta::draw::mos_array {type w l rows ports body} {
                 set reach [expr {$yt < $from ? $yt - 145 : $yt + 145}]
                 rect m1 [expr {$x - $stub / 2}] $from [expr {$x + $stub / 2}] $reach
                 dict lappend vias $net [list $x $yt]
+                lappend row_xs $x
             }
             incr x0 $pitch
         }
+        set row_xs [lsort -integer $row_xs]
         foreach levels [list $level $gate_level] {
             dict for {net yt} $levels {
                 dict lappend tracks $net $yt
+                lappend spans $yt [list [lindex $row_xs 0] [lindex $row_xs end]]
             }
         }
-        set y [expr {[lindex [lsort -integer [dict values $gate_level]] end] + $track_pitch + $track_pitch}]
+        set y [expr {[lindex [lsort -integer [dict values $gate_level]] end] + 2 * $track_pitch}]
     }
-    set top [expr {$y - 2 * $track_pitch + $half}]
+    return [dict create tracks $tracks vias $vias spans $spans \
+                left [expr {-$diff_ext}] \
+                right [expr {($columns - 1) * $pitch + $l + $diff_ext}] \
+                top [expr {$y - 2 * $track_pitch + $half}]]
+}
 
-    # jumpers for nets with tracks in several rows
+# One jumper column for each net with tracks in several rows, leftwards
+proc velta::draw::jumper_columns {tracks body left} {
+    variable jumper_pitch
     set jumpers [dict create]
-    set jx [expr {$left - 700}]
+    set x [expr {$left - 700}]
     dict for {net levels} $tracks {
         if {$net ne $body && [llength $levels] > 1} {
-            dict set jumpers $net $jx
-            set jx [expr {$jx - $jumper_pitch}]
+            dict set jumpers $net $x
+            set x [expr {$x - $jumper_pitch}]
         }
     }
-    set inner_left [expr {min($left, $jx + $jumper_pitch - 250) - $ring_gap}]
-    set inner_right [expr {$right + $ring_gap}]
-    set inner_bottom 0
-    set inner_top [expr {$top + $ring_gap}]
+    return $jumpers
+}
+
+# Inner edges of the guard ring around the rows and jumpers
+proc velta::draw::ring_box {placed jumpers} {
+    variable ring_gap
+    variable jumper_pitch
+    set left [dict get $placed left]
+    if {[dict size $jumpers] > 0} {
+        set last [lindex [lsort -integer [dict values $jumpers]] 0]
+        set left [expr {min($left, $last - 250)}]
+    }
+    return [list [expr {$left - $ring_gap}] 0 \
+                 [expr {[dict get $placed right] + $ring_gap}] \
+                 [expr {[dict get $placed top] + $ring_gap}]]
+}
+
+# Metal2 tracks with their vias. A signal track spans its whole row, so that
+# every net of a row has a track of the same length; a jumped track reaches its
+# jumper, and a body track reaches the ring on both sides.
+proc velta::draw::draw_tracks {placed jumpers box body} {
+    variable track
+    variable ring
+    set half [expr {$track / 2}]
+    lassign $box inner_left - inner_right
     set ring_left [expr {$inner_left - $ring / 2}]
     set ring_right [expr {$inner_right + $ring / 2}]
-
-    # metal2 tracks with their vias
-    dict for {net levels} $tracks {
+    set vias [dict get $placed vias]
+    set spans [dict get $placed spans]
+    dict for {net levels} [dict get $placed tracks] {
         foreach yt $levels {
-            set xs {}
             foreach v [dict get $vias $net] {
                 lassign $v x yv
                 if {$yv == $yt} {
                     via1 $x $yt
-                    lappend xs $x
                 }
             }
-            set xs [lsort -integer $xs]
-            set x_min [expr {[lindex $xs 0] - 250}]
-            set x_max [expr {[lindex $xs end] + 250}]
+            lassign [dict get $spans $yt] x_first x_last
+            set x_min [expr {$x_first - 250}]
+            set x_max [expr {$x_last + 250}]
             if {$net eq $body} {
                 set x_min [expr {$ring_left - $half}]
                 set x_max [expr {$ring_right + $half}]
@@ -216,21 +260,36 @@ proc velta::draw::mos_array {type w l rows ports body} {
             rect m2 $x_min [expr {$yt - $half}] $x_max [expr {$yt + $half}]
         }
     }
+}
+
+proc velta::draw::draw_jumpers {tracks jumpers} {
+    variable stub
     dict for {net x} $jumpers {
         set levels [lsort -integer [dict get $tracks $net]]
-        rect m1 [expr {$x - $stub / 2}] [expr {[lindex $levels 0] - 145}] [expr {$x + $stub / 2}] [expr {[lindex $levels end] + 145}]
+        rect m1 [expr {$x - $stub / 2}] [expr {[lindex $levels 0] - 145}] \
+                [expr {$x + $stub / 2}] [expr {[lindex $levels end] + 145}]
     }
+}
 
-    # guard ring: tap diffusion, contact strip and metal1 all round
-    set outer [list [expr {$inner_left - $ring}] [expr {$inner_bottom - $ring}] \
-                    [expr {$inner_right + $ring}] [expr {$inner_top + $ring}]]
-    ring_loop [dict get $kind tap] [dict get $kind tapc] $inner_left $inner_bottom $inner_right $inner_top
+# Tap diffusion, contact strip and metal1 all round, in a well for PMOS.
+# Returns the ring's outer box.
+proc velta::draw::guard_ring {kind box} {
+    variable ring
+    lassign $box x0 y0 x1 y1
+    ring_loop [dict get $kind tap] [dict get $kind tapc] $x0 $y0 $x1 $y1
+    set outer [list [expr {$x0 - $ring}] [expr {$y0 - $ring}] [expr {$x1 + $ring}] [expr {$y1 + $ring}]]
     if {[dict get $kind well] ne ""} {
         lassign $outer ox0 oy0 ox1 oy1
         rect [dict get $kind well] [expr {$ox0 - 310}] [expr {$oy0 - 310}] [expr {$ox1 + 310}] [expr {$oy1 + 310}]
     }
+    return $outer
+}
 
-    # port labels: on the first track of each net, the body on the ring below
+# Port labels in the given order: a net on the middle of its first track's
+# vias, the body on the ring below the array
+proc velta::draw::label_ports {ports placed box body} {
+    variable ring
+    lassign $box inner_left inner_bottom inner_right
     set index 1
     foreach net $ports {
         if {$net eq $body} {
@@ -238,23 +297,25 @@ proc velta::draw::mos_array {type w l rows ports body} {
             set ly [expr {$inner_bottom - $ring / 2}]
             set layer m1
         } else {
-            set yt [lindex [dict get $tracks $net] 0]
+            set ly [lindex [dict get $placed tracks $net] 0]
             set xs {}
-            foreach v [dict get $vias $net] {
+            foreach v [dict get $placed vias $net] {
                 lassign $v x yv
-                if {$yv == $yt} {lappend xs $x}
+                if {$yv == $ly} {lappend xs $x}
             }
             set xs [lsort -integer $xs]
             set lx [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
-            set ly $yt
             set layer m2
         }
-        box [um [expr {$lx - 50}]] [um [expr {$ly - 50}]] [um [expr {$lx + 50}]] [um [expr {$ly + 50}]]
-        label $net c $layer
-        port make $index
+        label_port $net $layer $lx $ly $index
         incr index
     }
-    return [dict create outer $outer tracks $tracks left $left right $right]
+}
+
+proc velta::draw::label_port {net layer x y index} {
+    box [um [expr {$x - 50}]] [um [expr {$y - 50}]] [um [expr {$x + 50}]] [um [expr {$y + 50}]]
+    label $net c $layer
+    port make $index
 }
 
 proc velta::draw::ring_loop {tap tapc x0 y0 x1 y1} {

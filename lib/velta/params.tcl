@@ -93,15 +93,44 @@ proc velta::pair_params {arguments} {
     if {$fingers % 2 != 0} {
         error "velta::pair: -fingers $fingers is odd; the ABBA pattern needs an even count per side"
     }
+    set name [cell_name pair $given velta_pair]
+    return [dict create name $name type $type w $w l $l fingers $fingers]
+}
+
+proc velta::cell_name {command given default} {
+    set name $default
     if {[dict exists $given name]} {
         set name [dict get $given name]
-    } else {
-        set name velta_pair
     }
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-        error "velta::pair: -name '$name' is not a cell name"
+        error "velta::$command: -name '$name' is not a cell name"
     }
-    return [dict create name $name type $type w $w l $l fingers $fingers]
+    return $name
+}
+
+# A ratio B:A as N or 1:N, N a whole number of at least 1
+proc velta::ratio {command value} {
+    set text [string trim $value]
+    if {[string match 1:* $text]} {
+        set text [string range $text 2 end]
+    }
+    if {![string is integer -strict $text] || $text < 1} {
+        error "velta::$command: -ratio '$value' is not 1:N with N a whole number of at least 1"
+    }
+    return [expr {int($text)}]
+}
+
+proc velta::mirror_params {arguments} {
+    set given [options mirror $arguments {w l fingers ratio type} {name}]
+    set type [mos_type mirror [dict get $given type]]
+    lassign [mos_size mirror $type [dict get $given w] [dict get $given l]] w l
+    set fingers [count -fingers [dict get $given fingers]]
+    if {$fingers < 2 || $fingers % 2 != 0} {
+        error "velta::mirror: -fingers $fingers is not an even count of at least 2; the reference takes half its fingers on each side of the centre"
+    }
+    set ratio [ratio mirror [dict get $given ratio]]
+    set name [cell_name mirror $given velta_mirror]
+    return [dict create name $name type $type w $w l $l fingers $fingers ratio $ratio]
 }
 
 # Parameter record: one 'key value' pair a line, # starts a comment
@@ -132,7 +161,7 @@ proc velta::read_record {path} {
     if {![dict exists $record family]} {
         error "velta: $path has no family"
     }
-    if {[dict get $record family] ni {pair}} {
+    if {[dict get $record family] ni {pair mirror res}} {
         error "velta: $path: unknown family '[dict get $record family]'"
     }
     return $record

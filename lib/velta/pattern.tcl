@@ -47,3 +47,35 @@ proc velta::centroid {rows letter} {
     }
     return [list [expr {$x / $count}] [expr {$y / $count}] $count]
 }
+
+# One mirror-symmetric row of na A units and nb B units, no dummies.
+# A is spread evenly over the left half and the right half is its mirror
+# image, so both centroids fall on the row's centre. An odd group takes the
+# middle place; two odd groups cannot share one symmetric row.
+proc velta::symmetric_row {na nb} {
+    if {$na < 1 || $nb < 1} {
+        error "velta: a symmetric row needs at least one unit of A and of B"
+    }
+    if {$na % 2 == 1 && $nb % 2 == 1} {
+        error "velta: $na A and $nb B units cannot share one symmetric row; one count must be even"
+    }
+    set half [expr {($na + $nb) / 2}]
+    set a_half [expr {$na / 2}]
+    set left [lrepeat $half B]
+    for {set i 0} {$i < $a_half} {incr i} {
+        lset left [expr {int(($i + 0.5) * $half / $a_half)}] A
+    }
+    set middle {}
+    if {$na % 2 == 1} {
+        set middle A
+    } elseif {$nb % 2 == 1} {
+        set middle B
+    }
+    return [concat $left $middle [lreverse $left]]
+}
+
+# Mirror: the reference A of fingers units and the output B of ratio times as
+# many, in one row between two dummies
+proc velta::mirror_pattern {fingers ratio} {
+    return [list [concat D [symmetric_row $fingers [expr {$fingers * $ratio}]] D]]
+}

@@ -14,6 +14,7 @@ source [file join $velta::here netlist.tcl]
 if {[info commands ::box] ne "" && [info commands ::paint] ne ""} {
     source [file join $velta::here draw.tcl]
     source [file join $velta::here pair.tcl]
+    source [file join $velta::here mirror.tcl]
 }
 
 package provide velta 0.1
