@@ -15,12 +15,8 @@ proc check {name ok detail} {
     }
 }
 
-foreach {name options} {
-    pmos_minimum {-w 0.3 -l 0.13 -fingers 2 -type pmos}
-    nmos_two_rows {-w 0.5 -l 0.13 -fingers 10 -type nmos}
-    pmos_two_rows {-w 1 -l 1 -fingers 8 -type pmos}
-} {
-    velta::pair -name $name {*}$options
+# Magic's DRC on the drawn cell, and its ports in order
+proc check_cell {name expected} {
     select top cell
     drc on
     drc check
@@ -33,7 +29,24 @@ foreach {name options} {
         lappend ports [port $index name]
         if {[llength $ports] > 20} break
     }
-    check "$name ports" [expr {$ports eq {da db ga gb s b}}] $ports
+    check "$name ports" [expr {$ports eq $expected}] $ports
+}
+
+foreach {name options} {
+    pmos_minimum {-w 0.3 -l 0.13 -fingers 2 -type pmos}
+    nmos_two_rows {-w 0.5 -l 0.13 -fingers 10 -type nmos}
+    pmos_two_rows {-w 1 -l 1 -fingers 8 -type pmos}
+} {
+    velta::pair -name $name {*}$options
+    check_cell $name {da db ga gb s b}
+}
+
+foreach {name options} {
+    mirror_pmos_minimum {-w 0.3 -l 0.13 -fingers 2 -ratio 1:3 -type pmos}
+    mirror_nmos_wide_ratio {-w 1 -l 0.5 -fingers 4 -ratio 1:5 -type nmos}
+} {
+    velta::mirror -name $name {*}$options
+    check_cell $name {da db g s b}
 }
 
 check "bad parameters stop drawing" [catch {velta::pair -name bad -w 1 -l 0.5 -fingers 3 -type nmos}] "odd fingers drew"

@@ -34,3 +34,15 @@ test netlist-family "unknown family" -body {
     catch {velta::netlist nokit {-name p}} message
     set message
 } -match glob -result {*no netlister for family 'nokit'}
+test netlist-mirror-ports "mirror subcircuit line" -body {
+    set text [velta::netlist mirror {-name velta_mirror_large -w 2 -l 2 -fingers 2 -ratio 1:4 -type pmos}]
+    regexp -line {^\.subckt .*$} $text line
+    set line
+} -result {.subckt velta_mirror_large da db g s b}
+test netlist-mirror-devices "reference, output and dummy fingers" -body {
+    set lines [device_lines [velta::netlist mirror {-name m -w 2 -l 1 -fingers 2 -ratio 2 -type nmos}]]
+    set a [llength [lsearch -all $lines {XMA* da g s b sg13_lv_nmos w=2u l=1u *}]]
+    set b [llength [lsearch -all $lines {XMB* db g s b sg13_lv_nmos w=2u l=1u *}]]
+    set d [llength [lsearch -all $lines {XMD* b b b b *}]]
+    list $a $b $d [llength $lines]
+} -result {2 4 2 8}

@@ -104,3 +104,46 @@ test record-bad-value "a garbled value reaches the generator's check" -body {
     set message
 } -match glob -result {*-w 'one' is not a length*}
 
+
+# mirror
+proc mirror_error {args} {
+    catch {velta::mirror_params $args} message
+    return $message
+}
+test mirror-good "a mirror record's values" -body {
+    set p [velta::mirror_params {-w 2 -l 1 -fingers 2 -ratio 1:2 -type nmos}]
+    list [dict get $p w] [dict get $p l] [dict get $p fingers] [dict get $p ratio]
+} -result {2000 1000 2 2}
+test mirror-ratio-plain "a ratio given as N" -body {
+    dict get [velta::mirror_params {-w 2 -l 1 -fingers 2 -ratio 4 -type pmos}] ratio
+} -result 4
+test mirror-ratio-zero "ratio 1:0" -body {
+    mirror_error -w 2 -l 1 -fingers 2 -ratio 1:0 -type nmos
+} -match glob -result {*-ratio '1:0' is not 1:N*}
+test mirror-ratio-fraction "ratio 1:1.5" -body {
+    mirror_error -w 2 -l 1 -fingers 2 -ratio 1:1.5 -type nmos
+} -match glob -result {*-ratio '1:1.5' is not 1:N*}
+test mirror-ratio-inverse "ratio 2:1" -body {
+    mirror_error -w 2 -l 1 -fingers 2 -ratio 2:1 -type nmos
+} -match glob -result {*-ratio '2:1' is not 1:N*}
+test mirror-fingers-odd "odd reference fingers" -body {
+    mirror_error -w 2 -l 1 -fingers 3 -ratio 1 -type nmos
+} -match glob -result {*-fingers 3 is not an even count*}
+test mirror-fingers-zero "no reference fingers" -body {
+    mirror_error -w 2 -l 1 -fingers 0 -ratio 1 -type nmos
+} -match glob -result {*-fingers 0 is not an even count*}
+test mirror-width-under "W 5 nm under a contact row" -body {
+    mirror_error -w 0.295 -l 1 -fingers 2 -ratio 1 -type nmos
+} -match glob -result {velta::mirror: *under 0.3 um*}
+test mirror-ratio-missing "ratio left out" -body {
+    mirror_error -w 2 -l 1 -fingers 2 -type nmos
+} -match glob -result {*missing option -ratio}
+test mirror-type-unknown "wrong kit device" -body {
+    mirror_error -w 2 -l 1 -fingers 2 -ratio 1 -type nokit
+} -match glob -result {velta::mirror: unknown -type 'nokit'*}
+test mirror-name "a bad cell name" -body {
+    mirror_error -w 2 -l 1 -fingers 2 -ratio 1 -type nmos -name 2nd
+} -match glob -result {velta::mirror: -name '2nd' is not a cell name}
+test record-mirror "a mirror record gives the generator's options" -body {
+    velta::record_options [record "family mirror\ntype pmos\nw 2\nl 2\nfingers 2\nratio 1:4\n"]
+} -result {mirror {-name record -type pmos -w 2 -l 2 -fingers 2 -ratio 1:4}}

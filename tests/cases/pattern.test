@@ -61,3 +61,27 @@ test centroid-missing "a letter that is not there" -body {
     catch {velta::centroid {{D A B B A D}} C} message
     set message
 } -match glob -result {*no unit C*}
+
+# symmetric rows for the mirror and the resistor array
+foreach {na nb} {1 2 2 1 2 2 2 4 2 8 3 2 2 3 4 4 2 6 4 12 6 6 8 2} {
+    set row [velta::symmetric_row $na $nb]
+    test symmetric-$na-$nb "$na A and $nb B: counts, one centroid, a mirror image" -body {
+        lassign [velta::centroid [list $row] A] ax - count_a
+        lassign [velta::centroid [list $row] B] bx - count_b
+        list $count_a $count_b [expr {abs($ax - $bx) < 1e-9}] [expr {$row eq [lreverse $row]}]
+    } -result [list $na $nb 1 1]
+}
+test symmetric-spread "A spread over each half" -body {
+    velta::symmetric_row 4 12
+} -result {B B A B B B A B B A B B B A B B}
+test symmetric-both-odd "two odd groups" -body {
+    catch {velta::symmetric_row 3 5} message
+    set message
+} -match glob -result {*cannot share one symmetric row*}
+test symmetric-empty "an empty group" -body {
+    catch {velta::symmetric_row 0 4} message
+    set message
+} -match glob -result {*at least one unit*}
+test mirror-pattern "the three acceptance mirrors" -body {
+    list [velta::mirror_pattern 2 1] [velta::mirror_pattern 2 2] [velta::mirror_pattern 2 4]
+} -result {{{D B A A B D}} {{D B A B B A B D}} {{D B B A B B B B A B B D}}}

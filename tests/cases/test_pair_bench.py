@@ -1,37 +1,20 @@
 """Hand checks of the pair bench with known threshold shifts on the schematic cells."""
 
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[2]
-DECK = ROOT / "cells" / "benches" / "pair.sp"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+from benches import clean_run, run_deck, schematic
 
 SIZES = ("small", "medium", "large")
 FINGERS = {"small": 2, "medium": 4, "large": 8}
-FIGURE = re.compile(r"^(offset_\w+_mv) = (\S+)\s*$", re.MULTILINE)
-CELL_INCLUDE = re.compile(r"^\.include \S*/velta_pair_\w+\.spice\n", re.MULTILINE)
+NAMES = [f"offset_{size}_mv" for size in SIZES]
 
 
 @pytest.fixture(scope="module")
 def schematics(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlists")
-    texts = {}
-    for size in SIZES:
-        name = f"velta_pair_{size}"
-        out = folder / f"{name}.spice"
-        subprocess.run(
-            ["tclsh", str(ROOT / "lib" / "netlist.tcl"), str(ROOT / "cells" / f"{name}.params"), str(out)],
-            cwd=ROOT, check=True, timeout=120,
-        )
-        texts[size] = out.read_text()
-    return texts
+    return {size: schematic(folder, f"velta_pair_{size}") for size in SIZES}
 
 
 def shift_gates(text, devices, shift):
@@ -54,42 +37,8 @@ def shift_gates(text, devices, shift):
     return "\n".join(lines) + "\n"
 
 
-def run_bench(folder, cells):
-    """Run a copy of the product deck on `cells` and return (exit code, log, figures)."""
-    folder.mkdir()
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "cells.spice").write_text(cells)
-
-    # cell includes swapped for ours, and the supply that signoff would give
-    deck, count = CELL_INCLUDE.subn("", DECK.read_text())
-    assert count == 3, "the deck's three cell includes were not found"
-    title, rest = deck.split("\n", 1)
-    (folder / "pair.sp").write_text(f"{title}\n.param vdd=1.2\n.include cells.spice\n{rest}")
-
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        ["ngspice", "-b", "pair.sp"], cwd=folder, env=env,
-        capture_output=True, text=True, timeout=600,
-    )
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    figures = {}
-    for name, value in FIGURE.findall(log):
-        assert name not in figures, f"{name} printed twice"
-        figures[name] = float(value)
-    return result.returncode, log, figures
-
-
-def clean_figures(folder, cells):
-    code, log, figures = run_bench(folder, cells)
-    assert code == 0, log
-    assert not re.search(r"^\s*(Error|Warning)", log, re.MULTILINE), log
-    assert sorted(figures) == sorted(f"offset_{size}_mv" for size in SIZES), log
-    return figures
-
-
 def test_schematic_pairs_read_zero(tmp_path, schematics):
-    figures = clean_figures(tmp_path / "bench", "".join(schematics.values()))
+    figures = clean_run(tmp_path / "bench", "pair", "".join(schematics.values()), NAMES)
     for value in figures.values():
         assert abs(value) < 1e-6
 
@@ -104,7 +53,7 @@ def test_schematic_pairs_read_zero(tmp_path, schematics):
 def test_one_finger_shift_reads_shift_over_fingers(tmp_path, schematics, side, fingers, sign):
     shift = 1e-3
     cells = "".join(shift_gates(schematics[size], {fingers[size]}, shift) for size in SIZES)
-    figures = clean_figures(tmp_path / "bench", cells)
+    figures = clean_run(tmp_path / "bench", "pair", cells, NAMES)
     for size in SIZES:
         expected_mv = sign * 1000 * shift / FINGERS[size]
         assert figures[f"offset_{size}_mv"] == pytest.approx(expected_mv, rel=0.05), size
@@ -118,14 +67,14 @@ def test_whole_side_shift_reads_exactly(tmp_path, schematics):
     for size, (side, shift) in steps.items():
         devices = {f"XM{side}{i}" for i in range(1, FINGERS[size] + 1)}
         cells += shift_gates(schematics[size], devices, shift)
-    figures = clean_figures(tmp_path / "bench", cells)
+    figures = clean_run(tmp_path / "bench", "pair", cells, NAMES)
     for size, (side, shift) in steps.items():
         expected_mv = (1 if side == "A" else -1) * 1000 * shift
         assert abs(figures[f"offset_{size}_mv"] - expected_mv) < 1e-4, size
 
 
 def test_missing_cell_prints_no_figure(tmp_path, schematics):
-    code, log, figures = run_bench(tmp_path / "bench", schematics["small"] + schematics["large"])
+    code, log, figures = run_deck(tmp_path / "bench", "pair", schematics["small"] + schematics["large"])
     assert code != 0, log
     assert figures == {}, log
 
@@ -135,6 +84,6 @@ def test_missing_cell_prints_no_figure(tmp_path, schematics):
 def test_dead_pair_prints_no_figure(tmp_path, schematics):
     dead = re.sub(r"^(XMA\d+) da ", r"\1 open_\1 ", schematics["small"], flags=re.MULTILINE)
     assert dead != schematics["small"]
-    code, log, figures = run_bench(tmp_path / "bench", dead + schematics["medium"] + schematics["large"])
+    code, log, figures = run_deck(tmp_path / "bench", "pair", dead + schematics["medium"] + schematics["large"])
     assert "offset_small_mv" not in figures, log
     assert sorted(figures) == ["offset_large_mv", "offset_medium_mv"], log

@@ -1,0 +1,62 @@
+"""Running a product bench deck on schematic netlists of our own."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+CELL_INCLUDE = re.compile(r"^\.include \S*/velta_\w+\.spice\n", re.MULTILINE)
+
+
+def schematic(folder, cell):
+    """Write the netlister's subcircuit of cells/CELL.params and return its text."""
+    out = folder / f"{cell}.spice"
+    subprocess.run(
+        ["tclsh", str(ROOT / "lib" / "netlist.tcl"), str(ROOT / "cells" / f"{cell}.params"), str(out)],
+        cwd=ROOT, check=True, timeout=120,
+    )
+    return out.read_text()
+
+
+def run_deck(folder, bench, cells, includes=3):
+    """Run a copy of cells/benches/BENCH.sp on `cells` and return (exit code, log, figures).
+
+    The deck's own cell includes are swapped for `cells`, and the supply that
+    signoff would give is set to 1.2 V.
+    """
+    folder.mkdir()
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / "cells.spice").write_text(cells)
+
+    deck = (ROOT / "cells" / "benches" / f"{bench}.sp").read_text()
+    deck, count = CELL_INCLUDE.subn("", deck)
+    assert count == includes, f"expected {includes} cell includes in the {bench} deck, found {count}"
+    title, rest = deck.split("\n", 1)
+    (folder / f"{bench}.sp").write_text(f"{title}\n.param vdd=1.2\n.include cells.spice\n{rest}")
+
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(
+        ["ngspice", "-b", f"{bench}.sp"], cwd=folder, env=env,
+        capture_output=True, text=True, timeout=600,
+    )
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    figures = {}
+    for name, value in FIGURE.findall(log):
+        assert name not in figures, f"{name} printed twice"
+        figures[name] = float(value)
+    return result.returncode, log, figures
+
+
+def clean_run(folder, bench, cells, names):
+    """Run the deck, expect no error or warning, and exactly the figures in `names`."""
+    code, log, figures = run_deck(folder, bench, cells)
+    assert code == 0, log
+    assert not re.search(r"^\s*(Error|Warning)", log, re.MULTILINE), log
+    assert sorted(figures) == sorted(names), log
+    return figures
