@@ -1,0 +1,81 @@
+# Ratioed current mirror
+
+The mirror generator `velta::mirror` places a reference device A of N
+fingers and an output device B of R times as many fingers in one row, so
+that B carries R times A's current. The row is mirror-symmetric about its
+centre. A's fingers are spread evenly over the left half and the right half
+is the mirror image, so both centroids fall on the centre of the row. A
+dummy finger closes each end of the row with its gate, source and drain on
+the guard ring. Every finger is its own active island, as in the pair, so
+that all fingers see the same surroundings.
+
+| cell | type | W | L | A fingers | ratio | row |
+|---|---|---|---|---|---|---|
+| `velta_mirror_small` | NMOS | 1 um | 1 um | 2 | 1:1 | D B A A B D |
+| `velta_mirror_medium` | NMOS | 2 um | 1 um | 2 | 1:2 | D B A B B A B D |
+| `velta_mirror_large` | PMOS | 2 um | 2 um | 2 | 1:4 | D B B A B B B B A B B D |
+
+The gate is a port of its own, so the cell serves a plain mirror (g tied to
+da in the level above), a cascoded one, or a bias line shared by several
+cells. The fingers drop their straps onto Metal2 tracks below the row (s, da,
+db and the body) and above it (g and the body), as in the pair, and every
+track spans the whole row.
+
+| port | meaning |
+|---|---|
+| `da` | drain of the reference A |
+| `db` | drain of the output B |
+| `g` | common gate |
+| `s` | common source |
+| `b` | body, the guard ring and every dummy terminal: the ground for NMOS, the most positive supply for PMOS |
+
+## Figures
+
+The mirror bench (`cells/benches/mirror.sp`) forces 20 uA into the
+reference with its gate on its drain, holds the output drain at the
+reference drain's voltage with a controlled source, and prints
+100 (I(db) / (R I(da)) - 1). The figures below come from
+`signoff run signoff/primitives.toml --only spec,faults` on commit bd4c787,
+on the netlists extracted with R and C and no mismatch. The spread is one
+sigma over 40 mismatch samples at typical. The area comes from the drc run
+of the same commit.
+
+| cell | typical | slow | fast | spread | area |
+|---|---|---|---|---|---|
+| `velta_mirror_small` | -0.0050 % | -0.0038 % | -0.0062 % | 2.70 % | 99.9 um2 |
+| `velta_mirror_medium` | 0.0032 % | 0.0025 % | 0.0039 % | 2.11 % | 145.3 um2 |
+| `velta_mirror_large` | 0.0034 % | 0.0033 % | 0.0036 % | 0.34 % | 336.4 um2 |
+
+The limit is 1 %. On the netlister's schematic cells, run through the
+bench test's runner at the same commit, the deck reads -0.0001, -0.0001 and
+-0.0016 % at typical, so most of the residue on the small and medium mirrors
+comes from the extracted wiring. We have not traced the large mirror's
+schematic residue of 1.3 nA in 80 uA. The reference drain sat between 0.39
+and 0.55 V for the NMOS mirrors and between 0.18 and 0.57 V for the PMOS
+mirror over the three corners, the lowest at slow, where the PMOS mirror
+needs 0.90 V of source-gate voltage at 1.08 V.
+
+The spread follows from the kit's threshold mismatch. For the small mirror,
+3.9 mV um over the square root of A's 2 um2 is 2.8 mV for A and the same for
+B, and at a gm/I of about 7.7 per volt (0.26 V of overdrive at 20 uA) that is
+about 3.0 % for the two together. The PMOS mirror has 2.2 mV um, 8 um2 for A
+and 32 um2 for B, and about 5 per volt, which gives about 0.4 %.
+
+The bench's hand check in `tests/cases/test_mirror_bench.py` gives every B
+finger a multiplier of 1.01 on the schematic cells and reads +1.00 %, and
+on A reads -0.99 %. Drawing the fingers 1 % wider instead reads 0.92 to
+1.12 %, because the kit's model moves threshold and mobility with W, so a
+mirror with unequal finger widths is not ratioed by W alone.
+
+The planted fault `mirror_asymmetric_strap` joins B's sources to the source
+net through a single-cut via stack from Metal2 to Metal5 and back, about
+54 ohm. In the same run it read -2.04 to -3.24 % on the medium mirror over
+the three corners and was caught by its row.
+
+## Using the mirror
+
+The reference finger count must be even, so that A can be split evenly
+about the centre. R is a whole number from 1 up. W must be at least 0.3 um
+per finger. The mirror ratio holds at equal drain voltages. At unequal drain
+voltages the output conductance of the devices adds its own error, which the
+bench does not measure.
