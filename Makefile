@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 LIB := $(wildcard lib/velta/*.tcl) lib/build.tcl lib/netlist.tcl
 
-.PHONY: all gds spice test check clean
+.PHONY: all gds spice test layout check clean
 
 all: gds spice
 
@@ -31,7 +31,11 @@ test: all
 	@grep '^magic:' build/draw_test.log
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/cases
 
-check: test
+# the layout check on every built primitive
+layout: gds
+	$(PYTHON) check/layout.py $(GDS)
+
+check: test layout
 	@status=0; \
 	for config in signoff/primitives.toml signoff/sosdm.toml; do \
 	    start=$$(date +%s); \

@@ -16,10 +16,10 @@ parameters, never from the layout.
 
 ## Status
 
-The pair family is built: `velta_pair_small`, `velta_pair_medium` and
-`velta_pair_large`. The mirror, cap and res families and the modulator are
-not built yet. Everything that is not built or not met stands in
-`signoff/pending`, which `make check` prints.
+The pair and mirror families are built: `velta_pair_small`, `_medium` and
+`_large`, and `velta_mirror_small`, `_medium` and `_large`. The res and cap
+families and the modulator are not built yet. Everything that is not built
+or not met stands in `signoff/pending`, which `make check` prints.
 
 ## Tools
 
@@ -95,6 +95,35 @@ is 0.15 um), L at least the kit's 0.13 um, both on the 5 nm grid, and N even.
 
 The pair bench (`cells/benches/pair.sp`) prints each cell's input offset at a
 20 uA tail, V(ga) - V(gb) at equal drain currents, on the extracted netlist.
+
+## The mirror
+
+`velta::mirror -w W -l L -fingers N -ratio 1:R -type nmos|pmos` draws a
+reference A of N fingers and an output B of R N fingers in one
+mirror-symmetric row between two dummies, so that both centroids fall on the
+row's centre. N must be even. The gate is a port of its own, so the level
+above ties it to `da` for a plain mirror.
+
+| port | meaning |
+|---|---|
+| `da`, `db` | drains of the reference A and the output B |
+| `g` | common gate |
+| `s` | common source |
+| `b` | body, the guard ring and every dummy terminal |
+
+| cell | type | W | L | A fingers | ratio |
+|---|---|---|---|---|---|
+| `velta_mirror_small` | NMOS | 1 um | 1 um | 2 | 1:1 |
+| `velta_mirror_medium` | NMOS | 2 um | 1 um | 2 | 1:2 |
+| `velta_mirror_large` | PMOS | 2 um | 2 um | 2 | 1:4 |
+
+The mirror bench (`cells/benches/mirror.sp`) prints each cell's ratio error,
+I(db) / (R I(da)) - 1 in %, at 20 uA into the reference with both drains at
+the same voltage, on the extracted netlist.
+
+Cell records whose names end in `_minimum` or `_two_rows` are variants that
+no row of the specification names. They are built and judged by signoff's
+drc, lvs and pex so that PMOS and minimum sizes stay covered.
 
 ## Layout of the repository
 
