@@ -14,7 +14,10 @@ the guard ring.
 
 Each row has its Metal2 tracks beside it: the common source `s` nearest the
 row, then `da`, `db` and a body track below, and `ga`, `gb` and a body track
-above. Every finger drops a Metal1 strap onto its own track with one via.
+above. Every finger drops a Metal1 strap onto its own track with one via,
+and every track spans the whole row, so that the nets of a row see tracks of
+the same length and a finger could change places with its neighbour without
+new wiring.
 The `s` label sits in the middle of the source vias, so that the outer and
 inner fingers see nearly the same wiring resistance. With two rows, each net
 has one track per row, and the tracks are joined by Metal1 jumpers left of
