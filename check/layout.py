@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+"""Layout check of the VELTA cells: common centroid, end dummies and a closed guard ring."""
+
+import sys
+from collections import defaultdict
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+try:
+    import klayout.db as db
+    IMPORT_ERROR = None
+except ImportError as error:
+    db = None
+    IMPORT_ERROR = error
+
+LIMIT_NM = 5
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0),
+    "salblock": (28, 0), "nwell": (31, 0), "polyres": (128, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
+    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
+    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4",
+         "metal5", "topvia1", "topmetal1"]
+LABELS = {(8, 25): "metal1", (10, 25): "metal2"}
+
+
+@dataclass
+class Unit:
+    kind: str
+    polygon: object
+    terminals: list
+    problem: str = ""
+    group: str = None
+
+    @property
+    def box(self):
+        return self.polygon.bbox()
+
+    def centre(self):
+        box = self.box
+        return Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2)
+
+
+@dataclass
+class Analysis:
+    dbu: Fraction
+    units: list = field(default_factory=list)
+    rows: list = field(default_factory=list)
+    groups: dict = field(default_factory=dict)
+    problems: list = field(default_factory=list)
+
+    def where(self, unit):
+        x, y = unit.centre()
+        return f"unit at ({um(x * self.dbu)}, {um(y * self.dbu)}) um"
+
+
+def um(value):
+    return f"{float(value):.3f}".rstrip("0").rstrip(".")
+
+
+def nm(value):
+    if value.denominator == 1:
+        return str(value.numerator)
+    return f"{float(value):.3f}".rstrip("0").rstrip(".")
+
+
+def inner_point(polygon):
+    # the vertex mean of a convex piece lies inside it
+    piece = polygon.decompose_trapezoids()[0]
+    points = list(piece.each_point())
+    return db.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
+
+
+class Extraction:
+    """Nets of one flattened cell, conductors from diffusion and poly up to `top`."""
+
+    def __init__(self, layout, cell, top="topmetal1"):
+        cell.flatten(False)
+        self.dbu = Fraction(str(layout.dbu))
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.layer = {}
+        for name, (number, datatype) in LAYERS.items():
+            index = layout.find_layer(number, datatype)
+            self.layer[name] = self.l2n.make_layer(index, name) if index is not None else self.l2n.make_layer(name)
+
+        # units and wires
+        activ, gatpoly = self.layer["activ"], self.layer["gatpoly"]
+        self.gates = (activ & gatpoly).merged()
+        # Magic writes no GatPoly under a resistor body, so the body is found from its markers
+        self.bodies = (self.layer["polyres"] & self.layer["salblock"]).merged().interacting(gatpoly)
+        self.diff = activ - gatpoly
+        self.poly = gatpoly - self.bodies
+        self.l2n.register(self.diff, "diff")
+        self.l2n.register(self.poly, "poly")
+        self.diff_pieces = self.diff.merged()
+        self.poly_pieces = self.poly.merged()
+
+        # connections
+        stack = STACK[:STACK.index(top) + 1]
+        for conductor in [self.diff, self.poly] + [self.layer[name] for name in ["cont"] + stack]:
+            self.l2n.connect(conductor)
+        for wire in (self.diff, self.poly, self.layer["metal1"]):
+            self.l2n.connect(self.layer["cont"], wire)
+        for lower, upper in zip(stack, stack[1:]):
+            self.l2n.connect(self.layer[lower], self.layer[upper])
+        self.l2n.extract_netlist()
+
+    def net(self, region, point):
+        found = self.l2n.probe_net(region, point)
+        return found.cluster_id if found is not None else None
+
+
+# unit finders, one per device kind
+def mos_units(ex):
+    units = []
+    for gate in ex.gates.each():
+        sides = list(ex.diff_pieces.interacting(db.Region(gate)).each())
+        terminals = [ex.net(ex.poly, inner_point(gate))]
+        terminals += [ex.net(ex.diff, inner_point(side)) for side in sides]
+        kind = "nmos" if ex.layer["nwell"].interacting(db.Region(gate)).is_empty() else "pmos"
+        problem = "" if len(sides) == 2 else f"has {len(sides)} source/drain regions"
+        units.append(Unit(kind, gate, terminals, problem))
+    return units
+
+
+def rppd_units(ex):
+    units = []
+    for body in ex.bodies.each():
+        ends = list(ex.poly_pieces.interacting(db.Region(body)).each())
+        terminals = [ex.net(ex.poly, inner_point(end)) for end in ends]
+        problem = "" if len(ends) == 2 else f"has {len(ends)} poly ends"
+        units.append(Unit("rppd", body, terminals, problem))
+    return units
+
+
+FINDERS = (mos_units, rppd_units)
+
+
+def find_ring(ex):
+    """Tap Activ: diffusion beside no gate and with contacts."""
+    return ex.diff_pieces.not_interacting(ex.gates).interacting(ex.layer["cont"])
+
+
+def port_labels(layout, cell, ex, problems):
+    names = defaultdict(set)
+    for (number, datatype), metal in LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for text in db.Texts(cell.begin_shapes_rec(index)).each():
+            net = ex.net(ex.layer[metal], db.Point(text.x, text.y))
+            if net is None:
+                problems.append(f"label {text.string} is not on {metal.capitalize()}")
+            else:
+                names[net].add(text.string)
+    for labels in names.values():
+        if len(labels) > 1:
+            problems.append(f"ports {' and '.join(sorted(labels))} are shorted")
+    for name in sorted(set().union(*names.values())):
+        count = sum(name in labels for labels in names.values())
+        if count > 1:
+            problems.append(f"port {name} is on {count} unconnected nets")
+    return names
+
+
+def analyse(layout, cell):
+    ex = Extraction(layout, cell)
+    result = Analysis(ex.dbu)
+    problems = result.problems
+    result.units = units = [unit for finder in FINDERS for unit in finder(ex)]
+    ring = find_ring(ex)
+    if not units:
+        problems.append("no units found (no gate region or resistor body)")
+    if ring.is_empty():
+        problems.append("no guard ring found (no tap Activ with Cont)")
+    if problems:
+        return result
+    for unit in units:
+        if unit.problem:
+            problems.append(f"{result.where(unit)} {unit.problem}")
+
+    # nets joined through the bodies of resistor units that are not dummies
+    labels = port_labels(layout, cell, ex, problems)
+    ring_nets = {ex.net(ex.diff, inner_point(piece)) for piece in ring.each()}
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for unit in units:
+        if all(net in ring_nets for net in unit.terminals):
+            unit.group = "dummy"
+        elif unit.kind == "rppd" and len(unit.terminals) == 2:
+            parent[root(unit.terminals[0])] = root(unit.terminals[1])
+    reached = defaultdict(set)
+    for net, names in labels.items():
+        reached[root(net)] |= names
+
+    # groups by the set of ports a unit reaches
+    keys = defaultdict(list)
+    for unit in units:
+        if unit.group == "dummy":
+            continue
+        if any(net in ring_nets for net in unit.terminals):
+            problems.append(f"{result.where(unit)} has a terminal on the ring and one off it")
+        elif not all(reached[root(net)] for net in unit.terminals):
+            problems.append(f"{result.where(unit)} has a terminal that reaches no port")
+        else:
+            keys[frozenset().union(*(reached[root(net)] for net in unit.terminals))].append(unit)
+    ranked = sorted(keys, key=lambda key: (-len(keys[key]), sorted(key)))
+    if len(ranked) < 2:
+        problems.append(f"{len(ranked)} group{'' if ranked else 's'} of matched units where two are expected")
+    else:
+        first, second = ranked[:2]
+        own = {first: first - second or first, second: second - first or second}
+        for key in (first, second):
+            name = "/".join(sorted(own[key]))
+            result.groups[name] = keys[key]
+            for unit in keys[key]:
+                unit.group = name
+        for key in ranked[2:]:
+            places = ", ".join(result.where(unit) for unit in keys[key])
+            single = len(keys[key]) == 1
+            if key & own[first] and key & own[second]:
+                verb = "reaches" if single else "reach"
+                problems.append(f"{places} {verb} both {' and '.join(sorted(result.groups))}")
+            else:
+                verb = "forms" if single else "form"
+                problems.append(f"{places} {verb} a third group ({' '.join(sorted(key))})")
+
+    # rows, bottom to top, each left to right
+    rows = defaultdict(list)
+    for unit in units:
+        rows[unit.box.bottom, unit.box.top].append(unit)
+    result.rows = [sorted(rows[key], key=lambda unit: unit.box.left + unit.box.right) for key in sorted(rows)]
+    for index, row in enumerate(result.rows):
+        for end, unit in (("left", row[0]), ("right", row[-1])):
+            if unit.group != "dummy":
+                problems.append(f"row {index} has no dummy at its {end} end ({result.where(unit)})")
+
+    # matched units are drawn alike
+    for kind in sorted({unit.kind for unit in units}):
+        sizes = sorted({(unit.box.width(), unit.box.height()) for unit in units if unit.kind == kind})
+        if len(sizes) > 1:
+            scale = result.dbu * 1000
+            text = ", ".join(f"{nm(w * scale)}x{nm(h * scale)}" for w, h in sizes)
+            problems.append(f"{kind} units differ in size ({text} nm)")
+    for unit in units:
+        if unit.polygon.area() != unit.box.area():
+            problems.append(f"{result.where(unit)} is not a rectangle")
+
+    check_ring(ex, ring, result)
+    return result
+
+
+def check_ring(ex, ring, result):
+    problems = result.problems
+    pieces = list(ring.merged().each())
+    if len(pieces) > 1:
+        problems.append(f"guard ring is in {len(pieces)} pieces")
+    elif pieces[0].holes() == 0:
+        problems.append("guard ring has a gap (it is not a closed loop)")
+    elif pieces[0].holes() > 1:
+        problems.append(f"guard ring has {pieces[0].holes()} holes")
+    else:
+        hole = db.Region(db.Polygon(list(pieces[0].each_point_hole(0))))
+        for unit in result.units:
+            if db.Region(unit.polygon).inside(hole).is_empty():
+                problems.append(f"{result.where(unit)} lies outside the guard ring")
+
+    # ptap under pSD for NMOS and passives, ntap in the n-well for PMOS
+    if (ring - ex.layer["nwell"]).is_empty():
+        kind = "ntap"
+        if not (ring & ex.layer["psd"]).is_empty():
+            problems.append("ntap guard ring is partly under pSD")
+    else:
+        kind = "ptap"
+        if not (ring - ex.layer["psd"]).is_empty():
+            problems.append("guard ring is neither ptap (under pSD) nor ntap (in the n-well)")
+    for device in sorted({unit.kind for unit in result.units}):
+        wanted = "ntap" if device == "pmos" else "ptap"
+        if wanted != kind:
+            problems.append(f"{device} units sit in a {kind} guard ring")
+
+
+def check_cell(layout, cell):
+    result = analyse(layout, cell)
+    problems = result.problems
+    summary = ""
+    if len(result.groups) == 2:
+        (name_a, units_a), (name_b, units_b) = sorted(result.groups.items())
+        scale = result.dbu * 1000
+        offsets = {}
+        for axis, name in enumerate("xy"):
+            means = [sum(unit.centre()[axis] for unit in group) / len(group) for group in (units_a, units_b)]
+            offsets[name] = abs(means[0] - means[1]) * scale
+        over = [f"{nm(offset)} nm in {axis}" for axis, offset in offsets.items() if offset > LIMIT_NM]
+        if over:
+            problems.insert(0, f"centroids of {name_a} and {name_b} differ by {' and '.join(over)}"
+                               f" (limit {LIMIT_NM} nm)")
+        rows = len(result.rows)
+        summary = (f"centroids of {name_a} and {name_b} differ by {nm(offsets['x'])} nm in x"
+                   f" and {nm(offsets['y'])} nm in y, {len(result.units)} units in {rows}"
+                   f" row{'s' if rows > 1 else ''}, ring closed")
+    if problems:
+        return False, f"{cell.name}: FAIL, {'; '.join(problems)}"
+    return True, f"{cell.name}: pass, {summary}"
+
+
+def first_line(error):
+    text = str(error).strip()
+    return f"{type(error).__name__}: {text.splitlines()[0]}" if text else type(error).__name__
+
+
+def read_gds(path):
+    """The layout, or None and the reason it cannot be read."""
+    file = Path(path)
+    if not file.exists():
+        return None, "no such file"
+    if not file.is_file():
+        return None, "not a file"
+    try:
+        with open(file, "rb") as stream:
+            header = stream.read(4)
+    except OSError as error:
+        return None, f"cannot open ({first_line(error)})"
+    if not header:
+        return None, "empty file"
+    if header != GDS_HEADER:
+        return None, "not a GDS file"
+    layout = db.Layout()
+    options = db.LoadLayoutOptions()
+    # the reader's warnings would go to stdout between the result lines
+    options.warn_level = 0
+    try:
+        layout.read(str(file), options)
+    except Exception as error:
+        return None, f"cannot read GDS ({first_line(error)})"
+    if not list(layout.top_cells()):
+        return None, "no cells"
+    return layout, ""
+
+
+def check_file(path):
+    layout, reason = read_gds(path)
+    if layout is None:
+        return [(False, f"{path}: FAIL, {reason}")]
+    lines = []
+    for cell in list(layout.top_cells()):
+        try:
+            lines.append(check_cell(layout, cell))
+        except Exception as error:
+            # any crash is reported as a failure of its cell, never as a traceback
+            lines.append((False, f"{cell.name}: FAIL, check crashed ({first_line(error)})"))
+    return lines
+
+
+def main(arguments):
+    if not arguments or any(argument.startswith("-") for argument in arguments):
+        print("usage: python3 check/layout.py GDS [GDS ...]", file=sys.stderr)
+        return 2
+    if db is None:
+        for path in arguments:
+            print(f"{path}: FAIL, klayout.db cannot be imported ({IMPORT_ERROR})")
+        return 1
+    failed = False
+    for path in arguments:
+        for ok, line in check_file(path):
+            print(line)
+            failed |= not ok
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Plants a deliberate test fault: a gap of about 1 um across the guard ring.
+
+python3 tests/faults/cut_ring.py IN.gds OUT.gds
+
+The gap is cut on the right-hand side of the ring, half way up, through the tap
+Activ, Metal1 and its pins, pSD and the substrate marker. Contacts and Via1 cuts
+that overlap the gap are removed whole rather than left as slivers.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "check"))
+import layout as layout_check  # noqa: E402
+
+GAP = 1000
+MARGIN = 200
+TRIMMED = [(1, 0), (8, 0), (8, 2), (14, 0), (40, 0)]
+REMOVED = [(6, 0), (19, 0)]
+
+
+def refuse(message):
+    print(f"cut_ring: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python3 tests/faults/cut_ring.py IN.gds OUT.gds", file=sys.stderr)
+        return 2
+    source, target = arguments
+    db = layout_check.db
+    if db is None:
+        refuse(f"klayout.db cannot be imported ({layout_check.IMPORT_ERROR})")
+    layout, reason = layout_check.read_gds(source)
+    if layout is None:
+        refuse(f"{source}: {reason}")
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        refuse(f"{source} holds {len(tops)} top cells, one is expected")
+    cell = tops[0]
+
+    # the ring's right-hand side, half way up
+    ex = layout_check.Extraction(layout, cell)
+    pieces = list(layout_check.find_ring(ex).merged().each())
+    if len(pieces) != 1 or pieces[0].holes() != 1:
+        refuse(f"{cell.name} has no closed guard ring to cut")
+    ring = pieces[0].bbox()
+    hole = db.Polygon(list(pieces[0].each_point_hole(0))).bbox()
+    middle = (ring.bottom + ring.top) // 2
+    gap = db.Box(hole.right - MARGIN, middle - GAP // 2, ring.right + MARGIN, middle + GAP // 2)
+    if not (ex.gates + ex.bodies).interacting(db.Region(gap)).is_empty():
+        refuse(f"the gap {gap} would cut into a unit of {cell.name}")
+
+    for spec in TRIMMED + REMOVED:
+        layer = layout.find_layer(*spec)
+        if layer is None:
+            continue
+        shapes = cell.shapes(layer)
+        hit = [shape for shape in shapes.each_overlapping(gap) if not shape.is_text()]
+        for shape in hit:
+            polygon = shape.polygon
+            shapes.erase(shape)
+            if spec in TRIMMED:
+                shapes.insert(db.Region(polygon) - db.Region(gap))
+    layout.write(target)
+    print(f"cut_ring: {cell.name}: ring cut across {gap}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
