@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Layout check of the VELTA cells: common centroid, end dummies and a closed guard ring."""
 
+import math
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -67,6 +68,18 @@ def nm(value):
     if value.denominator == 1:
         return str(value.numerator)
     return f"{float(value):.3f}".rstrip("0").rstrip(".")
+
+
+def distance(offsets):
+    """The straight-line distance of x and y offsets, exact where it is rational."""
+    square = offsets["x"] ** 2 + offsets["y"] ** 2
+    root = Fraction(math.isqrt(square.numerator), math.isqrt(square.denominator))
+    return root if root ** 2 == square else Fraction(math.sqrt(square))
+
+
+def too_far(offsets):
+    """Whether centroids with these x and y offsets in nm lie more than the limit apart."""
+    return offsets["x"] ** 2 + offsets["y"] ** 2 > LIMIT_NM ** 2
 
 
 def inner_point(polygon):
@@ -301,14 +314,12 @@ def check_cell(layout, cell):
         for axis, name in enumerate("xy"):
             means = [sum(unit.centre()[axis] for unit in group) / len(group) for group in (units_a, units_b)]
             offsets[name] = abs(means[0] - means[1]) * scale
-        over = [f"{nm(offset)} nm in {axis}" for axis, offset in offsets.items() if offset > LIMIT_NM]
-        if over:
-            problems.insert(0, f"centroids of {name_a} and {name_b} differ by {' and '.join(over)}"
-                               f" (limit {LIMIT_NM} nm)")
+        apart = (f"centroids of {name_a} and {name_b} differ by {nm(distance(offsets))} nm,"
+                 f" {nm(offsets['x'])} in x and {nm(offsets['y'])} in y")
+        if too_far(offsets):
+            problems.insert(0, f"{apart} (limit {LIMIT_NM} nm)")
         rows = len(result.rows)
-        summary = (f"centroids of {name_a} and {name_b} differ by {nm(offsets['x'])} nm in x"
-                   f" and {nm(offsets['y'])} nm in y, {len(result.units)} units in {rows}"
-                   f" row{'s' if rows > 1 else ''}, ring closed")
+        summary = f"{apart}, {len(result.units)} units in {rows} row{'s' if rows > 1 else ''}, ring closed"
     if problems:
         return False, f"{cell.name}: FAIL, {'; '.join(problems)}"
     return True, f"{cell.name}: pass, {summary}"

@@ -1,5 +1,7 @@
 """Tests of the layout check and of its two fault build steps."""
 
+import importlib.util
+import math
 import re
 import shutil
 import subprocess
@@ -14,6 +16,10 @@ ROOT = Path(__file__).resolve().parents[2]
 CHECK = ROOT / "check" / "layout.py"
 FAULTS = ROOT / "tests" / "faults"
 BUILT = sorted((ROOT / "build" / "gds").glob("*.gds"))
+
+spec = importlib.util.spec_from_file_location("layout", CHECK)
+layout = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(layout)
 
 ACTIV, GATPOLY, CONT, PSD, SALBLOCK, POLYRES = (1, 0), (5, 0), (6, 0), (14, 0), (28, 0), (128, 0)
 METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
@@ -172,12 +178,9 @@ def check_one(path):
 
 
 def offsets(line):
-    """The centroid offsets in x and y that a line reports, in nm."""
-    found = re.search(r"differ by ([\d.]+) nm in x and ([\d.]+) nm in y", line)
-    if found:
-        return float(found.group(1)), float(found.group(2))
-    found = re.search(r"differ by ([\d.]+) nm in (x|y) \(limit", line)
-    return (float(found.group(1)), None) if found.group(2) == "x" else (None, float(found.group(1)))
+    """The centroid distance and its offsets in x and y that a line reports, in nm."""
+    found = re.search(r"differ by ([\d.]+) nm, ([\d.]+) in x and ([\d.]+) in y", line)
+    return tuple(float(value) for value in found.groups())
 
 
 def variants(tmp_path, rows, **options):
@@ -194,7 +197,7 @@ def variants(tmp_path, rows, **options):
 # centroids
 def test_balanced_row_passes(tmp_path):
     line = variants(tmp_path, ["DABBAD"])
-    assert line == ("test_cell: pass, centroids of da/ga and db/gb differ by 0 nm in x and 0 nm in y,"
+    assert line == ("test_cell: pass, centroids of da/ga and db/gb differ by 0 nm, 0 in x and 0 in y,"
                     " 6 units in 1 row, ring closed")
 
 
@@ -223,9 +226,23 @@ def test_hand_computed_centroids(tmp_path):
     # so the centroids differ by 2000/3 = 666.667 nm in x and 8000/3 = 2666.667 nm in y.
     line = variants(tmp_path, ["DAABD", "DBABD"])
     assert line.startswith("test_cell: FAIL, centroids of da/ga and db/gb differ by")
-    x, y = offsets(line)
+    apart, x, y = offsets(line)
     assert x == round(float(Fraction(2000, 3)), 3)
     assert y == round(float(Fraction(8000, 3)), 3)
+    # straight-line distance (2000/3) sqrt(17) = 2748.737 nm
+    assert apart == 2748.737
+
+
+# The limit is on the straight-line distance, so offsets that each stay under
+# 5 nm can still fail together. A 3-4-5 triangle sits exactly on the limit.
+@pytest.mark.parametrize("x, y, far", [
+    (3, 4, False), (4, 3, False), (4, 4, True), (Fraction(3), Fraction(4001, 1000), True),
+    (Fraction(4001, 1000), Fraction(3), True), (5, 0, False), (0, Fraction(5001, 1000), True),
+])
+def test_limit_is_on_the_distance(x, y, far):
+    assert layout.too_far({"x": Fraction(x), "y": Fraction(y)}) is far
+    assert layout.distance({"x": Fraction(x), "y": Fraction(y)}) == (
+        5 if (x, y) in ((3, 4), (4, 3), (5, 0)) else pytest.approx(math.hypot(x, y)))
 
 
 # groups
@@ -258,10 +275,10 @@ def test_resistor_strings(tmp_path):
     # A runs a1, P, an, Q, a2 and B runs b1, R, bn, S, b2, so the inner nets an
     # and bn reach the ports only through the other resistor of their string
     line = variants(tmp_path, ["dPRSQd"])
-    assert line == ("test_cell: pass, centroids of a1/a2 and b1/b2 differ by 0 nm in x and 0 nm in y,"
+    assert line == ("test_cell: pass, centroids of a1/a2 and b1/b2 differ by 0 nm, 0 in x and 0 in y,"
                     " 6 units in 1 row, ring closed")
     line = variants(tmp_path, ["dPRSQd"], shift={(0, 1): 12})
-    assert line == "test_cell: FAIL, centroids of a1/a2 and b1/b2 differ by 6 nm in x (limit 5 nm)"
+    assert line == "test_cell: FAIL, centroids of a1/a2 and b1/b2 differ by 6 nm, 6 in x and 0 in y (limit 5 nm)"
     assert "no dummy at its right end" in variants(tmp_path, ["dPRSQ"])
 
 
@@ -369,7 +386,7 @@ def test_move_unit_plants_a_centroid_fault(tmp_path, name, row, index):
     subprocess.run([sys.executable, str(FAULTS / "move_unit.py"), str(source), str(target), str(row), str(index)],
                    check=True, capture_output=True, timeout=300)
     line = check_one(target)
-    assert re.fullmatch(rf"{name}: FAIL, centroids of \S+ and \S+ differ by [\d.]+ nm in x \(limit 5 nm\)", line)
+    assert re.fullmatch(rf"{name}: FAIL, centroids of \S+ and \S+ differ by [\d.]+ nm, [\d.]+ in x and 0 in y \(limit 5 nm\)", line)
     assert offsets(line)[0] > 5
 
 
