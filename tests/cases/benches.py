@@ -60,3 +60,10 @@ def clean_run(folder, bench, cells, names):
     assert not re.search(r"^\s*(Error|Warning)", log, re.MULTILINE), log
     assert sorted(figures) == sorted(names), log
     return figures
+
+
+def failed_run(folder, bench, cells):
+    """Run the deck where it must fail: ngspice exits non-zero and no figure is printed."""
+    code, log, figures = run_deck(folder, bench, cells)
+    assert code != 0, log
+    assert figures == {}, log

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from benches import clean_run, run_deck, schematic
+from benches import clean_run, failed_run, schematic
 
 SIZES = ("small", "medium", "large")
 NAMES = [f"ratio_error_{size}_pct" for size in SIZES]
@@ -44,9 +44,7 @@ def test_one_percent_more_width_reads_one_percent(tmp_path, schematics, side, ex
 
 
 def test_missing_cell_prints_no_figure(tmp_path, schematics):
-    code, log, figures = run_deck(tmp_path / "bench", "mirror", schematics["small"] + schematics["large"])
-    assert code != 0, log
-    assert figures == {}, log
+    failed_run(tmp_path / "bench", "mirror", schematics["small"] + schematics["large"])
 
 
 # The medium mirror's output fingers cut off from db: the output reads -100 %,

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from benches import clean_run, run_deck, schematic
+from benches import clean_run, failed_run, run_deck, schematic
 
 SIZES = ("small", "medium", "large")
 FINGERS = {"small": 2, "medium": 4, "large": 8}
@@ -74,9 +74,7 @@ def test_whole_side_shift_reads_exactly(tmp_path, schematics):
 
 
 def test_missing_cell_prints_no_figure(tmp_path, schematics):
-    code, log, figures = run_deck(tmp_path / "bench", "pair", schematics["small"] + schematics["large"])
-    assert code != 0, log
-    assert figures == {}, log
+    failed_run(tmp_path / "bench", "pair", schematics["small"] + schematics["large"])
 
 
 # Side A's drains cut off from da: the currents no longer respond to the input,

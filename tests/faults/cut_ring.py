@@ -9,10 +9,9 @@ that overlap the gap are removed whole rather than left as slivers.
 """
 
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "check"))
-import layout as layout_check  # noqa: E402
+import gds_fault
+from gds_fault import layout_check
 
 GAP = 1000
 MARGIN = 200
@@ -21,8 +20,7 @@ REMOVED = [(6, 0), (19, 0)]
 
 
 def refuse(message):
-    print(f"cut_ring: {message}", file=sys.stderr)
-    sys.exit(1)
+    gds_fault.refuse("cut_ring", message)
 
 
 def main(arguments):
@@ -30,16 +28,8 @@ def main(arguments):
         print("usage: python3 tests/faults/cut_ring.py IN.gds OUT.gds", file=sys.stderr)
         return 2
     source, target = arguments
+    layout, cell = gds_fault.open_cell("cut_ring", source)
     db = layout_check.db
-    if db is None:
-        refuse(f"klayout.db cannot be imported ({layout_check.IMPORT_ERROR})")
-    layout, reason = layout_check.read_gds(source)
-    if layout is None:
-        refuse(f"{source}: {reason}")
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        refuse(f"{source} holds {len(tops)} top cells, one is expected")
-    cell = tops[0]
 
     # the ring's right-hand side, half way up
     ex = layout_check.Extraction(layout, cell)

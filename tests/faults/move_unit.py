@@ -10,18 +10,16 @@ Metal2 tracks stay, so the copy is connected as before but has a wrong pattern.
 """
 
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "check"))
-import layout as layout_check  # noqa: E402
+import gds_fault
+from gds_fault import layout_check
 
 # layers from Metal2 up stay where they are
 FIXED = {layout_check.LAYERS[name][0] for name in layout_check.STACK[layout_check.STACK.index("metal2"):]}
 
 
 def refuse(message):
-    print(f"move_unit: {message}", file=sys.stderr)
-    sys.exit(1)
+    gds_fault.refuse("move_unit", message)
 
 
 def corners(box):
@@ -49,16 +47,8 @@ def main(arguments):
         print("usage: python3 tests/faults/move_unit.py IN.gds OUT.gds ROW INDEX", file=sys.stderr)
         return 2
     source, target, row_index, index = arguments[0], arguments[1], int(arguments[2]), int(arguments[3])
+    layout, cell = gds_fault.open_cell("move_unit", source)
     db = layout_check.db
-    if db is None:
-        refuse(f"klayout.db cannot be imported ({layout_check.IMPORT_ERROR})")
-    layout, reason = layout_check.read_gds(source)
-    if layout is None:
-        refuse(f"{source}: {reason}")
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        refuse(f"{source} holds {len(tops)} top cells, one is expected")
-    cell = tops[0]
 
     # the two units and their groups
     result = layout_check.analyse(layout, cell)
