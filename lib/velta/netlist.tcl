@@ -21,14 +21,17 @@ proc velta::mos_lines {rows nets model size} {
     return $lines
 }
 
-# Nets of one unit of the pair: gate drain source
-proc velta::pair_nets {letter} {
-    switch -- $letter {
-        A {return {ga da s}}
-        B {return {gb db s}}
-        D {return {b b b}}
+# Nets of one unit: gate drain source, a dummy's all on the body
+proc velta::unit_nets {table letter} {
+    dict set table D {b b b}
+    if {![dict exists $table $letter]} {
+        error "velta: unknown unit '$letter'"
     }
-    error "velta: unknown unit '$letter'"
+    return [dict get $table $letter]
+}
+
+proc velta::pair_nets {letter} {
+    return [unit_nets {A {ga da s} B {gb db s}} $letter]
 }
 
 proc velta::pair_ports {} {
@@ -49,14 +52,8 @@ proc velta::netlist_pair {arguments} {
     return "[join $lines \n]\n"
 }
 
-# Nets of one unit of the mirror: gate drain source
 proc velta::mirror_nets {letter} {
-    switch -- $letter {
-        A {return {g da s}}
-        B {return {g db s}}
-        D {return {b b b}}
-    }
-    error "velta: unknown unit '$letter'"
+    return [unit_nets {A {g da s} B {g db s}} $letter]
 }
 
 proc velta::mirror_ports {} {

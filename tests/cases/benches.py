@@ -13,14 +13,21 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 CELL_INCLUDE = re.compile(r"^\.include \S*/velta_\w+\.spice\n", re.MULTILINE)
 
 
-def schematic(folder, cell):
-    """Write the netlister's subcircuit of cells/CELL.params and return its text."""
-    out = folder / f"{cell}.spice"
-    subprocess.run(
-        ["tclsh", str(ROOT / "lib" / "netlist.tcl"), str(ROOT / "cells" / f"{cell}.params"), str(out)],
-        cwd=ROOT, check=True, timeout=120,
-    )
-    return out.read_text()
+SIZES = ("small", "medium", "large")
+
+
+def schematics(folder, family):
+    """Write the netlister's subcircuits of the family's three cells and return their texts by size."""
+    texts = {}
+    for size in SIZES:
+        cell = f"velta_{family}_{size}"
+        out = folder / f"{cell}.spice"
+        subprocess.run(
+            ["tclsh", str(ROOT / "lib" / "netlist.tcl"), str(ROOT / "cells" / f"{cell}.params"), str(out)],
+            cwd=ROOT, check=True, timeout=120,
+        )
+        texts[size] = out.read_text()
+    return texts
 
 
 def run_deck(folder, bench, cells, includes=3):

@@ -4,16 +4,14 @@ import re
 
 import pytest
 
-from benches import clean_run, failed_run, schematic
+from benches import SIZES, clean_run, failed_run, schematics as family_schematics
 
-SIZES = ("small", "medium", "large")
 NAMES = [f"ratio_error_{size}_pct" for size in SIZES]
 
 
 @pytest.fixture(scope="module")
 def schematics(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlists")
-    return {size: schematic(folder, f"velta_mirror_{size}") for size in SIZES}
+    return family_schematics(tmp_path_factory.mktemp("netlists"), "mirror")
 
 
 def multiply(text, side, factor):

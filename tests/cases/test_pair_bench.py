@@ -4,17 +4,15 @@ import re
 
 import pytest
 
-from benches import clean_run, failed_run, run_deck, schematic
+from benches import SIZES, clean_run, failed_run, run_deck, schematics as family_schematics
 
-SIZES = ("small", "medium", "large")
 FINGERS = {"small": 2, "medium": 4, "large": 8}
 NAMES = [f"offset_{size}_mv" for size in SIZES]
 
 
 @pytest.fixture(scope="module")
 def schematics(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlists")
-    return {size: schematic(folder, f"velta_pair_{size}") for size in SIZES}
+    return family_schematics(tmp_path_factory.mktemp("netlists"), "pair")
 
 
 def shift_gates(text, devices, shift):
