@@ -17,10 +17,11 @@ all: gds spice
 gds: $(GDS)
 spice: $(SPICE)
 
-build/gds/%.gds: cells/%.params $(LIB)
+build/gds/%.gds: cells/%.params $(LIB) lib/extblock.py
 	@mkdir -p $(dir $@)
 	$(MAGIC) lib/build.tcl $< $@ > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@
+	$(PYTHON) lib/extblock.py $@
 
 build/spice/%.spice: cells/%.params $(LIB)
 	tclsh lib/netlist.tcl $< $@

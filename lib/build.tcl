@@ -17,7 +17,8 @@ if {![string match *.gds $gds]} {
 if {[catch {
     lassign [velta::record_options $record] family options
     drc off
-    set cell [velta::$family {*}$options]
+    set generator [dict get {pair pair mirror mirror res resarray} $family]
+    set cell [velta::$generator {*}$options]
     select top cell
     file mkdir [file dirname $gds]
     gds write $gds

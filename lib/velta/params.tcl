@@ -178,3 +178,32 @@ proc velta::record_options {path} {
     }
     return [list $family $arguments]
 }
+
+# Resistor array: W and L of each strip, N strips, ratio B:A as 1:R
+proc velta::res_params {arguments} {
+    variable kit_min
+    set given [options resarray $arguments {w l units ratio} {name}]
+    set w [length_nm -w [dict get $given w]]
+    set l [length_nm -l [dict get $given l]]
+    foreach option {w l} {
+        set least [dict get $kit_min rppd $option]
+        if {[set $option] < $least} {
+            error "velta::resarray: -$option [dict get $given $option] um is under the rppd minimum of [expr {$least / 1000.0}] um"
+        }
+    }
+    set units [count -units [dict get $given units]]
+    set ratio [ratio resarray [dict get $given ratio]]
+    set group [expr {1 + $ratio}]
+    if {$units < $group} {
+        error "velta::resarray: -units $units is under $group, one A unit and its $ratio B units"
+    }
+    if {$units % $group != 0} {
+        error "velta::resarray: -units $units is not a multiple of $group; a ratio of 1:$ratio needs 1 + $ratio units for each A unit"
+    }
+    set na [expr {$units / $group}]
+    if {$na % 2 == 1 && $ratio % 2 == 1} {
+        error "velta::resarray: -units $units gives $na A and [expr {$units - $na}] B units, both odd; one count must be even to share one symmetric row"
+    }
+    set name [cell_name resarray $given velta_res]
+    return [dict create name $name w $w l $l units $units ratio $ratio]
+}

@@ -79,3 +79,90 @@ proc velta::symmetric_row {na nb} {
 proc velta::mirror_pattern {fingers ratio} {
     return [list [concat D [symmetric_row $fingers [expr {$fingers * $ratio}]] D]]
 }
+
+# Resistor array: units strips of A and B at ratio B:A of 1:ratio in one
+# symmetric row between two dummies
+proc velta::res_pattern {units ratio} {
+    set na [expr {$units / (1 + $ratio)}]
+    if {$na < 1 || $na * (1 + $ratio) != $units} {
+        error "velta: $units units cannot be split 1:$ratio"
+    }
+    return [list [concat D [symmetric_row $na [expr {$units - $na}]] D]]
+}
+
+# Track order above and below a resistor row, nearest the row first.
+# A strap's length grows with its track's distance from the row, so the
+# tracks are ordered until A and B have the same mean strap length per unit:
+# the best single swap of two tracks is taken while it helps, and when none
+# does, the best pair of swaps. Starts from the order of first appearance.
+proc velta::res_track_order {row nets body} {
+    set order [dict create top {} bottom {}]
+    foreach unit $nets {
+        lassign $unit top bottom
+        foreach side {top bottom} net [list $top $bottom] {
+            if {$net ne $body && $net ni [dict get $order $side]} {
+                dict lappend order $side $net
+            }
+        }
+    }
+    set best [res_strap_balance $row $nets $order]
+    while {$best != 0} {
+        set next [res_best_swap $row $nets $order $best]
+        if {$next eq ""} {
+            set limit $best
+            foreach candidate [res_swaps $order] {
+                set found [res_best_swap $row $nets $candidate $limit]
+                if {$found ne ""} {
+                    set next $found
+                    set limit [lindex $found 0]
+                }
+            }
+        }
+        if {$next eq ""} break
+        lassign $next best order
+    }
+    return $order
+}
+
+# |nB sum(A levels) - nA sum(B levels)| over both straps of every unit
+proc velta::res_strap_balance {row nets order} {
+    set sum [dict create A 0 B 0]
+    set count [dict create A 0 B 0]
+    foreach letter $row unit $nets {
+        if {$letter ni {A B}} continue
+        lassign $unit top bottom
+        dict incr sum $letter [expr {[lsearch -exact [dict get $order top] $top] + [lsearch -exact [dict get $order bottom] $bottom]}]
+        dict incr count $letter
+    }
+    return [expr {abs([dict get $count B] * [dict get $sum A] - [dict get $count A] * [dict get $sum B])}]
+}
+
+# Every order one swap of two tracks away
+proc velta::res_swaps {order} {
+    set result {}
+    foreach side {top bottom} {
+        set list [dict get $order $side]
+        for {set i 0} {$i < [llength $list]} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < [llength $list]} {incr j} {
+                set swapped $list
+                lset swapped $i [lindex $list $j]
+                lset swapped $j [lindex $list $i]
+                lappend result [dict replace $order $side $swapped]
+            }
+        }
+    }
+    return $result
+}
+
+# The swap that lowers the balance most below limit, as {balance order}, or ""
+proc velta::res_best_swap {row nets order limit} {
+    set found ""
+    foreach candidate [res_swaps $order] {
+        set balance [res_strap_balance $row $nets $candidate]
+        if {$balance < $limit} {
+            set limit $balance
+            set found [list $balance $candidate]
+        }
+    }
+    return $found
+}

@@ -2,7 +2,7 @@
 
 namespace eval velta {
     variable here [file dirname [file normalize [info script]]]
-    variable kit_min {nmos {w 150 l 130} pmos {w 150 l 130}}
+    variable kit_min {nmos {w 150 l 130} pmos {w 150 l 130} rppd {w 500 l 500}}
     variable model {nmos sg13_lv_nmos pmos sg13_lv_pmos}
 }
 
@@ -15,6 +15,7 @@ if {[info commands ::box] ne "" && [info commands ::paint] ne ""} {
     source [file join $velta::here draw.tcl]
     source [file join $velta::here pair.tcl]
     source [file join $velta::here mirror.tcl]
+    source [file join $velta::here resarray.tcl]
 }
 
 package provide velta 0.1

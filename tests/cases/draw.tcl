@@ -38,6 +38,31 @@ foreach {name options} {
 
 check "bad parameters stop drawing" [catch {velta::pair -name bad -w 1 -l 0.5 -fingers 3 -type nmos}] "odd fingers drew"
 
+# resistor arrays
+foreach {name options} {
+    res_minimum {-w 0.5 -l 0.5 -units 4 -ratio 1:1}
+    res_wide_short {-w 2 -l 1 -units 6 -ratio 1:2}
+    res_long_row {-w 0.75 -l 3 -units 12 -ratio 1:5}
+    res_half_grid {-w 0.505 -l 2.005 -units 3 -ratio 1:2}
+} {
+    velta::resarray -name $name {*}$options
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set why [drc listall why]
+    drc off
+    check "$name drc" [expr {$why eq ""}] $why
+    set ports {}
+    for {set index [port first]} {$index ne "" && $index >= 0} {set index [port $index next]} {
+        lappend ports [port $index name]
+        if {[llength $ports] > 20} break
+    }
+    check "$name ports" [expr {$ports eq {a1 a2 b1 b2 sub}}] $ports
+}
+
+check "bad resistor parameters stop drawing" [catch {velta::resarray -name bad -w 1 -l 10 -units 6 -ratio 1:1}] "odd A and B drew"
+
 puts "magic: $passed passed, $failed failed"
 if {$failed > 0} {
     exit 1
