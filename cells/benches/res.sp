@@ -45,7 +45,7 @@ let ratio_small = 1
 let ratio_medium = 1
 let ratio_large = 3
 
-* 10 uA, about 22, 27 and 53 mV per unit at typical
+* 10 uA, about 22, 26 and 52 mV per unit at typical
 let iforced = 10u
 foreach cell small medium large
   alter ia_$cell dc = iforced
