@@ -59,19 +59,7 @@ foreach {name options} {
     res_half_grid {-w 0.505 -l 2.005 -units 3 -ratio 1:2}
 } {
     velta::resarray -name $name {*}$options
-    select top cell
-    drc on
-    drc check
-    drc catchup
-    set why [drc listall why]
-    drc off
-    check "$name drc" [expr {$why eq ""}] $why
-    set ports {}
-    for {set index [port first]} {$index ne "" && $index >= 0} {set index [port $index next]} {
-        lappend ports [port $index name]
-        if {[llength $ports] > 20} break
-    }
-    check "$name ports" [expr {$ports eq {a1 a2 b1 b2 sub}}] $ports
+    check_cell $name {a1 a2 b1 b2 sub}
 }
 
 check "bad resistor parameters stop drawing" [catch {velta::resarray -name bad -w 1 -l 10 -units 6 -ratio 1:1}] "odd A and B drew"

@@ -1,36 +1,17 @@
 """Hand checks of the res bench with known series resistors on the schematic cells."""
 
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[2]
-DECK = ROOT / "cells" / "benches" / "res.sp"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+from benches import SIZES, clean_run, failed_run, run_deck, schematics as family_schematics
 
-SIZES = ("small", "medium", "large")
-FIGURE = re.compile(r"^(ratio_error_\w+_pct) = (\S+)\s*$", re.MULTILINE)
-CELL_INCLUDE = re.compile(r"^\.include \S*/velta_res_\w+\.spice\n", re.MULTILINE)
+NAMES = [f"ratio_error_{size}_pct" for size in SIZES]
 
 
 @pytest.fixture(scope="module")
 def schematics(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlists")
-    texts = {}
-    for size in SIZES:
-        name = f"velta_res_{size}"
-        out = folder / f"{name}.spice"
-        subprocess.run(
-            ["tclsh", str(ROOT / "lib" / "netlist.tcl"), str(ROOT / "cells" / f"{name}.params"), str(out)],
-            cwd=ROOT, check=True, timeout=120,
-        )
-        texts[size] = out.read_text()
-    return texts
+    return family_schematics(tmp_path_factory.mktemp("netlists"), "res")
 
 
 def add_series(text, device, ohms):
@@ -42,42 +23,8 @@ def add_series(text, device, ohms):
     return changed.replace(".ends", f"Rextra_{device} {device}_extra {net} {ohms!r}\n.ends")
 
 
-def run_bench(folder, cells):
-    """Run a copy of the product deck on `cells` and return (exit code, log, figures)."""
-    folder.mkdir()
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "cells.spice").write_text(cells)
-
-    # cell includes swapped for ours, and the supply that signoff would give
-    deck, count = CELL_INCLUDE.subn("", DECK.read_text())
-    assert count == 3, "the deck's three cell includes were not found"
-    title, rest = deck.split("\n", 1)
-    (folder / "res.sp").write_text(f"{title}\n.param vdd=1.2\n.include cells.spice\n{rest}")
-
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        ["ngspice", "-b", "res.sp"], cwd=folder, env=env,
-        capture_output=True, text=True, timeout=600,
-    )
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    figures = {}
-    for name, value in FIGURE.findall(log):
-        assert name not in figures, f"{name} printed twice"
-        figures[name] = float(value)
-    return result.returncode, log, figures
-
-
-def clean_figures(folder, cells):
-    code, log, figures = run_bench(folder, cells)
-    assert code == 0, log
-    assert not re.search(r"^\s*(Error|Warning)", log, re.MULTILINE), log
-    assert sorted(figures) == sorted(f"ratio_error_{size}_pct" for size in SIZES), log
-    return figures
-
-
 def test_schematic_arrays_read_zero(tmp_path, schematics):
-    figures = clean_figures(tmp_path / "bench", "".join(schematics.values()))
+    figures = clean_run(tmp_path / "bench", "res", "".join(schematics.values()), NAMES)
     for value in figures.values():
         assert abs(value) < 1e-4
 
@@ -96,7 +43,7 @@ def test_schematic_arrays_read_zero(tmp_path, schematics):
 ])
 def test_one_percent_in_one_unit(tmp_path, schematics, size, device, unit_ohms, expected_pct):
     cells = {**schematics, size: add_series(schematics[size], device, 0.01 * unit_ohms)}
-    figures = clean_figures(tmp_path / "bench", "".join(cells.values()))
+    figures = clean_run(tmp_path / "bench", "res", "".join(cells.values()), NAMES)
     assert figures[f"ratio_error_{size}_pct"] == pytest.approx(expected_pct, abs=2e-4)
     for other in SIZES:
         if other != size:
@@ -104,9 +51,7 @@ def test_one_percent_in_one_unit(tmp_path, schematics, size, device, unit_ohms, 
 
 
 def test_missing_cell_prints_no_figure(tmp_path, schematics):
-    code, log, figures = run_bench(tmp_path / "bench", schematics["small"] + schematics["large"])
-    assert code != 0, log
-    assert figures == {}, log
+    failed_run(tmp_path / "bench", "res", schematics["small"] + schematics["large"])
 
 
 # A's second strip cut off from a2: the small array's A string carries no
@@ -114,6 +59,6 @@ def test_missing_cell_prints_no_figure(tmp_path, schematics):
 def test_open_resistor_prints_no_figure(tmp_path, schematics):
     opened = re.sub(r"^XRA2 a2 ", "XRA2 open_XRA2 ", schematics["small"], flags=re.MULTILINE)
     assert opened != schematics["small"]
-    code, log, figures = run_bench(tmp_path / "bench", opened + schematics["medium"] + schematics["large"])
+    code, log, figures = run_deck(tmp_path / "bench", "res", opened + schematics["medium"] + schematics["large"])
     assert "ratio_error_small_pct" not in figures, log
     assert sorted(figures) == ["ratio_error_large_pct", "ratio_error_medium_pct"], log
