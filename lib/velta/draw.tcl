@@ -79,7 +79,8 @@ proc velta::draw::finger {type x0 y0 w l} {
     }
 
     # poly end cap below, contact pad above
-    set xg [expr {$x0 + $l / 2}]
+    # gate contact on the 5 nm grid even where L is an odd multiple of 5 nm
+    set xg [expr {$x0 + $l / 10 * 5}]
     rect poly $x0 [expr {$y0 - $poly_end}] $x1 $y0
     set pad_y0 [expr {$y1 + $pad_gap}]
     set pad_y1 [expr {$pad_y0 + $pad}]
