@@ -153,8 +153,8 @@ proc velta::draw::mos_rows {type w l rows body} {
     foreach row $rows {
         set sources [lmap unit $row {lindex $unit 2}]
         set drains [lmap unit $row {lindex $unit 1}]
-        set lower [track_order [concat $sources $drains] $body]
-        set upper [track_order [lmap unit $row {lindex $unit 0}] $body]
+        set lower [shielded [track_order [concat $sources $drains] $body] $row $body]
+        set upper [shielded [track_order [lmap unit $row {lindex $unit 0}] $body] $row $body]
 
         # source and drain tracks, nearest the row first
         set level [dict create]
@@ -181,6 +181,10 @@ proc velta::draw::mos_rows {type w l rows body} {
             foreach {net x from level_dict} [list $s $xs [expr {$y0 + $w - 20}] $level \
                                                  $d $xd [expr {$y0 + $w - 20}] $level \
                                                  $g $xg $pad_top $gate_level] {
+                # dummies strap onto the body track next to the row
+                if {$net eq $body} {
+                    set net [shield $body]
+                }
                 set yt [dict get $level_dict $net]
                 set reach [expr {$yt < $from ? $yt - 145 : $yt + 145}]
                 rect m1 [expr {$x - $stub / 2}] $from [expr {$x + $stub / 2}] $reach
@@ -204,13 +208,49 @@ proc velta::draw::mos_rows {type w l rows body} {
                 top [expr {$y - 2 * $track_pitch + $half}]]
 }
 
+# Signal tracks between two body tracks, with the net that every matched
+# unit shares in the middle and the others split to either side of it, so that
+# the tracks of A and B have the same kind of neighbours.
+proc velta::draw::shielded {order row body} {
+    set matched [lsearch -all -inline -not -exact $row [list $body $body $body]]
+    set shared {}
+    set sides {}
+    foreach net $order {
+        if {$net eq $body} {
+            continue
+        }
+        set everywhere 1
+        foreach unit $matched {
+            if {$net ni $unit} {
+                set everywhere 0
+            }
+        }
+        if {$everywhere} {
+            lappend shared $net
+        } else {
+            lappend sides $net
+        }
+    }
+    set half [expr {([llength $sides] + 1) / 2}]
+    return [concat [list [shield $body]] [lrange $sides 0 $half-1] $shared [lrange $sides $half end] [list $body]]
+}
+
+# The key of the body track next to a row
+proc velta::draw::shield {body} {
+    return "$body shield"
+}
+
+proc velta::draw::is_body {net body} {
+    return [expr {$net eq $body || $net eq [shield $body]}]
+}
+
 # One jumper column for each net with tracks in several rows, leftwards
 proc velta::draw::jumper_columns {tracks body left} {
     variable jumper_pitch
     set jumpers [dict create]
     set x [expr {$left - 700}]
     dict for {net levels} $tracks {
-        if {$net ne $body && [llength $levels] > 1} {
+        if {![is_body $net $body] && [llength $levels] > 1} {
             dict set jumpers $net $x
             set x [expr {$x - $jumper_pitch}]
         }
@@ -246,7 +286,7 @@ proc velta::draw::draw_tracks {placed jumpers box body} {
     set spans [dict get $placed spans]
     dict for {net levels} [dict get $placed tracks] {
         foreach yt $levels {
-            foreach v [dict get $vias $net] {
+            foreach v [expr {[dict exists $vias $net] ? [dict get $vias $net] : {}}] {
                 lassign $v x yv
                 if {$yv == $yt} {
                     via1 $x $yt
@@ -255,7 +295,7 @@ proc velta::draw::draw_tracks {placed jumpers box body} {
             lassign [dict get $spans $yt] x_first x_last
             set x_min [expr {$x_first - 250}]
             set x_max [expr {$x_last + 250}]
-            if {$net eq $body} {
+            if {[is_body $net $body]} {
                 set x_min [expr {$ring_left - $half}]
                 set x_max [expr {$ring_right + $half}]
                 via1 $ring_left $yt
