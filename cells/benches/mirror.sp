@@ -37,11 +37,22 @@ op
 let ratio_small = 1
 let ratio_medium = 2
 let ratio_large = 4
+
+* The ideal input source would pull the reference drain past a rail where no
+* real source could, so a figure is printed only with 0.15 V left for it.
+let headroom_small = v(vdd) - v(da_small)
+let headroom_medium = v(vdd) - v(da_medium)
+let headroom_large = v(da_large)
 foreach cell small medium large
   let diode = v(da_$cell)
-  echo "$cell: reference drain and gate at $&diode V"
-  let ratio_error_{$cell}_pct = 100 * (i(vout_$cell) / (ratio_$cell * i(vin_$cell)) - 1)
-  print ratio_error_{$cell}_pct
+  let room = headroom_$cell
+  echo "$cell: reference drain and gate at $&diode V, $&room V left for the input source"
+  if room ge 0.15
+    let ratio_error_{$cell}_pct = 100 * (i(vout_$cell) / (ratio_$cell * i(vin_$cell)) - 1)
+    print ratio_error_{$cell}_pct
+  else
+    echo "$cell: under 0.15 V left for the input source, no figure"
+  end
 end
 .endc
 .end

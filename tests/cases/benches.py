@@ -30,11 +30,12 @@ def schematics(folder, family):
     return texts
 
 
-def run_deck(folder, bench, cells, includes=3):
+def run_deck(folder, bench, cells, includes=3, **params):
     """Run a copy of cells/benches/BENCH.sp on `cells` and return (exit code, log, figures).
 
-    The deck's own cell includes are swapped for `cells`, and the supply that
-    signoff would give is set to 1.2 V.
+    The deck's own cell includes are swapped for `cells`, the supply that
+    signoff would give is set to 1.2 V, and each of `params` replaces the
+    value of the deck's own .param line of that name.
     """
     folder.mkdir()
     shutil.copy(SPICEINIT, folder / ".spiceinit")
@@ -43,6 +44,9 @@ def run_deck(folder, bench, cells, includes=3):
     deck = (ROOT / "cells" / "benches" / f"{bench}.sp").read_text()
     deck, count = CELL_INCLUDE.subn("", deck)
     assert count == includes, f"expected {includes} cell includes in the {bench} deck, found {count}"
+    for name, value in params.items():
+        deck, count = re.subn(rf"^\.param {name} = .*$", f".param {name} = {value}", deck, flags=re.MULTILINE)
+        assert count == 1, f"the {bench} deck has no .param {name}"
     title, rest = deck.split("\n", 1)
     (folder / f"{bench}.sp").write_text(f"{title}\n.param vdd=1.2\n.include cells.spice\n{rest}")
 

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from benches import SIZES, clean_run, failed_run, schematics as family_schematics
+from benches import SIZES, clean_run, failed_run, run_deck, schematics as family_schematics
 
 NAMES = [f"ratio_error_{size}_pct" for size in SIZES]
 
@@ -54,3 +54,14 @@ def test_open_output_reads_minus_hundred(tmp_path, schematics):
     assert figures["ratio_error_medium_pct"] == pytest.approx(-100, abs=0.01)
     assert abs(figures["ratio_error_small_pct"]) < 0.01
     assert abs(figures["ratio_error_large_pct"]) < 0.01
+
+
+# 150 uA into the large PMOS mirror would need its reference drain below
+# 0.15 V at typical, so its figure is left out while the NMOS mirrors,
+# whose references sit near 0.5 V, still print.
+def test_reference_without_headroom_prints_no_figure(tmp_path, schematics):
+    cells = "".join(schematics.values())
+    code, log, figures = run_deck(tmp_path / "bench", "mirror", cells, iin="150u")
+    assert code == 0, log
+    assert "large: under 0.15 V left for the input source, no figure" in log
+    assert "ratio_error_large_pct" not in figures, log

@@ -49,8 +49,10 @@ of the same commit.
 The limit is 1 %. On the netlister's schematic cells, run through the
 bench test's runner at the same commit, the deck reads -0.0001, -0.0001 and
 -0.0016 % at typical, so most of the residue on the small and medium mirrors
-comes from the extracted wiring. We have not traced the large mirror's
-schematic residue of 1.3 nA in 80 uA. The reference drain sat between 0.39
+comes from the extracted wiring. The large mirror's schematic residue of
+1.3 nA in 80 uA is gate current. The ten PMOS gates draw 0.33 nA from the
+diode node at typical, so A carries that much less than the forced 20 uA
+(probe R4-10 of the design review). The reference drain sat between 0.39
 and 0.55 V for the NMOS mirrors and between 0.18 and 0.57 V for the PMOS
 mirror over the three corners, the lowest at slow, where the PMOS mirror
 needs 0.90 V of source-gate voltage at 1.08 V.
@@ -77,5 +79,16 @@ the three corners and was caught by its row.
 The reference finger count must be even, so that A can be split evenly
 about the centre. R is a whole number from 1 up. W must be at least 0.3 um
 per finger. The mirror ratio holds at equal drain voltages. At unequal drain
-voltages the output conductance of the devices adds its own error, which the
-bench does not measure.
+voltages the output conductance adds its own error. A probe of the design
+review (R4-8) held the output drain away from the reference drain on the
+extracted cells at typical and 20 uA:
+
+| cell | db 0.1 V below da | db 0.1 V above da | db 0.3 V above da |
+|---|---|---|---|
+| `velta_mirror_small` | -2.83 % | +2.53 % | +6.97 % |
+| `velta_mirror_medium` | -4.02 % | +3.65 % | +10.08 % |
+| `velta_mirror_large` | -0.28 % | +0.23 % | +0.58 % |
+
+The NMOS mirrors at L 1 um reach 1 % at 30 to 40 mV of drain difference, so
+a mirror that must hold 1 % over a swing needs a cascode or a longer L. The
+PMOS mirror at L 2 um stays under 0.6 % at 0.3 V.
