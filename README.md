@@ -16,10 +16,12 @@ parameters, never from the layout.
 
 ## Status
 
-The pair and mirror families are built: `velta_pair_small`, `_medium` and
-`_large`, and `velta_mirror_small`, `_medium` and `_large`. The res and cap
-families and the modulator are not built yet. Everything that is not built
-or not met stands in `signoff/pending`, which `make check` prints.
+The pair, mirror and res families are built and pass signoff's drc, lvs, pex
+and their rows at three corners: `velta_pair_small`, `_medium`, `_large`,
+`velta_mirror_small`, `_medium`, `_large` and `velta_res_small`, `_medium`,
+`_large`. The layout check passes all of them. The cap family and the
+modulator are not built yet. Everything that is not built or not met stands
+in `signoff/pending`, which `make check` prints.
 
 ## Tools
 
@@ -31,7 +33,7 @@ or not met stands in `signoff/pending`, which `make check` prints.
 | ngspice | 45 | benches |
 | Verilator | 5.046 | the CIC decimator through `d_cosim` |
 | OpenVAF | OpenVAF-reloaded | the Verilog-A handover model |
-| Python 3 | 3.11, with numpy, scipy and pytest | models, spectra, tests |
+| Python 3 | 3.11, with numpy, scipy, pytest and the klayout module 0.30.12 | models, spectra, tests, the layout check, the EXTBlock step |
 | Tcl | 8.6 with tcltest | generator tests |
 | IHP SG13G2 kit | 0.3.0 under `$PDK_ROOT` (default `/opt/pdk`) | devices, rules, models |
 | `signoff` | 1.6c | the project's sign-off |
@@ -125,12 +127,50 @@ Cell records whose names end in `_minimum` or `_two_rows` are variants that
 no row of the specification names. They are built and judged by signoff's
 drc, lvs and pex so that PMOS and minimum sizes stay covered.
 
+## The resistor array
+
+`velta::resarray -w W -l L -units N -ratio 1:R` draws N `rppd` strips of W by
+L um in one mirror-symmetric row between two dummy strips. A takes N/(1+R)
+strips and B the rest, each a series string, so that B is R times A. Both
+counts cannot be odd. The Makefile adds EXTBlock over the strips after Magic
+(`lib/extblock.py`), which the kit's DRC and LVS need.
+
+| port | meaning |
+|---|---|
+| `a1`, `a2` | ends of A |
+| `b1`, `b2` | ends of B |
+| `sub` | the guard ring and both ends of each dummy; it taps the substrate, so it must be the ground |
+
+| cell | W | L | units | ratio |
+|---|---|---|---|---|
+| `velta_res_small` | 0.5 um | 4 um | 4 | 1:1 |
+| `velta_res_medium` | 1 um | 10 um | 8 | 1:1 |
+| `velta_res_large` | 1 um | 20 um | 8 | 1:3 |
+
+The res bench (`cells/benches/res.sp`) prints each cell's ratio error,
+R_B / (R R_A) - 1 in %, at 10 uA through each string, on the extracted
+netlist.
+
+## The layout check
+
+`python3 check/layout.py CELL.gds ...` (`make layout`, part of `make check`)
+prints one line per cell and exits 1 when a cell fails. It finds the units
+from the layers (gates as Activ under GatPoly, `rppd` bodies) and sorts them
+into A, B and dummies by tracing their terminals through the drawn metal to
+the labelled ports, so it reads nothing from the generator. A cell fails when
+the centroids of A and B lie more than 5 nm apart, when a row lacks a dummy
+at either end, or when the tap ring is not one closed loop around every
+unit.
+
+    velta_pair_small: pass, centroids of da/ga and db/gb differ by 0 nm, 0 in x and 0 in y, 6 units in 1 row, ring closed
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `lib/` | Tcl package `velta`, the Magic build script and the netlister |
+| `lib/` | Tcl package `velta`, the Magic build script, the netlister and the EXTBlock step |
 | `cells/` | parameter records of the acceptance cells, and their benches |
 | `signoff/` | sign-off configurations, the locked specification, the open list |
-| `tests/` | `cases/` tests, `faults/` planted bugs |
+| `check/` | the layout check |
+| `tests/` | `cases/` tests, `faults/` planted bugs and the build steps that damage a built GDS |
 | `doc/` | design notes and the design review |
