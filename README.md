@@ -28,7 +28,7 @@ in `signoff/pending`, which `make check` prints.
 | tool | version used here | job |
 |---|---|---|
 | Magic | 8.3.629 | layout generators, extraction for LVS |
-| KLayout | 0.30.8, with the kit's DRC and LVS decks | DRC, the layout check |
+| KLayout | 0.30.8, with the kit's DRC and LVS decks | DRC through signoff |
 | Netgen | 1.5.321 | LVS |
 | ngspice | 45 | benches |
 | Verilator | 5.046 | the CIC decimator through `d_cosim` |

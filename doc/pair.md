@@ -12,16 +12,19 @@ of 6 fingers per side have A at both ends of their one row. A dummy finger
 closes each end of every row, and its gate, source and drain are all tied to
 the guard ring.
 
-Each row has its Metal2 tracks beside it: the common source `s` nearest the
-row, then `da`, `db` and a body track below, and `ga`, `gb` and a body track
-above. Every finger drops a Metal1 strap onto its own track with one via,
-and every track spans the whole row, so that the nets of a row see tracks of
-the same length and a finger could change places with its neighbour without
-new wiring.
-The `s` label sits in the middle of the source vias, so that the outer and
-inner fingers see nearly the same wiring resistance. With two rows, each net
-has one track per row, and the tracks are joined by Metal1 jumpers left of
-the array. The body tracks end on the ring.
+Each row has its Metal2 tracks beside it. Below the row, nearest it first,
+lie a body track, `da`, the common source `s`, `db` and a second body track.
+Above it lie a body track, `ga`, `gb` and a second body track. So every drain
+and gate track has one body track and one signal track beside it, and the
+two sides of the pair see the same kind of neighbours. Every finger drops a
+Metal1 strap onto its own track with one via, and the dummies strap onto the
+body track next to the row. Every track spans the whole row, so that the
+nets of a row see tracks of the same length and a finger could change places
+with its neighbour without new wiring. The `s` label sits in the middle of
+the source vias, so that the outer and inner fingers see nearly the same
+wiring resistance. With two rows, each net has one track per row, and the
+tracks are joined by Metal1 jumpers left of the array. The body tracks end
+on the ring.
 
 ## Figures
 
