@@ -13,7 +13,8 @@ closes each end of every row, and its gate, source and drain are all tied to
 the guard ring.
 
 Each row has its Metal2 tracks beside it. Below the row, nearest it first,
-lie a body track, `da`, the common source `s`, `db` and a second body track.
+lie a body track, `da`, the common source `s`, `db` and a second body track
+(the second row of a two-row pair has `da` and `db` the other way round).
 Above it lie a body track, `ga`, `gb` and a second body track. So every drain
 and gate track has one body track and one signal track beside it, and the
 two sides of the pair see the same kind of neighbours. Every finger drops a
