@@ -3,7 +3,7 @@
 
 import math
 import sys
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
@@ -28,6 +28,8 @@ LAYERS = {
 STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4",
          "metal5", "topvia1", "topmetal1"]
 LABELS = {(8, 25): "metal1", (10, 25): "metal2"}
+SIDES = {"x": ("left", "right"), "y": ("bottom", "top")}
+ACROSS = {"x": "y", "y": "x"}
 
 
 @dataclass
@@ -37,10 +39,20 @@ class Unit:
     terminals: list
     problem: str = ""
     group: str = None
+    # axis of the current, and the nets at its low and high ends
+    direction: str = None
+    ends: tuple = ()
 
     @property
     def box(self):
         return self.polygon.bbox()
+
+    @property
+    def row_axis(self):
+        # MOS fingers are placed along their channel, rppd strips side by side
+        if self.direction is None or self.kind != "rppd":
+            return self.direction
+        return ACROSS[self.direction]
 
     def centre(self):
         box = self.box
@@ -52,12 +64,25 @@ class Analysis:
     dbu: Fraction
     units: list = field(default_factory=list)
     rows: list = field(default_factory=list)
+    axis: str = "x"
     groups: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
 
+    def at(self, box):
+        x, y = Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2)
+        return f"({um(x * self.dbu)}, {um(y * self.dbu)}) um"
+
     def where(self, unit):
-        x, y = unit.centre()
-        return f"unit at ({um(x * self.dbu)}, {um(y * self.dbu)}) um"
+        return f"unit at {self.at(unit.box)}"
+
+
+def span(box, axis):
+    return (box.left, box.right) if axis == "x" else (box.bottom, box.top)
+
+
+def usual(values):
+    """The most common value, the first one seen among equals."""
+    return Counter(values).most_common(1)[0][0]
 
 
 def um(value):
@@ -133,11 +158,11 @@ def mos_units(ex):
     units = []
     for gate in ex.gates.each():
         sides = list(ex.diff_pieces.interacting(db.Region(gate)).each())
-        terminals = [ex.net(ex.poly, inner_point(gate))]
-        terminals += [ex.net(ex.diff, inner_point(side)) for side in sides]
+        nets = [ex.net(ex.diff, inner_point(side)) for side in sides]
         kind = "nmos" if ex.layer["nwell"].interacting(db.Region(gate)).is_empty() else "pmos"
-        problem = "" if len(sides) == 2 else f"has {len(sides)} source/drain regions"
-        units.append(Unit(kind, gate, terminals, problem))
+        unit = Unit(kind, gate, [ex.net(ex.poly, inner_point(gate))] + nets)
+        place_ends(unit, sides, nets, "source/drain regions")
+        units.append(unit)
     return units
 
 
@@ -145,10 +170,29 @@ def rppd_units(ex):
     units = []
     for body in ex.bodies.each():
         ends = list(ex.poly_pieces.interacting(db.Region(body)).each())
-        terminals = [ex.net(ex.poly, inner_point(end)) for end in ends]
-        problem = "" if len(ends) == 2 else f"has {len(ends)} poly ends"
-        units.append(Unit("rppd", body, terminals, problem))
+        unit = Unit("rppd", body, [ex.net(ex.poly, inner_point(end)) for end in ends])
+        place_ends(unit, ends, unit.terminals, "poly ends")
+        units.append(unit)
     return units
+
+
+def place_ends(unit, pieces, nets, name):
+    """Sets the unit's direction and its nets from the low end to the high end, or its problem."""
+    if len(pieces) != 2:
+        unit.problem = f"has {len(pieces)} {name}"
+        return
+    box = unit.box
+    sides = []
+    for piece in pieces:
+        other = piece.bbox()
+        sides.append("left" if other.right <= box.left else "right" if other.left >= box.right else
+                     "bottom" if other.top <= box.bottom else "top" if other.bottom >= box.top else "")
+    for axis, pair in SIDES.items():
+        if sorted(sides) == list(pair):
+            unit.direction = axis
+            unit.ends = tuple(net for _, net in sorted(zip(sides, nets), key=lambda item: item[0]))
+            return
+    unit.problem = f"has its {name} on sides that are not opposite"
 
 
 FINDERS = (mos_units, rppd_units)
@@ -160,17 +204,21 @@ def find_ring(ex):
 
 
 def port_labels(layout, cell, ex, problems):
+    """Port names by net, or None where neither text layer holds a label."""
     names = defaultdict(set)
+    texts = []
     for (number, datatype), metal in LABELS.items():
         index = layout.find_layer(number, datatype)
-        if index is None:
-            continue
-        for text in db.Texts(cell.begin_shapes_rec(index)).each():
-            net = ex.net(ex.layer[metal], db.Point(text.x, text.y))
-            if net is None:
-                problems.append(f"label {text.string} is not on {metal.capitalize()}")
-            else:
-                names[net].add(text.string)
+        if index is not None:
+            texts += [(text, metal) for text in db.Texts(cell.begin_shapes_rec(index)).each()]
+    if not texts:
+        return None
+    for text, metal in texts:
+        net = ex.net(ex.layer[metal], db.Point(text.x, text.y))
+        if net is None:
+            problems.append(f"label {text.string} is not on {metal.capitalize()}")
+        else:
+            names[net].add(text.string)
     for labels in names.values():
         if len(labels) > 1:
             problems.append(f"ports {' and '.join(sorted(labels))} are shorted")
@@ -185,7 +233,8 @@ def analyse(layout, cell):
     ex = Extraction(layout, cell)
     result = Analysis(ex.dbu)
     problems = result.problems
-    result.units = units = [unit for finder in FINDERS for unit in finder(ex)]
+    units = [unit for finder in FINDERS for unit in finder(ex)]
+    result.units = units = sorted(units, key=lambda unit: (unit.box.bottom, unit.box.left))
     ring = find_ring(ex)
     if not units:
         problems.append("no units found (no gate region or resistor body)")
@@ -197,8 +246,13 @@ def analyse(layout, cell):
         if unit.problem:
             problems.append(f"{result.where(unit)} {unit.problem}")
 
-    # nets joined through the bodies of resistor units that are not dummies
     labels = port_labels(layout, cell, ex, problems)
+    if labels is None:
+        layers = ", ".join(f"{number}/{datatype}" for number, datatype in LABELS)
+        problems.append(f"no port labels on Metal1 or Metal2 text layers {layers}")
+        return result
+
+    # nets joined through the bodies of resistor units that are not dummies
     ring_nets = {ex.net(ex.diff, inner_point(piece)) for piece in ring.each()}
     parent = {}
 
@@ -248,15 +302,14 @@ def analyse(layout, cell):
                 verb = "forms" if single else "form"
                 problems.append(f"{places} {verb} a third group ({' '.join(sorted(key))})")
 
-    # rows, bottom to top, each left to right
-    rows = defaultdict(list)
-    for unit in units:
-        rows[unit.box.bottom, unit.box.top].append(unit)
-    result.rows = [sorted(rows[key], key=lambda unit: unit.box.left + unit.box.right) for key in sorted(rows)]
-    for index, row in enumerate(result.rows):
-        for end, unit in (("left", row[0]), ("right", row[-1])):
-            if unit.group != "dummy":
-                problems.append(f"row {index} has no dummy at its {end} end ({result.where(unit)})")
+    def label(net):
+        return "/".join(sorted(reached[root(net)]))
+
+    check_turns(result, label)
+
+    # a unit outside the ring is reported there, and left out of the rows
+    guard, hole, ring_problems = guard_ring(ring, result)
+    check_rows(result, [unit for unit in units if hole is None or inside(unit.polygon, hole)])
 
     # matched units are drawn alike
     for kind in sorted({unit.kind for unit in units}):
@@ -269,24 +322,123 @@ def analyse(layout, cell):
         if unit.polygon.area() != unit.box.area():
             problems.append(f"{result.where(unit)} is not a rectangle")
 
-    check_ring(ex, ring, result)
+    problems += ring_problems
+    check_ring_type(ex, guard, result)
     return result
 
 
-def check_ring(ex, ring, result):
+def check_turns(result, label):
+    """Units of one kind run the same way, and matched MOS units hold their nets on the same sides."""
     problems = result.problems
+    directions = {}
+    for kind in sorted({unit.kind for unit in result.units}):
+        units = [unit for unit in result.units if unit.kind == kind and unit.direction]
+        directions[kind] = usual(unit.direction for unit in units) if units else None
+        for unit in units:
+            if unit.direction != directions[kind]:
+                problems.append(f"{result.where(unit)} is turned 90 degrees against the other {kind} units")
+
+    # the net both groups share on one side, then each group alike; a tie goes to the first group
+    names = sorted(result.groups)
+    matched = [unit for name in names for unit in result.groups[name]
+               if unit.kind != "rppd" and unit.direction and unit.direction == directions[unit.kind]]
+    held = [set().union(*(unit.ends for unit in matched if unit.group == name)) for name in names]
+    mirrored = set()
+    for net in sorted(set.intersection(*held)) if held else []:
+        holders = [unit for unit in matched if net in unit.ends]
+        side = usual(unit.ends.index(net) for unit in holders)
+        for unit in holders:
+            if unit.ends.index(net) != side and id(unit) not in mirrored:
+                sides = SIDES[unit.direction]
+                problems.append(f"{result.where(unit)} holds {label(net)} on the {sides[1 - side]} of its gate,"
+                                f" the other matched units on the {sides[side]}")
+                mirrored.add(id(unit))
+    for name in names:
+        rest = [unit for unit in matched if unit.group == name and id(unit) not in mirrored]
+        arrangement = usual(unit.ends for unit in rest) if rest else None
+        for unit in rest:
+            if unit.ends != arrangement:
+                problems.append(f"{result.where(unit)} is mirrored against the other {name} units")
+
+
+def check_rows(result, units):
+    """Rows along the units' own axis, each with a dummy at both ends, on one line and at one pitch."""
+    problems = result.problems
+    scale = result.dbu * 1000
+    axes = [unit.row_axis for unit in units if unit.row_axis]
+    result.axis = axis = usual(axes) if axes else "x"
+    across = ACROSS[axis]
+
+    # rows by overlapping extent across the axis
+    rows = []
+    for unit in sorted(units, key=lambda unit: span(unit.box, across)):
+        low, high = span(unit.box, across)
+        if rows and low < rows[-1][0]:
+            rows[-1][0] = max(rows[-1][0], high)
+            rows[-1][1].append(unit)
+        else:
+            rows.append([high, [unit]])
+    result.rows = [sorted(row, key=lambda unit: sum(span(unit.box, axis))) for _, row in rows]
+
+    for number, row in enumerate(result.rows):
+        for end, unit in zip(SIDES[axis], (row[0], row[-1])):
+            if unit.group != "dummy":
+                problems.append(f"row {number} has no dummy at its {end} end ({result.where(unit)})")
+
+        # units of the row's own size on its line
+        low, high = usual(span(unit.box, across) for unit in row)
+        for unit in row:
+            start, stop = span(unit.box, across)
+            if stop - start == high - low and start != low:
+                problems.append(f"{result.where(unit)} is off its row by {nm(abs(start - low) * scale)} nm")
+
+        # one pitch from each unit to the next, with centres doubled to stay whole
+        centres = [sum(span(unit.box, axis)) for unit in row]
+        steps = Counter(b - a for a, b in zip(centres, centres[1:]))
+        if steps:
+            pitch = min(steps, key=lambda step: (-steps[step], step))
+            offsets = [centre - k * pitch for k, centre in enumerate(centres)]
+            anchor = usual(offsets)
+            for unit, offset in zip(row, offsets):
+                if offset != anchor:
+                    off = Fraction(abs(offset - anchor), 2) * scale
+                    problems.append(f"{result.where(unit)} is off the row's pitch by {nm(off)} nm")
+
+
+def guard_ring(ring, result):
+    """The innermost closed tap loop around every unit and its hole, and the ring's problems."""
+    units = result.units
     pieces = list(ring.merged().each())
-    if len(pieces) > 1:
-        problems.append(f"guard ring is in {len(pieces)} pieces")
-    elif pieces[0].holes() == 0:
-        problems.append("guard ring has a gap (it is not a closed loop)")
-    elif pieces[0].holes() > 1:
-        problems.append(f"guard ring has {pieces[0].holes()} holes")
-    else:
-        hole = db.Region(db.Polygon(list(pieces[0].each_point_hole(0))))
-        for unit in result.units:
-            if db.Region(unit.polygon).inside(hole).is_empty():
-                problems.append(f"{result.where(unit)} lies outside the guard ring")
+    loops = [(piece, db.Region(db.Polygon(list(piece.each_point_hole(index)))))
+             for piece in pieces for index in range(piece.holes())]
+
+    around = [(piece, hole) for piece, hole in loops if all(inside(unit.polygon, hole) for unit in units)]
+    if around:
+        piece, hole = min(around, key=lambda loop: loop[1].area())
+        return db.Region(piece), hole, [f"tap Activ at {result.at(other.bbox())} lies inside the guard ring"
+                                        for other in pieces if other != piece and inside(other, hole)]
+    if not loops:
+        if len(pieces) > 1:
+            return ring, None, [f"guard ring is in {len(pieces)} pieces"]
+        return ring, None, ["guard ring has a gap (it is not a closed loop)"]
+
+    # no loop holds every unit: the one around most
+    def held(loop):
+        return sum(inside(unit.polygon, loop[1]) for unit in units), -loop[1].area()
+
+    piece, hole = max(loops, key=held)
+    if piece.holes() > 1:
+        return db.Region(piece), hole, [f"guard ring has {piece.holes()} holes"]
+    return db.Region(piece), hole, [f"{result.where(unit)} lies outside the guard ring"
+                                    for unit in units if not inside(unit.polygon, hole)]
+
+
+def inside(polygon, hole):
+    return not db.Region(polygon).inside(hole).is_empty()
+
+
+def check_ring_type(ex, ring, result):
+    problems = result.problems
 
     # ptap under pSD for NMOS and passives, ntap in the n-well for PMOS
     if (ring - ex.layer["nwell"]).is_empty():
@@ -303,17 +455,23 @@ def check_ring(ex, ring, result):
             problems.append(f"{device} units sit in a {kind} guard ring")
 
 
+def centroids(result):
+    """The names of the two groups and the offsets of their centroids in x and y, in nm."""
+    (name_a, units_a), (name_b, units_b) = sorted(result.groups.items())
+    scale = result.dbu * 1000
+    offsets = {}
+    for axis, name in enumerate("xy"):
+        means = [sum(unit.centre()[axis] for unit in group) / len(group) for group in (units_a, units_b)]
+        offsets[name] = abs(means[0] - means[1]) * scale
+    return name_a, name_b, offsets
+
+
 def check_cell(layout, cell):
     result = analyse(layout, cell)
     problems = result.problems
     summary = ""
     if len(result.groups) == 2:
-        (name_a, units_a), (name_b, units_b) = sorted(result.groups.items())
-        scale = result.dbu * 1000
-        offsets = {}
-        for axis, name in enumerate("xy"):
-            means = [sum(unit.centre()[axis] for unit in group) / len(group) for group in (units_a, units_b)]
-            offsets[name] = abs(means[0] - means[1]) * scale
+        name_a, name_b, offsets = centroids(result)
         apart = (f"centroids of {name_a} and {name_b} differ by {nm(distance(offsets))} nm,"
                  f" {nm(offsets['x'])} in x and {nm(offsets['y'])} in y")
         if too_far(offsets):

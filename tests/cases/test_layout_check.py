@@ -27,11 +27,14 @@ METAL1_LABEL, METAL2_LABEL = (8, 25), (10, 25)
 
 # test cells: unit pitch, gate length and width, row spacing, all in nm
 PITCH, LENGTH, WIDTH, ROW_STEP = 1000, 300, 1000, 8000
-# MOS units: gate, drain, source; resistor units: top, bottom
+# MOS units: gate, drain (right), source (left); M and N are A and B mirrored, T is an A
+# unit turned 90 degrees, and K, L and J are a pair with sources of their own;
+# resistor units: top, bottom
 NETS = {"A": ("ga", "da", "s"), "B": ("gb", "db", "s"), "D": ("b", "b", "b"),
-        "X": ("ga", "db", "s"), "F": ("gf", "df", "s")}
+        "X": ("ga", "db", "s"), "F": ("gf", "df", "s"), "M": ("ga", "s", "da"), "N": ("gb", "s", "db"),
+        "T": ("ga", "da", "s"), "K": ("ga", "da", "sa"), "L": ("gb", "db", "sb"), "J": ("ga", "sa", "da")}
 RESISTORS = {"P": ("an", "a1"), "Q": ("an", "a2"), "R": ("bn", "b1"), "S": ("bn", "b2"), "d": ("b", "b")}
-LOWER = ["s", "da", "db", "df", "b", "a1", "a2", "b1", "b2"]
+LOWER = ["s", "da", "db", "df", "b", "a1", "a2", "b1", "b2", "sa", "sb"]
 UPPER = ["ga", "gb", "gf", "b", "an", "bn"]
 UNLABELLED = {"gf", "df", "an", "bn"}
 SWAP = {"ga": "gb", "gb": "ga", "da": "db", "db": "da", "a1": "b1", "b1": "a1", "a2": "b2", "b2": "a2"}
@@ -45,18 +48,19 @@ def upper(row, net):
     return row * ROW_STEP + WIDTH + 900 + 600 * UPPER.index(net)
 
 
-def build(path, rows, shift=None, longer=None, swap=False, reverse=False, ring="closed",
+def build(path, rows, shift=None, longer=None, lift=None, swap=False, reverse=False, ring="closed",
           outside=False, short=False, psd=True):
     """Write a small array like the generators' to `path`.
 
     Each letter of a row string is a unit (see NETS and RESISTORS). `shift`
-    moves whole units right by (row, index) -> nm, `longer` draws their gates
-    longer, `swap` exchanges the A and B port labels and `reverse` writes every
-    shape in the opposite order. `ring` is closed, gap (cut on the right), two
-    (cut on both sides) or none.
+    moves whole units right by (row, index) -> nm, `lift` moves them up,
+    `longer` draws their gates longer, `swap` exchanges the A and B port labels
+    and `reverse` writes every shape in the opposite order. `ring` is closed,
+    gap (cut on the right), two (cut on both sides) or none.
     """
     shift = shift or {}
     longer = longer or {}
+    lift = lift or {}
     shapes = []
 
     def rect(layer, x0, y0, x1, y1):
@@ -81,7 +85,7 @@ def build(path, rows, shift=None, longer=None, swap=False, reverse=False, ring="
 
     for r, i, letter in units:
         x = i * PITCH + shift.get((r, i), 0)
-        y = r * ROW_STEP
+        y = r * ROW_STEP + lift.get((r, i), 0)
         length = LENGTH + longer.get((r, i), 0)
         xc = x + length // 2
         if letter in RESISTORS:
@@ -96,6 +100,18 @@ def build(path, rows, shift=None, longer=None, swap=False, reverse=False, ring="
             strap(top, upper(r, top), xc, y + WIDTH + 100)
             continue
         gate, drain, source = NETS[letter]
+        if letter == "T":
+            # the same gate box with the diffusion below and above it, the drain strapped down on the right
+            rect(ACTIV, x, y - 400, x + length, y + WIDTH + 400)
+            rect(GATPOLY, x - 380, y, x + length + 200, y + WIDTH)
+            rect(CONT, x - 330, y + 420, x - 170, y + 580)
+            strap(gate, upper(r, gate), x - 250, y + 400)
+            rect(CONT, xc - 80, y - 300, xc + 80, y - 140)
+            strap(source, lower(r, source), xc, y - 100)
+            rect(CONT, xc - 80, y + WIDTH + 140, xc + 80, y + WIDTH + 300)
+            rect(METAL1, xc - 100, y + WIDTH + 120, x + 650, y + WIDTH + 320)
+            strap(drain, lower(r, drain), x + 550, y + WIDTH + 320)
+            continue
         rect(ACTIV, x - 300, y, x + length + 300, y + WIDTH)
         rect(GATPOLY, x, y - 200, x + length, y + WIDTH + 500)
         for net, xs in ((source, x - 160), (drain, x + length + 160)):
@@ -183,6 +199,25 @@ def offsets(line):
     return tuple(float(value) for value in found.groups())
 
 
+def read(path):
+    gds = db.Layout()
+    gds.read(str(path))
+    return gds
+
+
+def centroid(path):
+    """The centroid distance of a cell in nm, found whatever else fails in it."""
+    gds = read(path)
+    return layout.distance(layout.centroids(layout.analyse(gds, gds.top_cell()))[2])
+
+
+def check_here(path):
+    """The check's line for a file, run in this process to save the start-up time."""
+    lines = layout.check_file(path)
+    assert len(lines) == 1, lines
+    return lines[0][1]
+
+
 def variants(tmp_path, rows, **options):
     """The check's line for a test cell as drawn, labels exchanged, drawn backwards and both."""
     lines = []
@@ -201,19 +236,23 @@ def test_balanced_row_passes(tmp_path):
                     " 6 units in 1 row, ring closed")
 
 
-@pytest.mark.parametrize("move, verdict, offset", [(12, "FAIL", 6), (10, "pass", 5), (8, "pass", 4)])
-def test_centroid_limit(tmp_path, move, verdict, offset):
+# A moved unit also breaks the pitch, so below the limit only the pitch fails.
+@pytest.mark.parametrize("move, far, offset", [(12, True, 6), (10, False, 5), (8, False, 4)])
+def test_centroid_limit(tmp_path, move, far, offset):
     # one of the two A units moved by `move` nm shifts the A centroid by half of it
     for unit in [(0, 1), (0, 4)]:
         line = variants(tmp_path, ["DABBAD"], shift={unit: move})
-        assert f": {verdict}," in line
-        assert offsets(line)[0] == offset
+        assert ("(limit 5 nm)" in line) is far
+        assert line.endswith(f"is off the row's pitch by {move} nm")
+        assert centroid(tmp_path / "cell_False_False.gds") == offset
 
 
 def test_centroid_offset_in_both_groups(tmp_path):
     # an A unit moved 12 nm right and a B unit 20 nm right leave 4 nm, in either group's favour
-    assert offsets(variants(tmp_path, ["DABBAD"], shift={(0, 1): 12, (0, 2): 20}))[0] == 4
-    assert offsets(variants(tmp_path, ["DABBAD"], shift={(0, 1): 20, (0, 2): 12}))[0] == 4
+    variants(tmp_path, ["DABBAD"], shift={(0, 1): 12, (0, 2): 20})
+    assert centroid(tmp_path / "cell_False_False.gds") == 4
+    variants(tmp_path, ["DABBAD"], shift={(0, 1): 20, (0, 2): 12})
+    assert centroid(tmp_path / "cell_False_False.gds") == 4
     line = variants(tmp_path, ["DABBAD"], shift={(0, 1): 40, (0, 2): 12})
     assert "FAIL" in line and offsets(line)[0] == 14
 
@@ -271,6 +310,50 @@ def test_unequal_units_fail(tmp_path):
     assert "nmos units differ in size (300x1000, 305x1000 nm)" in line
 
 
+# orientation
+@pytest.mark.parametrize("rows, messages", [
+    # the common source s sides with the most matched units, a tie with the first group
+    (["DMBBAD"], ["unit at (1.15, 0.5) um holds s on the right of its gate, the other matched units on the left"]),
+    (["DNNAANND"], [f"unit at ({x}.15, 0.5) um holds s on the left of its gate, the other matched units on the right"
+                    for x in (3, 4)]),
+    (["DANNAD"], [f"unit at ({x}.15, 0.5) um holds s on the right of its gate, the other matched units on the left"
+                  for x in (2, 3)]),
+    # without a common net the unit that differs from the first of its group
+    (["DKLLJD"], ["unit at (4.15, 0.5) um is mirrored against the other da/ga/sa units"]),
+    # the same gate box with the channel along y
+    (["DTBBAD"], ["unit at (1.15, 0.5) um is turned 90 degrees against the other nmos units"]),
+])
+def test_mirrored_and_turned_units_fail(tmp_path, rows, messages):
+    line = check_here(build(tmp_path / "cell.gds", rows))
+    assert line == f"test_cell: FAIL, {'; '.join(messages)}"
+
+
+# pitch and rows
+@pytest.mark.parametrize("options, messages", [
+    ({"shift": {(0, 0): -500, (0, 5): 500}},
+     [f"unit at ({x}, 0.5) um is off the row's pitch by 500 nm" for x in ("-0.35", "5.65")]),
+    ({"shift": {(0, 1): 12, (0, 2): 12}},
+     [f"unit at ({x}, 0.5) um is off the row's pitch by 12 nm" for x in ("1.162", "2.162")]),
+    ({"lift": {(0, 1): 5}}, ["unit at (1.15, 0.505) um is off its row by 5 nm"]),
+])
+def test_units_off_pitch_or_row_fail(tmp_path, options, messages):
+    line = check_here(build(tmp_path / "cell.gds", ["DABBAD"], **options))
+    assert line == f"test_cell: FAIL, {'; '.join(messages)}"
+
+
+def test_wider_gates_differ_only_in_size(tmp_path):
+    # two A gates of velta_pair_small drawn 100 nm wider, about their own centre
+    gds = read(built("velta_pair_small"))
+    top = gds.top_cell()
+    result = layout.analyse(gds, top)
+    for unit in result.groups["da/ga"][:2]:
+        for shape in top.shapes(gds.layer(*ACTIV)).each_overlapping(unit.box):
+            shape.polygon = db.Polygon(shape.bbox().enlarged(0, 50))
+    gds.write(str(tmp_path / "wider.gds"))
+    line = check_here(tmp_path / "wider.gds")
+    assert line == "velta_pair_small: FAIL, nmos units differ in size (500x1000, 500x1100 nm)"
+
+
 def test_resistor_strings(tmp_path):
     # A runs a1, P, an, Q, a2 and B runs b1, R, bn, S, b2, so the inner nets an
     # and bn reach the ports only through the other resistor of their string
@@ -278,7 +361,8 @@ def test_resistor_strings(tmp_path):
     assert line == ("test_cell: pass, centroids of a1/a2 and b1/b2 differ by 0 nm, 0 in x and 0 in y,"
                     " 6 units in 1 row, ring closed")
     line = variants(tmp_path, ["dPRSQd"], shift={(0, 1): 12})
-    assert line == "test_cell: FAIL, centroids of a1/a2 and b1/b2 differ by 6 nm, 6 in x and 0 in y (limit 5 nm)"
+    assert line == ("test_cell: FAIL, centroids of a1/a2 and b1/b2 differ by 6 nm, 6 in x and 0 in y (limit 5 nm);"
+                    " unit at (1.162, 0.5) um is off the row's pitch by 12 nm")
     assert "no dummy at its right end" in variants(tmp_path, ["dPRSQ"])
 
 
@@ -312,8 +396,66 @@ def test_no_ring_fails(tmp_path):
     assert variants(tmp_path, ["DABBAD"], ring="none").endswith("FAIL, no guard ring found (no tap Activ with Cont)")
 
 
+def add_ring(gds, box, psd=True):
+    """A tap ring of Activ, Cont and Metal1 just outside `box`, under pSD unless told."""
+    top = gds.top_cell()
+    band = db.Region(box.enlarged(300, 300)) - db.Region(box)
+    top.shapes(gds.layer(*ACTIV)).insert(band)
+    top.shapes(gds.layer(*METAL1)).insert(band)
+    top.shapes(gds.layer(*CONT)).insert(db.Region(box.enlarged(230, 230)) - db.Region(box.enlarged(70, 70)))
+    if psd:
+        top.shapes(gds.layer(*PSD)).insert(db.Region(box.enlarged(330, 330)) - db.Region(box.enlarged(-30, -30)))
+
+
+def test_turned_cells_and_outer_rings_pass(tmp_path):
+    # velta_mirror_medium turned 90 degrees in a wrapper is checked along y
+    gds = read(built("velta_mirror_medium"))
+    mirror = gds.top_cell()
+    gds.create_cell("wrapper").insert(db.CellInstArray(mirror.cell_index(), db.Trans(db.Trans.R90)))
+    gds.write(str(tmp_path / "turned.gds"))
+    assert check_here(tmp_path / "turned.gds") == (
+        "wrapper: pass, centroids of da and db differ by 0 nm, 0 in x and 0 in y, 8 units in 1 row, ring closed")
+
+    # a second ptap ring outside the NMOS and the PMOS mirror's own rings
+    for name in ("velta_mirror_medium", "velta_mirror_large"):
+        gds = read(built(name))
+        add_ring(gds, gds.top_cell().bbox().enlarged(1000, 1000))
+        gds.write(str(tmp_path / f"{name}.gds"))
+        assert check_here(tmp_path / f"{name}.gds").startswith(f"{name}: pass,")
+
+
+def test_tap_inside_the_ring_fails(tmp_path):
+    gds = read(built("velta_mirror_medium"))
+    top = gds.top_cell()
+    extraction = layout.Extraction(gds, top)
+    piece = next(layout.find_ring(extraction).each())
+    hole = db.Polygon(list(piece.each_point_hole(0))).bbox()
+    tap = db.Box(hole.left + 100, hole.bottom + 100, hole.left + 400, hole.bottom + 400)
+    for spec, box in ((ACTIV, tap), (PSD, tap.enlarged(30, 30)), (CONT, tap.enlarged(-70, -70))):
+        top.shapes(gds.layer(*spec)).insert(box)
+    gds.write(str(tmp_path / "tap.gds"))
+    where = f"({layout.um(Fraction(tap.center().x, 1000))}, {layout.um(Fraction(tap.center().y, 1000))}) um"
+    line = check_here(tmp_path / "tap.gds")
+    assert line == f"velta_mirror_medium: FAIL, tap Activ at {where} lies inside the guard ring"
+
+
 def test_no_units_fails(tmp_path):
     assert variants(tmp_path, []).endswith("FAIL, no units found (no gate region or resistor body)")
+
+
+@pytest.mark.parametrize("datatype", [2, 0])
+def test_labels_off_the_text_layers_fail(tmp_path, datatype):
+    # the port texts moved from 8/25 and 10/25 to the pin or drawing layers
+    gds = read(built("velta_pair_small"))
+    top = gds.top_cell()
+    for number in (8, 10):
+        texts = top.shapes(gds.layer(number, 25))
+        for shape in texts.each():
+            top.shapes(gds.layer(number, datatype)).insert(shape.text)
+        texts.clear()
+    gds.write(str(tmp_path / "labels.gds"))
+    assert check_here(tmp_path / "labels.gds") == (
+        "velta_pair_small: FAIL, no port labels on Metal1 or Metal2 text layers 8/25, 10/25")
 
 
 # unreadable input
@@ -423,6 +565,18 @@ def test_cut_ring_plants_a_gap(tmp_path, name, in_place):
     target = tmp_path / f"{name}.gds"
     if in_place:
         shutil.copy(source, target)
-    subprocess.run([sys.executable, str(FAULTS / "cut_ring.py"), str(target if in_place else source), str(target)],
-                   check=True, capture_output=True, timeout=300)
+    cut = subprocess.run([sys.executable, str(FAULTS / "cut_ring.py"), str(target if in_place else source), str(target)],
+                         check=True, capture_output=True, text=True, timeout=300)
     assert check_one(target) == f"{name}: FAIL, guard ring has a gap (it is not a closed loop)"
+
+    # at the gap, Cont keeps Cnt.c (0.07 um) of Activ, Via1 the V1.c1 end cap (0.05 um)
+    # of Metal1 and a ptap ring's pSD its pSD.c1 enclosure (0.03 um) of Activ
+    gap = db.Box.from_s(re.search(r"across (\(.*\))", cut.stdout).group(1))
+    gds = read(target)
+    top = gds.top_cell()
+    near = db.Region(gap.enlarged(0, 200))
+    activ, metal1, psd = (db.Region(top.begin_shapes_rec(gds.layer(*spec))) for spec in (ACTIV, METAL1, PSD))
+    for spec, wire, x, y in ((CONT, activ, 70, 70), (VIA1, metal1, 0, 50)):
+        for cut_shape in db.Region(top.begin_shapes_rec(gds.layer(*spec))).interacting(near).each():
+            assert (db.Region(cut_shape.bbox().enlarged(x, y)) - wire).is_empty(), (spec, cut_shape)
+    assert ((activ & near).not_outside(psd).sized(30) - psd).is_empty()

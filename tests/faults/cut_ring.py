@@ -4,8 +4,11 @@
 python3 tests/faults/cut_ring.py IN.gds OUT.gds
 
 The gap is cut on the right-hand side of the ring, half way up, through the tap
-Activ, Metal1 and its pins, pSD and the substrate marker. Contacts and Via1 cuts
-that overlap the gap are removed whole rather than left as slivers.
+Activ, Metal1 and its pins, pSD and the substrate marker. To keep the copy clean
+in the kit's DRC apart from the gap itself, pSD stops short of the cut faces by
+its enclosure of Activ (pSD.c1, 0.03 um), and Contacts and Via1 cuts are removed
+whole where they lie within their enclosure of the gap (Cnt.c, 0.07 um, and
+V1.c1, 0.05 um).
 """
 
 import sys
@@ -15,8 +18,9 @@ from gds_fault import layout_check
 
 GAP = 1000
 MARGIN = 200
-TRIMMED = [(1, 0), (8, 0), (8, 2), (14, 0), (40, 0)]
-REMOVED = [(6, 0), (19, 0)]
+# how far each layer's cut reaches beyond the gap in y, in nm
+TRIMMED = {(1, 0): 0, (8, 0): 0, (8, 2): 0, (14, 0): -30, (40, 0): 0}
+REMOVED = {(6, 0): 70, (19, 0): 50}
 
 
 def refuse(message):
@@ -43,17 +47,18 @@ def main(arguments):
     if not (ex.gates + ex.bodies).interacting(db.Region(gap)).is_empty():
         refuse(f"the gap {gap} would cut into a unit of {cell.name}")
 
-    for spec in TRIMMED + REMOVED:
+    for spec, reach in {**TRIMMED, **REMOVED}.items():
         layer = layout.find_layer(*spec)
         if layer is None:
             continue
         shapes = cell.shapes(layer)
-        hit = [shape for shape in shapes.each_overlapping(gap) if not shape.is_text()]
+        cut = gap.enlarged(0, reach)
+        hit = [shape for shape in shapes.each_overlapping(cut) if not shape.is_text()]
         for shape in hit:
             polygon = shape.polygon
             shapes.erase(shape)
             if spec in TRIMMED:
-                shapes.insert(db.Region(polygon) - db.Region(gap))
+                shapes.insert(db.Region(polygon) - db.Region(cut))
     layout.write(target)
     print(f"cut_ring: {cell.name}: ring cut across {gap}")
     return 0

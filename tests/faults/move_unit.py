@@ -52,6 +52,8 @@ def main(arguments):
 
     # the two units and their groups
     result = layout_check.analyse(layout, cell)
+    if result.axis != "x":
+        refuse(f"the rows of {cell.name} run along {result.axis}, and units are moved along x only")
     if row_index >= len(result.rows):
         refuse(f"{cell.name} has {len(result.rows)} row{'s' if len(result.rows) != 1 else ''}, no row {row_index}")
     row = result.rows[row_index]
