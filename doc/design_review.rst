@@ -431,3 +431,138 @@ jittered runs of the behavioural loop within about one sigma at every corner;
 the pair's operating point (tail 0.289 to 0.517 V, every device saturated);
 dummy gates on the body; and the halved-delay fault, which still read
 32 MHz from reset in the reviewer's model.
+
+Review of the mirror, the track change and the layout check
+-----------------------------------------------------------
+
+The mirror family, the layout check with its two fault steps, and a change
+to the MOS arrays (every Metal2 track now spans its whole row, so that a unit
+exchanged with its neighbour stays connected) went to a reviewer who had no
+part in them, with the specification. The reviewer damaged copies of the
+built GDS files and built small layouts with ``klayout.db``, ran the kit's
+DRC (``run_drc.py --no_density``) and ``signoff extract`` on them, simulated
+the mirror and pair benches with ``signoff sim`` at the three corners and at
+two crossings, and measured the track capacitance of the pairs with an AC
+probe at 16 MHz. No finding blocks or risks a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 42 8 34
+
+   * - id
+     - part
+     - failing case
+     - severity
+     - outcome
+   * - R4-1
+     - layout check
+     - One A finger of ``velta_mirror_medium`` flipped about its gate, with
+       its source on the right, passed at 0 nm, and was clean in DRC and
+       LVS. A square unit turned by 90 degrees passed too.
+     - minor
+     - Fixed. The check records each unit's channel direction and the side
+       of its gate that holds each net, and fails a unit turned against the
+       others or holding the shared source on the other side (test
+       ``test_mirrored_and_turned_units_fail``).
+   * - R4-2
+     - layout check
+     - Both end dummies moved 500 nm outward passed, and so did an A and a B
+       unit moved 12 nm together.
+     - minor
+     - Fixed. Every step between neighbouring units of a row must equal the
+       row's pitch (test ``test_units_off_pitch_or_row_fail``). A single
+       unit moved 8 or 10 nm now fails on its pitch although its centroid
+       stays under 5 nm.
+   * - R4-3
+     - layout check
+     - A unit moved 5 nm in y became a row of its own, and the check
+       reported two missing end dummies instead.
+     - minor
+     - Fixed. Rows are units whose extents overlap, and a unit off its row
+       is reported with its distance (tests
+       ``test_units_off_pitch_or_row_fail``,
+       ``test_wider_gates_differ_only_in_size``).
+   * - R4-4
+     - layout check
+     - Correct layouts failed: ``velta_mirror_medium`` rotated by 90 degrees
+       in a wrapper, and a second ptap ring outside the ring.
+     - minor
+     - Fixed. The guard ring is the innermost closed tap loop around every
+       unit, other rings outside it are allowed, and rows run along the
+       channel (tests ``test_turned_cells_and_outer_rings_pass``,
+       ``test_tap_inside_the_ring_fails``). Outside the tests, all fourteen
+       built cells passed in each of the eight orientations in a wrapper.
+   * - R4-5
+     - layout check
+     - Labels on the pin or drawing layers only gave a message for every
+       unit and never said that no labels were found.
+     - minor
+     - Fixed. The check says that no port labels are on 8/25 or 10/25
+       (test ``test_labels_off_the_text_layers_fail``).
+   * - R4-6
+     - ``cut_ring.py``
+     - The ring-gap copy of ``velta_pair_large`` failed the kit's DRC (V1.c,
+       V1.c1, pSD.c1): a Via1 kept 5 nm of Metal1 end cap, and pSD was cut
+       flush with Activ.
+     - minor
+     - Fixed. Contacts and vias within their enclosure of the gap are
+       removed and pSD stops 30 nm short of the cut. The kit's DRC
+       (``run_drc.py --no_density``, outside CI) reports no violation on
+       the copies of ``velta_pair_large`` and ``velta_mirror_large``, and
+       the test checks the enclosures.
+   * - R4-7
+     - mirror bench
+     - The bench never judged its operating point. At slow and 40 uA the
+       PMOS mirror's reference drain sat at -0.08 V, pulled below ground by
+       the ideal source, and the figure still read 0.004 %.
+     - minor
+     - Fixed. The bench prints a figure only with 0.15 V left for the input
+       source (test ``test_reference_without_headroom_prints_no_figure``).
+       At slow the PMOS mirror keeps 0.18 V at 20 uA.
+   * - R4-8
+     - mirror note
+     - Equal drains hide the output conductance. With the output drain
+       0.1 V above the reference the small, medium and large mirrors read
+       +2.53, +3.65 and +0.23 %.
+     - minor
+     - The figures are in ``doc/mirror.md``. The specification holds the
+       row at equal drain voltages, so no row is added.
+   * - R4-9
+     - MOS arrays
+     - The full-row tracks made the pair's track capacitance less even. At
+       16 MHz the small pair's gates read 7.06 against 8.16 fF (0.5 % apart
+       before) and its drains 4.55 against 5.12 fF, because the outer signal
+       track ran beside the body track along the whole row.
+     - minor
+     - Each row's signal tracks now lie between two body tracks, with the
+       shared net in the middle. The same probe then read small gates 8.27
+       against 8.26 fF and drains 4.50 against 4.62 fF, medium gates 39.46
+       against 39.65 fF and drains 13.48 against 14.02 fF, and large gates
+       146.51 against 146.47 fF and drains 34.79 against 35.73 fF. The large
+       pair's drains moved from 1.2 to 2.7 % apart, and the pairs grew by 12
+       to 15 % in area. The drains stay on row ``r3_15``.
+   * - R4-10
+     - mirror note
+     - The note left the large mirror's 1.3 nA residue on the schematic
+       untraced. It is the gate current of the ten PMOS fingers (0.33 nA).
+     - minor
+     - Fixed in ``doc/mirror.md``.
+   * - R4-11
+     - open list
+     - Rows for the mirror, the layout check, R3-15 and R3-16 were stale.
+     - minor
+     - Fixed. The variants that R3-16 asked for are now in signoff's cell
+       list, so its row is gone.
+
+Sound in the reviewer's cases: the mirror rows at the three corners and at
+slow and cold and fast and hot at 1.08 V (worst 0.0062 %); the mirror strap
+fault (-2.04 to -3.24 %, about 57 ohm extracted, caught from about 28 ohm at
+slow); the mirror pattern for even fingers 2 to 20 and ratios 1 to 16; the
+PMOS mirror's well and ring; the pair rows after the track change (worst
+2.44 uV); the moved-unit copies, clean in the kit's DRC and in LVS; and the
+check's result at other database units.
+
+Left open after the fixes: a row of two units cannot be checked for pitch;
+where a group of two holds one mirrored unit, the message may name the other
+one; a dummy tied to an outer ring still counts as a dummy; and a cell that
+mixes MOS and rppd units is checked along the direction of the majority.
