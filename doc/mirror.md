@@ -34,28 +34,29 @@ track spans the whole row.
 The mirror bench (`cells/benches/mirror.sp`) forces 20 uA into the
 reference with its gate on its drain, holds the output drain at the
 reference drain's voltage with a controlled source, and prints
-100 (I(db) / (R I(da)) - 1). The figures below come from
-`signoff run signoff/primitives.toml --only spec,faults` on commit bd4c787,
-on the netlists extracted with R and C and no mismatch. The spread is one
-sigma over 40 mismatch samples at typical. The area comes from the drc run
-of the same commit.
+100 (I(db) / (R I(da)) - 1). The figures below come from `make check` on commit 5d1486d, which runs
+`signoff run signoff/primitives.toml`, on the netlists extracted with R and C
+and no mismatch. The spread is one sigma over 40 mismatch samples at
+typical, and the area is that of the ring's outer box.
 
 | cell | typical | slow | fast | spread | area |
 |---|---|---|---|---|---|
-| `velta_mirror_small` | -0.0050 % | -0.0038 % | -0.0062 % | 2.70 % | 99.9 um2 |
-| `velta_mirror_medium` | 0.0032 % | 0.0025 % | 0.0039 % | 2.11 % | 145.3 um2 |
-| `velta_mirror_large` | 0.0034 % | 0.0033 % | 0.0036 % | 0.34 % | 336.4 um2 |
+| `velta_mirror_small` | -0.0050 % | -0.0037 % | -0.0061 % | 2.70 % | 116.0 um2 |
+| `velta_mirror_medium` | 0.0034 % | 0.0026 % | 0.0041 % | 2.11 % | 165.9 um2 |
+| `velta_mirror_large` | 0.0034 % | 0.0033 % | 0.0037 % | 0.36 % | 381.1 um2 |
 
 The limit is 1 %. On the netlister's schematic cells, run through the
-bench test's runner at the same commit, the deck reads -0.0001, -0.0001 and
+bench test's runner at commit bd4c787, the deck reads -0.0001, -0.0001 and
 -0.0016 % at typical, so most of the residue on the small and medium mirrors
 comes from the extracted wiring. The large mirror's schematic residue of
 1.3 nA in 80 uA is gate current. The ten PMOS gates draw 0.33 nA from the
 diode node at typical, so A carries that much less than the forced 20 uA
-(probe R4-10 of the design review). The reference drain sat between 0.39
-and 0.55 V for the NMOS mirrors and between 0.18 and 0.57 V for the PMOS
-mirror over the three corners, the lowest at slow, where the PMOS mirror
-needs 0.90 V of source-gate voltage at 1.08 V.
+(probe R4-10 of the design review). In the signoff run of commit bd4c787
+the reference drain sat between 0.39 and 0.55 V for the NMOS mirrors and
+between 0.18 and 0.57 V for the PMOS mirror over the three corners, the
+lowest at slow, where the PMOS mirror needs 0.90 V of source-gate voltage at
+1.08 V. The bench prints a figure only where 0.15 V is left for its input
+source, so at slow the PMOS mirror passes that test by 26 mV at 20 uA.
 
 The spread follows from the kit's threshold mismatch. For the small mirror,
 3.9 mV um over the square root of A's 2 um2 is 2.8 mV for A and the same for
@@ -73,6 +74,11 @@ The planted fault `mirror_asymmetric_strap` joins B's sources to the source
 net through a single-cut via stack from Metal2 to Metal5 and back, about
 54 ohm. In the same run it read -2.04 to -3.24 % on the medium mirror over
 the three corners and was caught by its row.
+
+The crossings were run outside CI with `signoff sim signoff/primitives.toml
+mirror --samples 0` on commit 2e8695b. At slow and -40 C the mirrors read
+-0.0058, 0.0040 and 0.0052 %, and at fast, 1.08 V and 125 C -0.0041, 0.0024
+and -0.0011 %.
 
 ## Using the mirror
 

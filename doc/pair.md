@@ -29,21 +29,22 @@ on the ring.
 
 ## Figures
 
-The figures below come from `signoff run signoff/primitives.toml` in
-`.ci/run` on a clean clone of commit b3ef7c0 (2026-12-20). The offset is
-V(ga) - V(gb) at equal drain currents, at a 20 uA tail, with both drains and
-gates at vdd/2 + 0.2 V, on the netlist extracted with R and C and no
-mismatch. The spread is one sigma over 40 mismatch samples at typical.
+The figures below come from `make check` on commit 5d1486d, which runs
+`signoff run signoff/primitives.toml`. The offset is V(ga) - V(gb) at equal
+drain currents, at a 20 uA tail, with both drains and gates at vdd/2 + 0.2 V,
+on the netlist extracted with R and C and no mismatch. The spread is one
+sigma over 40 mismatch samples at typical.
 
 | cell | typical | slow | fast | spread | area |
 |---|---|---|---|---|---|
-| `velta_pair_small` | 2.39 uV | 2.43 uV | 2.36 uV | 6.6 mV | 86.6 um2 |
-| `velta_pair_medium` | -0.03 uV | -0.04 uV | -0.03 uV | 1.61 mV | 193.0 um2 |
-| `velta_pair_large` | -0.24 uV | -0.29 uV | -0.21 uV | 1.11 mV | 574.9 um2 |
+| `velta_pair_small` | 2.32 uV | 2.35 uV | 2.29 uV | 6.64 mV | 96.2 um2 |
+| `velta_pair_medium` | -0.068 uV | -0.081 uV | -0.059 uV | 1.61 mV | 214.9 um2 |
+| `velta_pair_large` | -0.33 uV | -0.39 uV | -0.29 uV | 1.13 mV | 657.2 um2 |
 
-The limit is 0.3 mV. The residual offset of the small pair is wiring: its
-outer A fingers have about 0.4 ohm more source resistance than the inner B
-fingers in the extracted netlist, which at 5 uA per finger is 2 uV. The
+The limit is 0.3 mV. The residual offset of the small pair is wiring. In the
+extraction of commit b3ef7c0 its outer A fingers had about 0.4 ohm more
+source resistance than the inner B fingers, which at 5 uA per finger is
+2 uV. The
 kit's NMOS mismatch of 3.9 mV um predicts a spread of 5.5, 1.95 and 0.98 mV
 for the gate areas of 1, 8 and 32 um2 per side. Forty samples leave about
 11 % of statistical error on each figure.
@@ -56,12 +57,15 @@ of the extracted small pair at typical, 10, 20 and 40 ohm added to each A
 finger's source read 0.060, 0.118 and 0.235 mV, and A fingers drawn 5 nm
 wider read -0.42 mV.
 
-Two crossings were run once outside CI with `signoff sim signoff/primitives.toml
-pair --samples 0` on the netlists of the same commit: slow transistors and
-passives at -40 C (`--corner slow --at temp=-40`) and fast at 1.08 V and
-125 C (`--corner fast --at vdd=1.08 --at temp=125`). The offsets stayed
-within 0.1 uV of the typical figures above. At slow and cold the small pair
-leaves its tail 0.23 V, the least of all the runs.
+Two crossings were run outside CI with `signoff sim signoff/primitives.toml
+pair --samples 0` on commit 2e8695b, whose cells are those of the table:
+slow transistors and passives at -40 C (`--corner slow --at temp=-40`) and
+fast at 1.08 V and 125 C (`--corner fast --at vdd=1.08 --at temp=125`). They
+read 2.31 and 2.34 uV on the small pair, -0.055 and -0.086 uV on the medium
+and -0.27 and -0.41 uV on the large. In the design review of commit b3ef7c0
+the small pair left its tail 0.23 V at slow and cold, the least of all the
+runs. The crossings of slow transistors with fast passives and the reverse
+were not run, because `signoff sim` takes no passive corner of its own.
 
 ## Using the pair
 

@@ -82,6 +82,14 @@ one. In the extracted netlist A's wiring adds up to 97.9 ohm and B's to
 corner reads a little less and the fast one a little more because the wiring
 stays while the sheet resistance of `rppd` moves (286 and 234 ohm against 260).
 
+The crossings were run outside CI with `signoff sim signoff/primitives.toml
+res --samples 0` on commit 2e8695b, whose arrays are those of the table. At
+slow and -40 C the arrays read +0.0120, +0.0075 and -0.0025 %, and at fast,
+1.08 V and 125 C +0.0142, +0.0089 and -0.0030 %. The crossings of slow
+transistors with fast passives and the reverse were not run, because
+`signoff sim` takes no passive corner of its own. The figures of the table
+read the same in `make check` on commit 5d1486d.
+
 The spread is far larger than the systematic error and falls with the area of
 a strip. The small array, with strips of 2 um2, spreads 1.35 % at one sigma,
 which is more than six times the row's limit. A user who needs a ratio to
