@@ -8,10 +8,11 @@ mirror, MIM and rppd primitives. The plan went through a design review before
 any design work, and a second review of the plan was filed later as an issue.
 This page lists the findings of both with the test or run that covers each.
 
-At this first issue we build the repository, the sign-off wiring and the pair
-family, so most covers below are named but not built yet. Each finding whose
-cover is not built holds a row ``velta:review:<id>`` in ``signoff/pending``
-until the cover exists.
+The first issue built the repository, the sign-off wiring and the pair
+family, and the second the mirror and res families with the layout check, so
+most covers below are still named but not built. Each finding whose cover is
+not built holds a row ``velta:review:<id>`` in ``signoff/pending`` until the
+cover exists.
 
 Review of the plan
 ------------------
@@ -117,10 +118,12 @@ Review of the plan
      - Extract the primitives with resistance too (``parasitics = "rc"``)
        and plant a copy per family with one strap drawn asymmetric, which
        must break its row.
-     - Fault ``pair_asymmetric_strap``, caught by ``pair_offset_large``
-       at 0.70 to 0.72 mV over the three corners in the sign-off run of
-       commit f4b6730, where the drawn pair reads under 0.003 mV. Mirror,
-       res and cap follow.
+     - Faults ``pair_asymmetric_strap``, ``mirror_asymmetric_strap`` and
+       ``res_asymmetric_strap``. In ``make check`` on commit 5d1486d they
+       read 0.70 to 0.72 mV on ``pair_offset_large``, -2.04 to -3.24 % on
+       ``mirror_ratio_error_medium`` and -1.12 to -1.37 % on
+       ``res_ratio_error_small`` over the three corners, where the drawn
+       cells read under 0.003 mV, 0.007 % and 0.015 %. Cap follows.
    * - B3
      - The spec check needs about 280 CPU minutes. In row order the long
        runs started late and the comparator bench was left out, so with
@@ -406,7 +409,9 @@ unbuilt part amends its rule and keeps a row ``velta:review:r3_<n>``.
        16 MHz the small pair's drains read 3.28 against 3.01 fF and the
        medium pair's gates 35.3 against 36.4 fF. The DC row cannot see it.
      - minor
-     - Open. Row ``r3_15``.
+     - Open, changed by R4-9 below. Each row's signal tracks now lie
+       between two body tracks. Gates match within 0.5 %, and the drains
+       still differ by 2.6 % (small) to 4.0 % (medium). Row ``r3_15``.
    * - R3-16
      - pair
      - The PMOS variant is checked in CI by Magic's own rules only.
@@ -414,7 +419,9 @@ unbuilt part amends its rule and keeps a row ``velta:review:r3_<n>``.
      - A probe outside CI passed signoff's drc, lvs and pex on a PMOS pair at
        W 0.3 um, L 0.13 um, 2 fingers, a two-row PMOS pair at W 2 um, L 1 um,
        8 fingers, and a two-row NMOS pair at W 0.5 um, L 0.13 um, 10 fingers.
-       The PMOS mirror of the next issue brings PMOS into CI. Row ``r3_16``.
+       Closed in the second issue: these three, a minimum PMOS mirror and a
+       pair at L 0.135 um are cells of signoff's list, judged by its drc,
+       lvs and pex in CI, beside the PMOS ``velta_mirror_large``.
    * - R3-17
      - pair
      - The README showed ``b`` as a free port, though an NMOS pair's ring
