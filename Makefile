@@ -19,6 +19,7 @@ spice: $(SPICE)
 
 build/gds/%.gds: cells/%.params $(LIB) lib/extblock.py
 	@mkdir -p $(dir $@)
+	@rm -f $@
 	$(MAGIC) lib/build.tcl $< $@ > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@
 	$(PYTHON) lib/extblock.py $@

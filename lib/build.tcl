@@ -3,9 +3,9 @@
 lappend auto_path [file dirname [file normalize [info script]]]
 package require velta
 
+# Magic's own quit leaves with status 0, so a refusal must call exit itself
 proc fail {message} {
     puts stderr $message
-    quit -noprompt
     exit 1
 }
 

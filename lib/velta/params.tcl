@@ -204,6 +204,12 @@ proc velta::res_params {arguments} {
     if {$na % 2 == 1 && $ratio % 2 == 1} {
         error "velta::resarray: -units $units gives $na A and [expr {$units - $na}] B units, both odd; one count must be even to share one symmetric row"
     }
+    # short or wide units leave the Metal2 runs a share of the row's 0.2 %
+    set row [lindex [res_pattern $units $ratio] 0]
+    set error [res_wiring_error $row [res_nets $row] $w $l $ratio]
+    if {abs($error) > 0.1} {
+        error "velta::resarray: -w [dict get $given w] -l [dict get $given l] um: the series wiring of A and B differs by about [format %.2f $error] % of the ratio, over 0.1 %; use longer or narrower units"
+    }
     set name [cell_name resarray $given velta_res]
     return [dict create name $name w $w l $l units $units ratio $ratio]
 }

@@ -166,3 +166,37 @@ proc velta::res_best_swap {row nets order limit} {
     }
     return $found
 }
+
+# Ratio error in % that the Metal2 runs of the series nodes add to B/(R A).
+# A node joins two strip ends along its track, so its run is the distance of
+# the two strips. Ports sit on their via and add no run, and every strip end
+# has the same contact and via, so only the runs differ between A and B. The
+# body is the kit's typical rppd (260 ohm/sq, width grown by 12 nm, 35 ohm um
+# per head) and Metal2 is 88 mohm/sq on a 0.3 um track.
+proc velta::res_wiring_error {row nets w l ratio} {
+    set pitch [expr {($w + 480) / 1000.0}]
+    set positions [dict create]
+    set i 0
+    foreach letter $row unit $nets {
+        foreach net $unit {
+            if {$net ni [res_ports]} {
+                dict lappend positions [list $letter $net] $i
+            }
+        }
+        incr i
+    }
+    set run [dict create A 0 B 0]
+    set count [dict create A 0 B 0]
+    dict for {key places} $positions {
+        dict incr run [lindex $key 0] [expr {[tcl::mathfunc::max {*}$places] - [tcl::mathfunc::min {*}$places]}]
+    }
+    foreach letter $row {
+        if {$letter in {A B}} {
+            dict incr count $letter
+        }
+    }
+    set ohms [expr {([dict get $run B] - $ratio * [dict get $run A]) * $pitch * 0.088 / 0.3}]
+    set w_um [expr {$w / 1000.0}]
+    set unit [expr {260.0 * $l / 1000.0 / ($w_um + 0.012) + 70.0 / $w_um}]
+    return [expr {100.0 * $ohms / ([dict get $count B] * $unit)}]
+}

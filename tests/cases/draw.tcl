@@ -54,7 +54,7 @@ check "bad parameters stop drawing" [catch {velta::pair -name bad -w 1 -l 0.5 -f
 # resistor arrays
 foreach {name options} {
     res_minimum {-w 0.5 -l 0.5 -units 4 -ratio 1:1}
-    res_wide_short {-w 2 -l 1 -units 6 -ratio 1:2}
+    res_wide {-w 2 -l 2 -units 6 -ratio 1:2}
     res_long_row {-w 0.75 -l 3 -units 12 -ratio 1:5}
     res_half_grid {-w 0.505 -l 2.005 -units 3 -ratio 1:2}
 } {

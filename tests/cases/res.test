@@ -21,8 +21,8 @@ test res-width-at-kit "W at the rppd minimum passes" -body {
 test res-length-under-kit "L just under the rppd minimum" -body {
     res_error -w 1 -l 0.495 -units 4 -ratio 1:1
 } -match glob -result {*-l 0.495 um is under the rppd minimum of 0.5 um}
-test res-length-at-kit "L at the rppd minimum passes" -body {
-    dict get [velta::res_params {-w 1 -l 0.5 -units 4 -ratio 1:1}] l
+test res-length-at-kit "L at the rppd minimum passes where the wiring allows it" -body {
+    dict get [velta::res_params {-w 0.5 -l 0.5 -units 4 -ratio 1:1}] l
 } -result 500
 test res-off-grid "L off the 5 nm grid" -body {
     res_error -w 1 -l 4.002 -units 4 -ratio 1:1
@@ -190,3 +190,29 @@ test res-record "a res record gives the generator's options" -body {
     set path [makeFile "family res\nw 0.5\nl 4\nunits 4\nratio 1:1\n" velta_res_record.params]
     velta::record_options $path
 } -result {res {-name velta_res_record -w 0.5 -l 4 -units 4 -ratio 1:1}}
+
+# wiring of the series nodes
+proc res_estimate {w l units ratio} {
+    set row [lindex [velta::res_pattern $units $ratio] 0]
+    format %.4f [velta::res_wiring_error $row [velta::res_nets $row] $w $l $ratio]
+}
+# Small array D B A A B D: A's node runs one pitch and B's three, so B has
+# 2 x 0.98 um of 0.3 um Metal2 more, 1.96 x 0.088 / 0.3 = 0.575 ohm, against
+# two units of 260 x 4 / 0.512 + 2 x 35 / 0.5 = 2171.25 ohm: +0.0132 %.
+test res-wiring-small "the small array's estimate by hand" -body {
+    res_estimate 500 4000 4 1
+} -result 0.0132
+# Large array D B B A B B A B B D: A runs 3 pitches, B 7, so B has 7 - 3 x 3
+# = -2 pitches of 1.48 um, -0.868 ohm, against six units of 5208.3 ohm.
+test res-wiring-large "the large array reads negative" -body {
+    res_estimate 1000 20000 8 3
+} -result -0.0028
+test res-wiring-just-under "W 0.7 um, L 0.75 um: 0.093 % is drawn" -body {
+    dict get [velta::res_params {-w 0.7 -l 0.75 -units 4 -ratio 1:1}] w
+} -result 700
+test res-wiring-just-past "W 0.75 um, L 0.75 um: 0.103 % is refused" -body {
+    res_error -w 0.75 -l 0.75 -units 4 -ratio 1:1
+} -match glob -result {*-w 0.75 -l 0.75 um: the series wiring of A and B differs by about 0.10 % of the ratio, over 0.1 %*}
+test res-wiring-negative "a B string short of wire is refused too" -body {
+    res_error -w 2 -l 0.5 -units 8 -ratio 1:3
+} -match glob -result {*differs by about -0.24 % of the ratio, over 0.1 %*}

@@ -73,8 +73,10 @@ def main(arguments):
     low = layout_check.Extraction(layout, cell, top="via1")
     low_units = {corners(unit.box): unit for finder in layout_check.FINDERS for unit in finder(low)}
     extents = [local_extent(low, low_units[corners(unit.box)]) for unit in row]
-    bottom = min(extent.bottom for extent in extents)
-    top = max(extent.top for extent in extents)
+    # height from the two moving units alone, so that the dummies' ring straps stay
+    moving = extents[index:index + 2]
+    bottom = min(extent.bottom for extent in moving)
+    top = max(extent.top for extent in moving)
     middles = [(a.box.left + a.box.right + b.box.left + b.box.right) // 4 for a, b in zip(row, row[1:])]
     edges = [middles[0] - step] + middles + [middles[-1] + step]
     moves = []
