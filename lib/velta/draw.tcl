@@ -117,7 +117,7 @@ proc velta::draw::mos_array {type w l rows ports body} {
     set kind [dict get $layers $type]
     set placed [mos_rows $type $w $l $rows $body]
     set tracks [dict get $placed tracks]
-    set jumpers [jumper_columns $tracks $body [dict get $placed left]]
+    set jumpers [jumper_columns $placed $body]
     set box [ring_box $placed $jumpers]
 
     draw_tracks $placed $jumpers $box $body
@@ -149,12 +149,15 @@ proc velta::draw::mos_rows {type w l rows body} {
     set tracks [dict create]
     set vias [dict create]
     set spans {}
+    set right_nets {}
+    set rank [track_order [concat {*}$rows] $body]
     set y [expr {$ring_gap + $half}]
     foreach row $rows {
         set sources [lmap unit $row {lindex $unit 2}]
         set drains [lmap unit $row {lindex $unit 1}]
-        set lower [shielded [track_order [concat $sources $drains] $body] $row $body]
-        set upper [shielded [track_order [lmap unit $row {lindex $unit 0}] $body] $row $body]
+        lassign [shielded [track_order [concat $sources $drains] $body] $row $body $rank] lower far_lower
+        lassign [shielded [track_order [lmap unit $row {lindex $unit 0}] $body] $row $body $rank] upper far_upper
+        lappend right_nets {*}$far_lower {*}$far_upper
 
         # source and drain tracks, nearest the row first
         set level [dict create]
@@ -172,21 +175,31 @@ proc velta::draw::mos_rows {type w l rows body} {
             incr i
         }
 
+        # Every source and drain strap runs out to the farthest signal track
+        # below the row, with its via on its own, so that all of them have the
+        # same length and cross the same tracks. Gate straps stop at their own
+        # track, which balanced the gates better in the extracted pairs.
+        set far [dict create lower [dict get $level [lindex $lower end-1]] upper {}]
+
         # fingers, each strap dropped onto its own net's track
         set x0 0
         set row_xs {}
         foreach unit $row {
             lassign $unit g d s
             lassign [finger $type $x0 $y0 $w $l] xs xd xg pad_top
-            foreach {net x from level_dict} [list $s $xs [expr {$y0 + $w - 20}] $level \
-                                                 $d $xd [expr {$y0 + $w - 20}] $level \
-                                                 $g $xg $pad_top $gate_level] {
+            foreach {net x from level_dict side} [list $s $xs [expr {$y0 + $w - 20}] $level lower \
+                                                      $d $xd [expr {$y0 + $w - 20}] $level lower \
+                                                      $g $xg $pad_top $gate_level upper] {
                 # dummies strap onto the body track next to the row
                 if {$net eq $body} {
                     set net [shield $body]
                 }
                 set yt [dict get $level_dict $net]
-                set reach [expr {$yt < $from ? $yt - 145 : $yt + 145}]
+                set end [dict get $far $side]
+                if {$net eq [shield $body] || $end eq ""} {
+                    set end $yt
+                }
+                set reach [expr {$yt < $from ? min($yt, $end) - 145 : max($yt, $end) + 145}]
                 rect m1 [expr {$x - $stub / 2}] $from [expr {$x + $stub / 2}] $reach
                 dict lappend vias $net [list $x $yt]
                 lappend row_xs $x
@@ -202,16 +215,18 @@ proc velta::draw::mos_rows {type w l rows body} {
         }
         set y [expr {[lindex [lsort -integer [dict values $gate_level]] end] + 2 * $track_pitch}]
     }
-    return [dict create tracks $tracks vias $vias spans $spans \
+    return [dict create tracks $tracks vias $vias spans $spans right_nets [lsort -unique $right_nets] \
                 left [expr {-$diff_ext}] \
                 right [expr {($columns - 1) * $pitch + $l + $diff_ext}] \
                 top [expr {$y - 2 * $track_pitch + $half}]]
 }
 
 # Signal tracks between two body tracks, with the net that every matched
-# unit shares in the middle and the others split to either side of it, so that
-# the tracks of A and B have the same kind of neighbours.
-proc velta::draw::shielded {order row body} {
+# unit shares in the middle and the others split to either side of it in the
+# order of `rank`, so that the tracks of A and B have the same kind of
+# neighbours and keep their order in every row. Returns the tracks and the
+# nets of the far half, whose jumpers go to the right.
+proc velta::draw::shielded {order row body rank} {
     set matched [lsearch -all -inline -not -exact $row [list $body $body $body]]
     set shared {}
     set sides {}
@@ -231,8 +246,10 @@ proc velta::draw::shielded {order row body} {
             lappend sides $net
         }
     }
+    set sides [lsort -command [list apply {{rank a b} {expr {[lsearch $rank $a] - [lsearch $rank $b]}}} $rank] $sides]
     set half [expr {([llength $sides] + 1) / 2}]
-    return [concat [list [shield $body]] [lrange $sides 0 $half-1] $shared [lrange $sides $half end] [list $body]]
+    set far [lrange $sides $half end]
+    return [list [concat [list [shield $body]] [lrange $sides 0 $half-1] $shared $far [list $body]] $far]
 }
 
 # The key of the body track next to a row
@@ -244,15 +261,24 @@ proc velta::draw::is_body {net body} {
     return [expr {$net eq $body || $net eq [shield $body]}]
 }
 
-# One jumper column for each net with tracks in several rows, leftwards
-proc velta::draw::jumper_columns {tracks body left} {
+# One jumper column for each net with tracks in several rows: left of the
+# array, or right of it for the nets of the far half, so that A's and B's
+# jumpers mirror each other
+proc velta::draw::jumper_columns {placed body} {
     variable jumper_pitch
     set jumpers [dict create]
-    set x [expr {$left - 700}]
-    dict for {net levels} $tracks {
-        if {![is_body $net $body] && [llength $levels] > 1} {
-            dict set jumpers $net $x
-            set x [expr {$x - $jumper_pitch}]
+    set x_left [expr {[dict get $placed left] - 700}]
+    set x_right [expr {[dict get $placed right] + 700}]
+    dict for {net levels} [dict get $placed tracks] {
+        if {[is_body $net $body] || [llength $levels] < 2} {
+            continue
+        }
+        if {$net in [dict get $placed right_nets]} {
+            dict set jumpers $net $x_right
+            incr x_right $jumper_pitch
+        } else {
+            dict set jumpers $net $x_left
+            incr x_left -$jumper_pitch
         }
     }
     return $jumpers
@@ -261,14 +287,13 @@ proc velta::draw::jumper_columns {tracks body left} {
 # Inner edges of the guard ring around the rows and jumpers
 proc velta::draw::ring_box {placed jumpers} {
     variable ring_gap
-    variable jumper_pitch
     set left [dict get $placed left]
-    if {[dict size $jumpers] > 0} {
-        set last [lindex [lsort -integer [dict values $jumpers]] 0]
-        set left [expr {min($left, $last - 250)}]
+    set right [dict get $placed right]
+    foreach x [dict values $jumpers] {
+        set left [expr {min($left, $x - 250)}]
+        set right [expr {max($right, $x + 250)}]
     }
-    return [list [expr {$left - $ring_gap}] 0 \
-                 [expr {[dict get $placed right] + $ring_gap}] \
+    return [list [expr {$left - $ring_gap}] 0 [expr {$right + $ring_gap}] \
                  [expr {[dict get $placed top] + $ring_gap}]]
 }
 
@@ -301,8 +326,10 @@ proc velta::draw::draw_tracks {placed jumpers box body} {
                 via1 $ring_left $yt
                 via1 $ring_right $yt
             } elseif {[dict exists $jumpers $net]} {
-                set x_min [expr {[dict get $jumpers $net] - 250}]
-                via1 [dict get $jumpers $net] $yt
+                set x_jumper [dict get $jumpers $net]
+                set x_min [expr {min($x_min, $x_jumper - 250)}]
+                set x_max [expr {max($x_max, $x_jumper + 250)}]
+                via1 $x_jumper $yt
             }
             rect m2 $x_min [expr {$yt - $half}] $x_max [expr {$yt + $half}]
         }
