@@ -119,7 +119,7 @@ Review of the plan
        and plant a copy per family with one strap drawn asymmetric, which
        must break its row.
      - Faults ``pair_asymmetric_strap``, ``mirror_asymmetric_strap`` and
-       ``res_asymmetric_strap``. In ``make check`` on commit 5d1486d they
+       ``res_asymmetric_strap``. In ``make check`` on commit 9932d0c they
        read 0.70 to 0.72 mV on ``pair_offset_large``, -2.04 to -3.24 % on
        ``mirror_ratio_error_medium`` and -1.12 to -1.37 % on
        ``res_ratio_error_small`` over the three corners, where the drawn
@@ -409,9 +409,10 @@ unbuilt part amends its rule and keeps a row ``velta:review:r3_<n>``.
        16 MHz the small pair's drains read 3.28 against 3.01 fF and the
        medium pair's gates 35.3 against 36.4 fF. The DC row cannot see it.
      - minor
-     - Open, changed by R4-9 below. Each row's signal tracks now lie
-       between two body tracks. Gates match within 0.5 %, and the drains
-       still differ by 2.6 % (small) to 4.0 % (medium). Row ``r3_15``.
+     - Open, changed by R4-9 and R5-2 below. Each row's signal tracks now
+       lie between two body tracks, and the source and drain straps all
+       reach the farthest track. Gates match within 0.5 %, and the drains
+       still differ by 0.9 to 1.7 % at 16 MHz. Row ``r3_15``.
    * - R3-16
      - pair
      - The PMOS variant is checked in CI by Magic's own rules only.
@@ -573,3 +574,86 @@ Left open after the fixes: a row of two units cannot be checked for pitch;
 where a group of two holds one mirrored unit, the message may name the other
 one; a dummy tied to an outer ring still counts as a dummy; and a cell that
 mixes MOS and rppd units is checked along the direction of the majority.
+
+Review of the resistor array and the shield tracks
+--------------------------------------------------
+
+The resistor array and the body tracks that R4-9 added around the signal
+tracks went to a second reviewer who had no part in them. The reviewer built
+variants of the array with Magic, ran the kit's DRC, ``signoff extract`` and
+``signoff sim`` on them at the three corners and two crossings, varied the
+res bench's current and common mode on the extracted netlists, re-extracted
+with the kit's high and low wiring styles, and measured the pairs' track
+capacitance at 16 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 42 8 34
+
+   * - id
+     - part
+     - failing case
+     - severity
+     - outcome
+   * - R5-1
+     - res array
+     - Arrays of short or wide units pass DRC, LVS and the layout check but
+       miss the 0.2 % ratio. W 5 um, L 0.5 um, four units at 1:1 reads
+       +2.73 % at typical, and W 1 um, L 1 um reads +0.125 %, while every
+       schematic reads 0. A series node runs along its Metal2 track from
+       one strip to the other, and in D B A A B D B's node runs three
+       pitches against A's one.
+     - risks a row
+     - The generator estimates the ratio error of the node runs from the
+       placement (Metal2 at 88 mohm/sq, the kit's typical rppd) and refuses
+       an array whose estimate passes 0.1 %, half the row's limit. The
+       estimate reads 0.0132, 0.0082 and -0.0028 % for the three
+       acceptance arrays (signoff: 0.0131, 0.0082, -0.0027 %), 0.133 % for
+       W 1 um, L 1 um and 4.0 % for W 5 um, L 0.5 um. Tests
+       ``res-wiring-*``. The acceptance arrays keep their layout.
+   * - R5-2
+     - MOS arrays
+     - After the body tracks the drains still differed at 16 MHz: small
+       4.50 against 4.62 fF, medium 13.48 against 14.02 fF and large 34.79
+       against 35.73 fF, because every db strap ran 1.2 um further and
+       crossed the da and s tracks, and in the large pair db's jumper stood
+       0.6 um further out.
+     - minor
+     - Every source and drain strap now runs to the farthest signal track
+       below its row, with its via at its own track. Every row keeps one
+       track order, and B's jumpers stand right of the array, mirroring
+       A's on the left. The same probe then read small drains 4.77 against
+       4.71 fF and gates 8.27 against 8.26 fF, medium 14.05 against 14.18
+       and 39.46 against 39.65 fF, and large 35.83 against 36.45 and 146.11
+       against 146.08 fF. Gate straps stay at their own track, because
+       running them out as well spread the small pair's gates to 1.4 %.
+       Row ``r3_15`` keeps these figures.
+   * - R5-3
+     - ``move_unit.py``
+     - The res moved-unit copy failed the kit's DRC (Cnt.b, CntB): the
+       column window took its height from every unit, dummies included,
+       whose straps reach the ring, so ring contacts moved too.
+     - minor
+     - Fixed. The window's height comes from the two moving units alone.
+       The kit's DRC reports no violation on the moved copies of
+       ``velta_res_small``, ``velta_pair_small`` and
+       ``velta_mirror_medium`` (``run_drc.py --no_density``, outside CI).
+   * - R5-4
+     - build
+     - A generator that refused its record left Magic exiting 0, because
+       ``fail`` called ``quit`` before ``exit``, and ``make`` kept the old
+       GDS, so a broken fault patch would have been judged on a clean cell.
+     - minor
+     - Fixed. ``fail`` exits 1, and the gds rule removes the old GDS
+       first (``tests/cases/test_build.py``, which fails on the old script).
+
+Sound in the reviewer's cases: the res rows at the three corners and at slow
+and cold and fast and hot at 1.08 V (worst 0.0144 %); the bench's condition,
+since 1 to 300 uA and common modes of 0.1 to 1.1 V moved the figures by under
+0.001 point; the high and low wiring styles (at most 0.0166 %); the hand
+check, which caught a factor of 2, a halved figure, a swapped sign and an
+inverted ratio; the strap fault (-1.12 to -1.37 % over the corners, and
+-0.64 % at slow with low-resistance wiring); EXTBlock, the dummies and the
+ring against the kit's Rppd and EXTB rules; fourteen other arrays that drew
+clean with equal centroids; and the pair and mirror rows after the body
+tracks.

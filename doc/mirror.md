@@ -17,9 +17,9 @@ that all fingers see the same surroundings.
 
 The gate is a port of its own, so the cell serves a plain mirror (g tied to
 da in the level above), a cascoded one, or a bias line shared by several
-cells. The fingers drop their straps onto Metal2 tracks below the row (s, da,
-db and the body) and above it (g and the body), as in the pair, and every
-track spans the whole row.
+cells. The tracks follow the pair's: below the row a body track, da, s, db
+and a second body track, above it a body track, g and a second body track,
+every one across the whole row.
 
 | port | meaning |
 |---|---|
@@ -34,7 +34,7 @@ track spans the whole row.
 The mirror bench (`cells/benches/mirror.sp`) forces 20 uA into the
 reference with its gate on its drain, holds the output drain at the
 reference drain's voltage with a controlled source, and prints
-100 (I(db) / (R I(da)) - 1). The figures below come from `make check` on commit 5d1486d, which runs
+100 (I(db) / (R I(da)) - 1). The figures below come from `make check` on commit 9932d0c, which runs
 `signoff run signoff/primitives.toml`, on the netlists extracted with R and C
 and no mismatch. The spread is one sigma over 40 mismatch samples at
 typical, and the area is that of the ring's outer box.
@@ -43,7 +43,7 @@ typical, and the area is that of the ring's outer box.
 |---|---|---|---|---|---|
 | `velta_mirror_small` | -0.0050 % | -0.0037 % | -0.0061 % | 2.70 % | 116.0 um2 |
 | `velta_mirror_medium` | 0.0034 % | 0.0026 % | 0.0041 % | 2.11 % | 165.9 um2 |
-| `velta_mirror_large` | 0.0034 % | 0.0033 % | 0.0037 % | 0.36 % | 381.1 um2 |
+| `velta_mirror_large` | 0.0034 % | 0.0033 % | 0.0037 % | 0.35 % | 381.1 um2 |
 
 The limit is 1 %. On the netlister's schematic cells, run through the
 bench test's runner at commit bd4c787, the deck reads -0.0001, -0.0001 and
@@ -76,7 +76,7 @@ net through a single-cut via stack from Metal2 to Metal5 and back, about
 the three corners and was caught by its row.
 
 The crossings were run outside CI with `signoff sim signoff/primitives.toml
-mirror --samples 0` on commit 2e8695b. At slow and -40 C the mirrors read
+mirror --samples 0` on the cells of the table. At slow and -40 C the mirrors read
 -0.0058, 0.0040 and 0.0052 %, and at fast, 1.08 V and 125 C -0.0041, 0.0024
 and -0.0011 %.
 

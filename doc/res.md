@@ -88,7 +88,7 @@ slow and -40 C the arrays read +0.0120, +0.0075 and -0.0025 %, and at fast,
 1.08 V and 125 C +0.0142, +0.0089 and -0.0030 %. The crossings of slow
 transistors with fast passives and the reverse were not run, because
 `signoff sim` takes no passive corner of its own. The figures of the table
-read the same in `make check` on commit 5d1486d.
+read the same in `make check` on commits 5d1486d and 9932d0c.
 
 The spread is far larger than the systematic error and falls with the area of
 a strip. The small array, with strips of 2 um2, spreads 1.35 % at one sigma,
@@ -105,6 +105,20 @@ same run it read -1.24 %, -1.12 % and -1.37 % on `velta_res_small` at
 typical, slow and fast, and was caught by the small array's row. The deck
 prints all three arrays, and the medium and large ones read -0.49 to -0.61 %
 under the fault.
+
+## Wiring limit
+
+A series node joins two strip ends along its Metal2 track, so its run is
+the distance of the two strips, and A's and B's runs differ in most rows. In
+the small array B's node runs three pitches and A's one. The wiring adds
+about 0.29 ohm per um of run, which is nothing against long strips but a
+large share of short or wide ones: an array of W 5 um and L 0.5 um read
++2.73 % in the design review (R5-1). `velta::resarray` therefore estimates
+the ratio error of the runs from the placement (Metal2 at 88 mohm/sq, the
+kit's typical `rppd`) and refuses an array whose estimate passes 0.1 %, half
+the row's limit. The estimate reads 0.0132, 0.0082 and -0.0028 % for the
+three acceptance arrays, 0.073 % at W and L of 0.5 um, and 0.133 % at W and L
+of 1 um, which is refused.
 
 ## Using the array
 
