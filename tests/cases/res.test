@@ -199,7 +199,7 @@ proc res_estimate {w l units ratio} {
 # Small array D B A A B D: A's node runs one pitch and B's three, so B has
 # 2 x 0.98 um of 0.3 um Metal2 more, 1.96 x 0.088 / 0.3 = 0.575 ohm, against
 # two units of 260 x 4 / 0.512 + 2 x 35 / 0.5 = 2171.25 ohm: +0.0132 %.
-test res-wiring-small "the small array's estimate by hand" -body {
+test res-wiring-small "the small array's estimate against the arithmetic above" -body {
     res_estimate 500 4000 4 1
 } -result 0.0132
 # Large array D B B A B B A B B D: A runs 3 pitches, B 7, so B has 7 - 3 x 3

@@ -132,7 +132,8 @@ drc, lvs and pex so that PMOS and minimum sizes stay covered.
 `velta::resarray -w W -l L -units N -ratio 1:R` draws N `rppd` strips of W by
 L um in one mirror-symmetric row between two dummy strips. A takes N/(1+R)
 strips and B the rest, each a series string, so that B is R times A. Both
-counts cannot be odd. The Makefile adds EXTBlock over the strips after Magic
+counts cannot be odd. The generator refuses short or wide units whose series
+wiring would add more than 0.1 % to the ratio (`doc/res.md`). The Makefile adds EXTBlock over the strips after Magic
 (`lib/extblock.py`), which the kit's DRC and LVS need.
 
 | port | meaning |
