@@ -108,7 +108,7 @@ proc velta::draw::track_order {names body} {
 # A MOS array: rows of units, each unit {gate drain source} net names.
 # Source and drain tracks run below each row, gate tracks above it, every
 # track across the whole row. Nets on tracks of several rows are joined by
-# metal1 jumpers left of the array. The guard ring is the body net; ports are
+# metal1 jumpers beside the array. The guard ring is the body net; ports are
 # labelled in the given order.
 # Returns the ring's outer box, the track levels of each net, the via points
 # of each net and the array's left and right edges.
@@ -150,7 +150,7 @@ proc velta::draw::mos_rows {type w l rows body} {
     set vias [dict create]
     set spans {}
     set right_nets {}
-    set rank [track_order [concat {*}$rows] $body]
+    set rank [net_rank $rows $body]
     set y [expr {$ring_gap + $half}]
     foreach row $rows {
         set sources [lmap unit $row {lindex $unit 2}]
@@ -219,6 +219,11 @@ proc velta::draw::mos_rows {type w l rows body} {
                 left [expr {-$diff_ext}] \
                 right [expr {($columns - 1) * $pitch + $l + $diff_ext}] \
                 top [expr {$y - 2 * $track_pitch + $half}]]
+}
+
+# Every net of an array's units in order of first appearance, body last
+proc velta::draw::net_rank {rows body} {
+    return [track_order [concat {*}[concat {*}$rows]] $body]
 }
 
 # Signal tracks between two body tracks, with the net that every matched
