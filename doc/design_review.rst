@@ -119,7 +119,7 @@ Review of the plan
        and plant a copy per family with one strap drawn asymmetric, which
        must break its row.
      - Faults ``pair_asymmetric_strap``, ``mirror_asymmetric_strap`` and
-       ``res_asymmetric_strap``. In ``make check`` on commit 9932d0c they
+       ``res_asymmetric_strap``. In ``make check`` on commit 8b0f40a they
        read 0.70 to 0.72 mV on ``pair_offset_large``, -2.04 to -3.24 % on
        ``mirror_ratio_error_medium`` and -1.12 to -1.37 % on
        ``res_ratio_error_small`` over the three corners, where the drawn
@@ -412,7 +412,8 @@ unbuilt part amends its rule and keeps a row ``velta:review:r3_<n>``.
      - Open, changed by R4-9 and R5-2 below. Each row's signal tracks now
        lie between two body tracks, and the source and drain straps all
        reach the farthest track. Gates match within 0.5 %, and the drains
-       still differ by 0.9 to 1.7 % at 16 MHz. Row ``r3_15``.
+       of the small and medium pairs still differ by 1.3 and 0.9 % at
+       16 MHz. Row ``r3_15``.
    * - R3-16
      - pair
      - The PMOS variant is checked in CI by Magic's own rules only.
@@ -622,12 +623,13 @@ capacitance at 16 MHz.
      - Every source and drain strap now runs to the farthest signal track
        below its row, with its via at its own track. Every row keeps one
        track order, and B's jumpers stand right of the array, mirroring
-       A's on the left. The same probe then read small drains 4.77 against
-       4.71 fF and gates 8.27 against 8.26 fF, medium 14.05 against 14.18
-       and 39.46 against 39.65 fF, and large 35.83 against 36.45 and 146.11
-       against 146.08 fF. Gate straps stay at their own track, because
-       running them out as well spread the small pair's gates to 1.4 %.
-       Row ``r3_15`` keeps these figures.
+       A's on the left (tests ``tracks-*`` and ``jumpers-*``). The same
+       probe then read small drains 4.77 against 4.71 fF and gates 8.27
+       against 8.26 fF, medium 14.05 against 14.18 and 39.46 against
+       39.65 fF, and large 35.66 against 35.64 and 144.88 against
+       145.11 fF. Gate straps stay at their own track, because running
+       them out as well spread the small pair's gates to 1.4 %. Row
+       ``r3_15`` keeps the small and medium drains.
    * - R5-3
      - ``move_unit.py``
      - The res moved-unit copy failed the kit's DRC (Cnt.b, CntB): the

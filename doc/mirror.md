@@ -34,10 +34,11 @@ every one across the whole row.
 The mirror bench (`cells/benches/mirror.sp`) forces 20 uA into the
 reference with its gate on its drain, holds the output drain at the
 reference drain's voltage with a controlled source, and prints
-100 (I(db) / (R I(da)) - 1). The figures below come from `make check` on commit 9932d0c, which runs
-`signoff run signoff/primitives.toml`, on the netlists extracted with R and C
-and no mismatch. The spread is one sigma over 40 mismatch samples at
-typical, and the area is that of the ring's outer box.
+100 (I(db) / (R I(da)) - 1). The figures below come from `make check` on
+commit 8b0f40a, which runs `signoff run signoff/primitives.toml`, on the
+netlists extracted with R and C and no mismatch. The spread is one sigma
+over 40 mismatch samples at typical, and the area is that of the ring's
+outer box.
 
 | cell | typical | slow | fast | spread | area |
 |---|---|---|---|---|---|

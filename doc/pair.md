@@ -31,12 +31,12 @@ tracks of a net are joined by a Metal1 jumper beside the array: `da`, `ga`
 and `s` on the left, `db` and `gb` on the right, so that A's and B's jumpers
 mirror each other. The body tracks end on the ring. At 16 MHz, on the
 extracted cells at the bench's bias, the drains of the small, medium and
-large pairs differ by 1.3, 0.9 and 1.7 % and the gates by 0.1, 0.5 and
-0.02 % (the probe of R5-2 in the design review, on commit 9932d0c).
+large pairs differ by 1.3, 0.9 and 0.07 % and the gates by 0.1, 0.5 and
+0.16 % (the probe of R5-2 in the design review, on commit 8b0f40a).
 
 ## Figures
 
-The figures below come from `make check` on commit 9932d0c, which runs
+The figures below come from `make check` on commit 8b0f40a, which runs
 `signoff run signoff/primitives.toml`. The offset is V(ga) - V(gb) at equal
 drain currents, at a 20 uA tail, with both drains and gates at vdd/2 + 0.2 V,
 on the netlist extracted with R and C and no mismatch. The spread is one
@@ -46,7 +46,7 @@ sigma over 40 mismatch samples at typical.
 |---|---|---|---|---|---|
 | `velta_pair_small` | 2.32 uV | 2.35 uV | 2.29 uV | 6.64 mV | 96.2 um2 |
 | `velta_pair_medium` | -0.068 uV | -0.081 uV | -0.059 uV | 1.61 mV | 214.9 um2 |
-| `velta_pair_large` | 0.008 uV | 0.009 uV | 0.007 uV | 1.13 mV | 663.9 um2 |
+| `velta_pair_large` | 0.096 uV | 0.115 uV | 0.084 uV | 1.13 mV | 663.9 um2 |
 
 The limit is 0.3 mV. The residual offset of the small pair is wiring. In the
 extraction of commit b3ef7c0 its outer A fingers had about 0.4 ohm more
@@ -68,7 +68,7 @@ Two crossings were run outside CI with `signoff sim signoff/primitives.toml
 pair --samples 0` on the cells of the table: slow transistors and passives
 at -40 C (`--corner slow --at temp=-40`) and fast at 1.08 V and 125 C
 (`--corner fast --at vdd=1.08 --at temp=125`). They read 2.31 and 2.34 uV on
-the small pair, -0.055 and -0.086 uV on the medium and 0.007 and 0.010 uV on
+the small pair, -0.055 and -0.086 uV on the medium and 0.079 and 0.122 uV on
 the large. In the design review of commit b3ef7c0 the small pair left its
 tail 0.23 V at slow and cold, the least of all the runs. The crossings of
 slow transistors with fast passives and the reverse were not run, because

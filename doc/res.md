@@ -88,7 +88,7 @@ slow and -40 C the arrays read +0.0120, +0.0075 and -0.0025 %, and at fast,
 1.08 V and 125 C +0.0142, +0.0089 and -0.0030 %. The crossings of slow
 transistors with fast passives and the reverse were not run, because
 `signoff sim` takes no passive corner of its own. The figures of the table
-read the same in `make check` on commits 5d1486d and 9932d0c.
+read the same in `make check` on commits 5d1486d, 9932d0c and 8b0f40a.
 
 The spread is far larger than the systematic error and falls with the area of
 a strip. The small array, with strips of 2 um2, spreads 1.35 % at one sigma,
