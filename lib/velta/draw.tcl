@@ -12,7 +12,7 @@ namespace eval velta::draw {
     variable poly_end 180
     variable diff_space 210
     # metal2 tracks and vias
-    variable track 300
+    variable track $::velta::track
     variable track_pitch 600
     variable via 200
     # ring
@@ -23,7 +23,7 @@ namespace eval velta::draw {
     # the body's end (Rppd.c), strips 0.48 um apart
     variable head 430
     variable head_cont 200
-    variable strip_space 480
+    variable strip_space $::velta::strip_space
     variable head_track 600
     variable layers {
         nmos {gate nfet diff ndiff cont ndc tap ptap tapc ptapc well {}}

@@ -172,9 +172,11 @@ proc velta::res_best_swap {row nets order limit} {
 # the two strips. Ports sit on their via and add no run, and every strip end
 # has the same contact and via, so only the runs differ between A and B. The
 # body is the kit's typical rppd (260 ohm/sq, width grown by 12 nm, 35 ohm um
-# per head) and Metal2 is 88 mohm/sq on a 0.3 um track.
+# per head) and Metal2 is 88 mohm/sq on the drawn track.
 proc velta::res_wiring_error {row nets w l ratio} {
-    set pitch [expr {($w + 480) / 1000.0}]
+    variable track
+    variable strip_space
+    set pitch [expr {($w + $strip_space) / 1000.0}]
     set positions [dict create]
     set i 0
     foreach letter $row unit $nets {
@@ -195,7 +197,7 @@ proc velta::res_wiring_error {row nets w l ratio} {
             dict incr count $letter
         }
     }
-    set ohms [expr {([dict get $run B] - $ratio * [dict get $run A]) * $pitch * 0.088 / 0.3}]
+    set ohms [expr {([dict get $run B] - $ratio * [dict get $run A]) * $pitch * 0.088 / ($track / 1000.0)}]
     set w_um [expr {$w / 1000.0}]
     set unit [expr {260.0 * $l / 1000.0 / ($w_um + 0.012) + 70.0 / $w_um}]
     return [expr {100.0 * $ohms / ([dict get $count B] * $unit)}]
