@@ -17,7 +17,7 @@ if {![string match *.gds $gds]} {
 if {[catch {
     lassign [velta::record_options $record] family options
     drc off
-    set generator [dict get {pair pair mirror mirror res resarray} $family]
+    set generator [dict get $velta::generators $family]
     set cell [velta::$generator {*}$options]
     select top cell
     file mkdir [file dirname $gds]

@@ -161,7 +161,7 @@ proc velta::read_record {path} {
     if {![dict exists $record family]} {
         error "velta: $path has no family"
     }
-    if {[dict get $record family] ni {pair mirror res}} {
+    if {![dict exists $velta::generators [dict get $record family]]} {
         error "velta: $path: unknown family '[dict get $record family]'"
     }
     return $record

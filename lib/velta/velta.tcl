@@ -4,6 +4,8 @@ namespace eval velta {
     variable here [file dirname [file normalize [info script]]]
     variable kit_min {nmos {w 150 l 130} pmos {w 150 l 130} rppd {w 500 l 500}}
     variable model {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+    # record family and the proc that draws it
+    variable generators {pair pair mirror mirror res resarray}
     # drawn sizes in nm that the resistor array's wiring estimate uses too
     variable track 300
     variable strip_space 480
