@@ -160,20 +160,10 @@ proc velta::draw::mos_rows {type w l rows body} {
         lappend right_nets {*}$far_lower {*}$far_upper
 
         # source and drain tracks, nearest the row first
-        set level [dict create]
-        set count [llength $lower]
-        set i 0
-        foreach net $lower {
-            dict set level $net [expr {$y + ($count - 1 - $i) * $track_pitch}]
-            incr i
-        }
-        set y0 [expr {$y + ($count - 1) * $track_pitch + 500}]
-        set gate_level [dict create]
-        set i 0
-        foreach net $upper {
-            dict set gate_level $net [expr {$y0 + $w + 1000 + $i * $track_pitch}]
-            incr i
-        }
+        set nearest [expr {$y + ([llength $lower] - 1) * $track_pitch}]
+        set level [side_levels $lower $nearest -$track_pitch]
+        set y0 [expr {$nearest + 500}]
+        set gate_level [side_levels $upper [expr {$y0 + $w + 1000}] $track_pitch]
 
         # Every source and drain strap runs out to the farthest signal track
         # below the row, with its via on its own, so that all of them have the
@@ -458,23 +448,23 @@ proc velta::draw::strip_levels {l order} {
     variable ring_gap
     variable head
     variable head_track
-    set levels [dict create]
     set bottom [dict get $order bottom]
-    set count [llength $bottom]
-    set y [expr {$ring_gap + $track / 2}]
-    set i 0
-    foreach net $bottom {
-        dict set levels $net [expr {$y + ($count - 1 - $i) * $track_pitch}]
-        incr i
-    }
-    set y0 [expr {$y + ($count - 1) * $track_pitch + $head_track + $head}]
-    set y [expr {$y0 + $l + $head + $head_track}]
-    set i 0
-    foreach net [dict get $order top] {
-        dict set levels $net [expr {$y + $i * $track_pitch}]
-        incr i
-    }
+    set nearest [expr {$ring_gap + $track / 2 + ([llength $bottom] - 1) * $track_pitch}]
+    set y0 [expr {$nearest + $head_track + $head}]
+    set levels [dict merge [side_levels $bottom $nearest -$track_pitch] \
+                           [side_levels [dict get $order top] [expr {$y0 + $l + $head + $head_track}] $track_pitch]]
     return [list $levels $y0]
+}
+
+# Track levels of one side of a row, the first net at `nearest` and each
+# next one a step further out
+proc velta::draw::side_levels {nets nearest step} {
+    set levels [dict create]
+    foreach net $nets {
+        dict set levels $net $nearest
+        incr nearest $step
+    }
+    return $levels
 }
 
 # Strips from left to right, each end strapped in metal1 as wide as its pad
