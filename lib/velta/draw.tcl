@@ -241,7 +241,7 @@ proc velta::draw::shielded {order row body rank} {
             lappend sides $net
         }
     }
-    set sides [lsort -command [list apply {{rank a b} {expr {[lsearch $rank $a] - [lsearch $rank $b]}}} $rank] $sides]
+    set sides [lsort -command [list apply {{rank a b} {expr {[lsearch -exact $rank $a] - [lsearch -exact $rank $b]}}} $rank] $sides]
     set half [expr {([llength $sides] + 1) / 2}]
     set far [lrange $sides $half end]
     return [list [concat [list [shield $body]] [lrange $sides 0 $half-1] $shared $far [list $body]] $far]
