@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 LIB := $(wildcard lib/velta/*.tcl) lib/build.tcl lib/netlist.tcl
 
-.PHONY: all gds spice test layout check clean
+.PHONY: all gds spice test layout check datasheet clean
 
 all: gds spice
 
@@ -46,6 +46,10 @@ check: test layout
 	done; \
 	echo "open list (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
+
+# doc/primitives.md from the last signoff run of the primitives; run by hand after make check
+datasheet:
+	$(PYTHON) doc/primitives.py
 
 clean:
 	rm -rf build
