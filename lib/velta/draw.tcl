@@ -535,3 +535,340 @@ proc velta::draw::res_array {w l nets order ports body} {
     return [dict create outer $outer tracks [dict get $placed tracks] vias [dict get $placed vias] \
                 left [dict get $placed left] right [dict get $placed right]]
 }
+
+# MIM unit array. Each unit is a cap_cmim with its Metal5 bottom plate 0.6 um
+# beyond the MIM (MIM.c) and its TopMetal1 top plate over the Vmim field,
+# 0.2 um inside the MIM.
+namespace eval velta::draw {
+    variable mim_border 600
+    variable mim_inset 200
+    # gap between MIMs: a TopMetal2 lane across, Metal4 tracks up and down
+    variable lane_gap 2000
+    variable row_gap 2600
+    variable lane 2000
+    variable via6 1900
+    # bottom-plate tab and its Metal4 tracks below the unit, nearest first;
+    # Via4 keeps 0.81 um from every MIM (MIM.i)
+    variable tab 1000
+    variable tab_tracks {1000 1600}
+    variable tab_end 1750
+    # dummy tie: TopVia1 1.117 um clear of the Vmim field, TopMetal1 0.32 um round it
+    variable tie_via 620
+    variable tie_near 920
+    variable tie_far 1540
+    variable tie_metal 1640
+    variable tie_end 1860
+    # TopMetal1 bus 1.64 um clear of the dummies' ties (TM1.b)
+    variable bus 2000
+    variable bus_near 3500
+    variable pad 400
+    variable mim_ring_gap 1000
+}
+
+# A MIM array: rows of units from the bottom, each A, B or the dummy D, the
+# dummies a complete ring. A's top and bottom plates are ports ta and ba, B's
+# tb and bb; dummies are tied to the ptap guard ring, which is the body.
+# Returns the ring's outer box and the origin of every unit by letter.
+proc velta::draw::cap_array {w l grid ports body} {
+    variable layers
+    set placed [mim_units $w $l $grid]
+    top_lanes $placed
+    set jumpers [bottom_tracks $placed]
+    set buses [top_buses $placed]
+    set box [mim_ring_box $placed $jumpers $buses]
+    dummy_ties $placed $box
+    set outer [guard_ring [dict get $layers nmos] $box]
+    cap_labels $ports $jumpers $buses $box $body
+    return [dict create outer $outer units [dict get $placed units]]
+}
+
+# Units on a grid of pitch W + 2 um by L + 2.6 um, the lower left MIM at 0 0
+proc velta::draw::mim_units {w l grid} {
+    variable lane_gap
+    variable row_gap
+    set pitch_x [expr {$w + $lane_gap}]
+    set pitch_y [expr {$l + $row_gap}]
+    set units [dict create A {} B {} D {}]
+    set r 0
+    foreach row $grid {
+        set c 0
+        foreach letter $row {
+            set x [expr {$c * $pitch_x}]
+            set y [expr {$r * $pitch_y}]
+            mim_unit $x $y $w $l
+            dict lappend units $letter [list $x $y $r $c]
+            incr c
+        }
+        incr r
+    }
+    return [dict create w $w l $l pitch_x $pitch_x pitch_y $pitch_y \
+                rows [llength $grid] cols [llength [lindex $grid 0]] units $units]
+}
+
+proc velta::draw::mim_unit {x y w l} {
+    variable mim_border
+    variable mim_inset
+    rect m5 [expr {$x - $mim_border}] [expr {$y - $mim_border}] [expr {$x + $w + $mim_border}] [expr {$y + $l + $mim_border}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect mimcc [expr {$x + $mim_inset}] [expr {$y + $mim_inset}] [expr {$x + $w - $mim_inset}] [expr {$y + $l - $mim_inset}]
+}
+
+# TopMetal2 lanes between the columns, ta and tb in turn from the left. A
+# matched unit joins the lane of its net on one side with a TopVia2 at that
+# side of its top plate and a TopMetal2 stub. Returns each lane's x and net.
+proc velta::draw::lane_nets {placed} {
+    variable lane_gap
+    set lanes {}
+    for {set k 0} {$k < [dict get $placed cols] - 1} {incr k} {
+        set x [expr {($k + 1) * [dict get $placed pitch_x] - $lane_gap / 2}]
+        lappend lanes [list $x [expr {$k % 2 == 0 ? "ta" : "tb"}]]
+    }
+    return $lanes
+}
+
+proc velta::draw::top_lanes {placed} {
+    variable lane
+    variable via6
+    variable mim_inset
+    set w [dict get $placed w]
+    set l [dict get $placed l]
+    set lanes [lane_nets $placed]
+    foreach letter {A B} net {ta tb} {
+        foreach unit [dict get $placed units $letter] {
+            lassign $unit x y r c
+            lassign [lindex $lanes [expr {$c - 1}]] left left_net
+            set y_mid [expr {$y + $l / 2}]
+            if {$left_net eq $net} {
+                set via_x0 [expr {$x + $mim_inset}]
+                set stub [list [expr {$left - $lane / 2}] [expr {$via_x0 + $via6}]]
+            } else {
+                set right [lindex $lanes $c 0]
+                set via_x0 [expr {$x + $w - $mim_inset - $via6}]
+                set stub [list $via_x0 [expr {$right + $lane / 2}]]
+            }
+            rect via6 $via_x0 [expr {$y_mid - $via6 / 2}] [expr {$via_x0 + $via6}] [expr {$y_mid + $via6 / 2}]
+            rect m7 {*}[lindex $stub 0] [expr {$y_mid - $lane / 2}] {*}[lindex $stub 1] [expr {$y_mid + $lane / 2}]
+        }
+    }
+}
+
+# Stacked vias at x y from metal `low` up to metal `high`, with a pad on
+# every metal between; the two end metals are drawn by the caller
+proc velta::draw::via_stack {x y low high} {
+    variable pad
+    for {set level $low} {$level < $high} {incr level} {
+        set half [expr {$level == 5 ? 310 : 100}]
+        if {$level > $low} {
+            set pad_half [expr {$level == 5 ? 310 : $pad / 2}]
+            rect m$level [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]
+        }
+        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Bottom plates: every matched unit drops a Metal5 tab into the gap below
+# it, over the Metal4 tracks of ba and bb, and joins its own net's track with
+# one Via4. Every tab reaches the farther track, so that all are alike. The
+# tracks of each net are joined by a Metal3 jumper, ba's left of the array
+# and bb's right of it. Returns each jumper's x and track levels.
+proc velta::draw::bottom_tracks {placed} {
+    variable tab
+    variable tab_tracks
+    variable tab_end
+    variable mim_border
+    variable track
+    set w [dict get $placed w]
+    set half [expr {$track / 2}]
+    set x_left [expr {-$mim_border - 1400}]
+    set x_right [expr {([dict get $placed cols] - 1) * [dict get $placed pitch_x] + $w + $mim_border + 1400}]
+    set jumpers [dict create ba [dict create x $x_left levels {}] bb [dict create x $x_right levels {}]]
+
+    # tracks below each matched row
+    for {set r 1} {$r < [dict get $placed rows] - 1} {incr r} {
+        set y [expr {$r * [dict get $placed pitch_y]}]
+        foreach net {ba bb} offset $tab_tracks {
+            set yt [expr {$y - $offset}]
+            rect m4 [expr {$x_left - $half}] [expr {$yt - $half}] [expr {$x_right + $half}] [expr {$yt + $half}]
+            dict with jumpers $net {
+                lappend levels $yt
+            }
+        }
+    }
+
+    # tabs
+    foreach letter {A B} net {ba bb} {
+        set offset [lindex $tab_tracks [expr {$net eq "ba" ? 0 : 1}]]
+        foreach unit [dict get $placed units $letter] {
+            lassign $unit x y
+            set xc [expr {$x + $w / 2}]
+            rect m5 [expr {$xc - $tab / 2}] [expr {$y - $tab_end}] [expr {$xc + $tab / 2}] [expr {$y - $mim_border + 100}]
+            rect via4 [expr {$xc - 100}] [expr {$y - $offset - 100}] [expr {$xc + 100}] [expr {$y - $offset + 100}]
+        }
+    }
+
+    # jumpers, with Via3 onto each track
+    dict for {net jumper} $jumpers {
+        set x [dict get $jumper x]
+        set levels [lsort -integer [dict get $jumper levels]]
+        rect m3 [expr {$x - $half}] [expr {[lindex $levels 0] - $half}] [expr {$x + $half}] [expr {[lindex $levels end] + $half}]
+        foreach yt $levels {
+            rect via3 [expr {$x - 100}] [expr {$yt - 100}] [expr {$x + 100}] [expr {$yt + 100}]
+        }
+    }
+    return $jumpers
+}
+
+# TopMetal1 buses beyond the dummy rows, ta's above the array and tb's below
+# it, each joining the lanes of its net with one TopVia2. Every lane runs
+# from the bottom of the lower bus to the top of the upper one. A stack of
+# vias at the bus's outer end brings the net down to a Metal2 pad. Returns
+# each bus's level and the point of its pad.
+proc velta::draw::top_buses {placed} {
+    variable bus
+    variable bus_near
+    variable lane
+    variable via6
+    variable pad
+    set w [dict get $placed w]
+    set l [dict get $placed l]
+    set y_top [expr {([dict get $placed rows] - 1) * [dict get $placed pitch_y] + $l}]
+    set buses [dict create \
+        ta [dict create y [expr {$y_top + $bus_near + $bus / 2}] x [expr {$w / 2}]] \
+        tb [dict create y [expr {-$bus_near - $bus / 2}] \
+                        x [expr {([dict get $placed cols] - 1) * [dict get $placed pitch_x] + $w / 2}]]]
+    set lanes [lane_nets $placed]
+    set low [expr {[dict get $buses tb y] - $bus / 2}]
+    set high [expr {[dict get $buses ta y] + $bus / 2}]
+    foreach item $lanes {
+        lassign $item x net
+        rect m7 [expr {$x - $lane / 2}] $low [expr {$x + $lane / 2}] $high
+        set y [dict get $buses $net y]
+        rect via6 [expr {$x - $via6 / 2}] [expr {$y - $via6 / 2}] [expr {$x + $via6 / 2}] [expr {$y + $via6 / 2}]
+    }
+    dict for {net place} $buses {
+        set xs [list [dict get $place x]]
+        foreach item $lanes {
+            if {[lindex $item 1] eq $net} {
+                lappend xs [lindex $item 0]
+            }
+        }
+        set xs [lsort -integer $xs]
+        set y [dict get $place y]
+        set x [dict get $place x]
+        rect m6 [expr {[lindex $xs 0] - $lane / 2}] [expr {$y - $bus / 2}] [expr {[lindex $xs end] + $lane / 2}] [expr {$y + $bus / 2}]
+        via_stack $x $y 2 6
+        rect m2 [expr {$x - $pad / 2}] [expr {$y - $pad / 2}] [expr {$x + $pad / 2}] [expr {$y + $pad / 2}]
+    }
+    return $buses
+}
+
+# Inner edges of the guard ring, 1 um clear of the jumpers and buses
+proc velta::draw::mim_ring_box {placed jumpers buses} {
+    variable mim_ring_gap
+    variable track
+    variable bus
+    set half [expr {$track / 2}]
+    return [list [expr {[dict get $jumpers ba x] - $half - $mim_ring_gap}] \
+                 [expr {[dict get $buses tb y] - $bus / 2 - $mim_ring_gap}] \
+                 [expr {[dict get $jumpers bb x] + $half + $mim_ring_gap}] \
+                 [expr {[dict get $buses ta y] + $bus / 2 + $mim_ring_gap}]]
+}
+
+# Dummies: the top plate joins the bottom plate through a TopVia1 just
+# outside the unit, and a Metal5 tab runs on outwards to a stack of vias on
+# the ring. Units of the left and right columns tie sideways, the others of
+# the top and bottom rows upwards and downwards.
+proc velta::draw::dummy_ties {placed box} {
+    variable tab
+    variable mim_inset
+    variable tie_near
+    variable tie_far
+    variable tie_metal
+    variable tie_end
+    variable ring
+    set w [dict get $placed w]
+    set l [dict get $placed l]
+    lassign $box left bottom right top
+    set centre [dict create left [expr {$left - $ring / 2}] right [expr {$right + $ring / 2}] \
+                            bottom [expr {$bottom - $ring / 2}] top [expr {$top + $ring / 2}]]
+    foreach unit [dict get $placed units D] {
+        lassign $unit x y r c
+        set xc [expr {$x + $w / 2}]
+        set yc [expr {$y + $l / 2}]
+        if {$c == 0} {
+            set side left
+        } elseif {$c == [dict get $placed cols] - 1} {
+            set side right
+        } elseif {$r == 0} {
+            set side bottom
+        } else {
+            set side top
+        }
+        # outward distance from the unit's edge, and the tie across it
+        set end [dict get $centre $side]
+        switch -- $side {
+            left {
+                set edge $x
+                set sense -1
+            }
+            right {
+                set edge [expr {$x + $w}]
+                set sense 1
+            }
+            bottom {
+                set edge $y
+                set sense -1
+            }
+            top {
+                set edge [expr {$y + $l}]
+                set sense 1
+            }
+        }
+        set inner [expr {$edge - $sense * ($mim_inset + 200)}]
+        set near [expr {$edge + $sense * $tie_near}]
+        set far [expr {$edge + $sense * $tie_far}]
+        set metal_end [expr {$edge + $sense * $tie_end}]
+        set tab_end [expr {$end + $sense * 310}]
+        if {$side in {left right}} {
+            rect m6 $inner [expr {$yc - $tie_metal / 2}] $metal_end [expr {$yc + $tie_metal / 2}]
+            rect via5 $near [expr {$yc - 310}] $far [expr {$yc + 310}]
+            rect m5 $edge [expr {$yc - $tab / 2}] $tab_end [expr {$yc + $tab / 2}]
+            via_stack $end $yc 1 5
+        } else {
+            rect m6 [expr {$xc - $tie_metal / 2}] $inner [expr {$xc + $tie_metal / 2}] $metal_end
+            rect via5 [expr {$xc - 310}] $near [expr {$xc + 310}] $far
+            rect m5 [expr {$xc - $tab / 2}] $edge [expr {$xc + $tab / 2}] $tab_end
+            via_stack $xc $end 1 5
+        }
+    }
+}
+
+# Ports in the given order: ta and tb on their buses' Metal2 pads, ba and bb
+# on a Metal2 pad at the lowest and highest track of their jumpers, the body
+# on the ring below the array
+proc velta::draw::cap_labels {ports jumpers buses box body} {
+    variable ring
+    variable pad
+    lassign $box inner_left inner_bottom inner_right
+    set index 1
+    foreach net $ports {
+        if {$net eq $body} {
+            set x [expr {($inner_left + $inner_right) / 2}]
+            set y [expr {$inner_bottom - $ring / 2}]
+            set layer m1
+        } elseif {[dict exists $buses $net]} {
+            set x [dict get $buses $net x]
+            set y [dict get $buses $net y]
+            set layer m2
+        } else {
+            set x [dict get $jumpers $net x]
+            set levels [lsort -integer [dict get $jumpers $net levels]]
+            set y [lindex $levels [expr {$net eq "ba" ? 0 : "end"}]]
+            via_stack $x $y 2 3
+            rect m2 [expr {$x - $pad / 2}] [expr {$y - $pad / 2}] [expr {$x + $pad / 2}] [expr {$y + $pad / 2}]
+            set layer m2
+        }
+        label_port $net $layer $x $y $index
+        incr index
+    }
+}

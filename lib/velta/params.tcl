@@ -213,3 +213,47 @@ proc velta::res_params {arguments} {
     set name [cell_name resarray $given velta_res]
     return [dict create name $name w $w l $l units $units ratio $ratio]
 }
+
+# MIM array: W and L of each unit, N matched units, ratio B:A as 1:R
+proc velta::cap_params {arguments} {
+    variable mim_size
+    set given [options caparray $arguments {w l units ratio} {name}]
+    set w [length_nm -w [dict get $given w]]
+    set l [length_nm -l [dict get $given l]]
+    foreach option {w l} {
+        lassign [dict get $mim_size $option] least greatest
+        set value [set $option]
+        if {$value < $least || $value > $greatest} {
+            error "velta::caparray: -$option [dict get $given $option] um is outside [expr {$least / 1000.0}] to [expr {$greatest / 1000.0}] um, the units that the array's top-plate lanes and the cap_cmim model take"
+        }
+    }
+    set units [count -units [dict get $given units]]
+    set ratio [ratio caparray [dict get $given ratio]]
+    set group [expr {1 + $ratio}]
+    if {$units < 2 || $units % $group != 0} {
+        error "velta::caparray: -units $units is not a multiple of $group of at least 2; a ratio of 1:$ratio needs 1 + $ratio units for each A unit"
+    }
+    lassign [cap_grid $units] rows cols
+    if {$rows < 2} {
+        error "velta::caparray: -units $units is prime and gives a single row; use a count with two factors of at least 2"
+    }
+    # the placement search tries every symmetric choice of A
+    set na [expr {$units / $group}]
+    set tries [expr {[binomial [expr {$units / 2}] [expr {$na / 2}]]}]
+    if {$tries > 25000} {
+        error "velta::caparray: -units $units at 1:$ratio has $tries symmetric placements of A, more than the 25000 that the search tries"
+    }
+    if {$na % 2 == 1 && ($rows % 2 == 0 || $cols % 2 == 0)} {
+        error "velta::caparray: -units $units gives $na A units, an odd count, and the $rows by $cols grid has no centre unit; one A unit would have no point-symmetric partner"
+    }
+    set name [cell_name caparray $given velta_cap]
+    return [dict create name $name w $w l $l units $units ratio $ratio rows $rows cols $cols]
+}
+
+proc velta::binomial {n k} {
+    set result 1
+    for {set i 1} {$i <= $k} {incr i} {
+        set result [expr {$result * ($n - $k + $i) / $i}]
+    }
+    return $result
+}

@@ -202,3 +202,142 @@ proc velta::res_wiring_error {row nets w l ratio} {
     set unit [expr {260.0 * $l / 1000.0 / ($w_um + 0.012) + 70.0 / $w_um}]
     return [expr {100.0 * $ohms / ([dict get $count B] * $unit)}]
 }
+
+# MIM array: rows by cols matched units, the most nearly square grid that
+# holds them with rows no more than cols
+proc velta::cap_grid {units} {
+    set rows [expr {int(sqrt($units))}]
+    while {$rows > 1 && $units % $rows != 0} {
+        incr rows -1
+    }
+    return [list $rows [expr {$units / $rows}]]
+}
+
+# Matched units of a MIM array, bottom row first, A and B placed point
+# symmetric about the array's centre. Every placement of A by pairs of cells
+# that map onto each other is tried, and the best is kept: A spread as evenly
+# as the count allows over the rows and then the columns, then the largest
+# least distance between two A units, then the fewest A units at that distance.
+# Ties keep the first placement found, so the pattern is repeatable.
+proc velta::cap_pattern {rows cols ratio} {
+    set units [expr {$rows * $cols}]
+    set na [expr {$units / (1 + $ratio)}]
+    if {$na < 1 || $na * (1 + $ratio) != $units} {
+        error "velta: $units units cannot be split 1:$ratio"
+    }
+    set pairs {}
+    set centre {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set mate [list [expr {$rows - 1 - $r}] [expr {$cols - 1 - $c}]]
+            set cell [list $r $c]
+            if {$cell eq $mate} {
+                set centre [list $cell]
+            } elseif {[lindex $mate 0] * $cols + [lindex $mate 1] > $r * $cols + $c} {
+                lappend pairs [list $cell $mate]
+            }
+        }
+    }
+    set take [expr {$na / 2}]
+    set fixed {}
+    if {$na % 2 == 1} {
+        if {$centre eq ""} {
+            error "velta: $na A units cannot be placed point symmetric in $rows by $cols"
+        }
+        set fixed $centre
+    }
+    set best {}
+    set best_cost {}
+    foreach chosen [choose [llength $pairs] $take] {
+        set cells $fixed
+        foreach index $chosen {
+            lappend cells {*}[lindex $pairs $index]
+        }
+        set cost [cap_spread_cost $cells $rows $cols]
+        if {$best_cost eq "" || [cost_less $cost $best_cost]} {
+            set best $cells
+            set best_cost $cost
+        }
+    }
+    set grid {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set row {}
+        for {set c 0} {$c < $cols} {incr c} {
+            lappend row [expr {[list $r $c] in $best ? "A" : "B"}]
+        }
+        lappend grid $row
+    }
+    return $grid
+}
+
+# Every way to pick k of 0..n-1, in increasing order
+proc velta::choose {n k {first 0}} {
+    if {$k == 0} {
+        return [list {}]
+    }
+    set result {}
+    for {set i $first} {$i <= $n - $k} {incr i} {
+        foreach rest [choose $n [expr {$k - 1}] [expr {$i + 1}]] {
+            lappend result [concat $i $rest]
+        }
+    }
+    return $result
+}
+
+# Lexicographic cost of A's cells: row spread, column spread, minus the least
+# squared distance, the count of pairs at that distance
+proc velta::cap_spread_cost {cells rows cols} {
+    set per_row [lrepeat $rows 0]
+    set per_col [lrepeat $cols 0]
+    foreach cell $cells {
+        lassign $cell r c
+        lset per_row $r [expr {[lindex $per_row $r] + 1}]
+        lset per_col $c [expr {[lindex $per_col $c] + 1}]
+    }
+    set cost {}
+    foreach counts [list $per_row $per_col] {
+        set spread 0
+        foreach count $counts {
+            set spread [expr {$spread + ($count * [llength $counts] - [llength $cells]) ** 2}]
+        }
+        lappend cost $spread
+    }
+    set least {}
+    set at_least 0
+    foreach a $cells {
+        foreach b $cells {
+            if {$a >= $b} continue
+            set d [expr {([lindex $a 0] - [lindex $b 0]) ** 2 + ([lindex $a 1] - [lindex $b 1]) ** 2}]
+            if {$least eq "" || $d < $least} {
+                set least $d
+                set at_least 1
+            } elseif {$d == $least} {
+                incr at_least
+            }
+        }
+    }
+    if {$least eq ""} {
+        set least 0
+    }
+    return [concat $cost [expr {-$least}] $at_least]
+}
+
+proc velta::cost_less {a b} {
+    foreach x $a y $b {
+        if {$x < $y} {return 1}
+        if {$x > $y} {return 0}
+    }
+    return 0
+}
+
+# The matched grid with a complete ring of dummies D around it
+proc velta::cap_ring {grid} {
+    set cols [llength [lindex $grid 0]]
+    set edge [lrepeat [expr {$cols + 2}] D]
+    set rows [list $edge]
+    foreach row $grid {
+        lappend rows [concat D $row D]
+    }
+    lappend rows $edge
+    return $rows
+}
