@@ -224,7 +224,7 @@ proc velta::cap_params {arguments} {
         lassign [dict get $mim_size $option] least greatest
         set value [set $option]
         if {$value < $least || $value > $greatest} {
-            error "velta::caparray: -$option [dict get $given $option] um is outside [expr {$least / 1000.0}] to [expr {$greatest / 1000.0}] um, the units that the array's top-plate lanes and the cap_cmim model take"
+            error "velta::caparray: -$option [dict get $given $option] um is outside [format %g [expr {$least / 1000.0}]] to [format %g [expr {$greatest / 1000.0}]] um, the units that the array's top-plate lanes and the cap_cmim model take"
         }
     }
     set units [count -units [dict get $given units]]

@@ -64,6 +64,19 @@ foreach {name options} {
 
 check "bad resistor parameters stop drawing" [catch {velta::resarray -name bad -w 1 -l 10 -units 6 -ratio 1:1}] "odd A and B drew"
 
+# MIM arrays
+foreach {name options} {
+    cap_minimum {-w 4.2 -l 2.3 -units 4 -ratio 1:1}
+    cap_centre {-w 5 -l 5 -units 9 -ratio 1:2}
+    cap_wide_row {-w 6 -l 4 -units 8 -ratio 1:1}
+    cap_six {-w 5 -l 12 -units 6 -ratio 1:2}
+} {
+    velta::caparray -name $name {*}$options
+    check_cell $name {ta ba tb bb sub}
+}
+
+check "bad capacitor parameters stop drawing" [catch {velta::caparray -name bad -w 5 -l 5 -units 6 -ratio 1:5}] "an unpaired A drew"
+
 puts "magic: $passed passed, $failed failed"
 if {$failed > 0} {
     exit 1
