@@ -16,11 +16,12 @@ parameters, never from the layout.
 
 ## Status
 
-The pair, mirror and res families are built and pass signoff's drc, lvs, pex
-and their rows at three corners: `velta_pair_small`, `_medium`, `_large`,
-`velta_mirror_small`, `_medium`, `_large` and `velta_res_small`, `_medium`,
-`_large`. The layout check passes all of them. The cap family and the
-modulator are not built yet. Everything that is not built or not met stands
+The four primitive families are built and pass signoff's drc, lvs, pex and
+their rows at three corners: `velta_pair_small`, `_medium`, `_large`,
+`velta_mirror_small`, `_medium`, `_large`, `velta_cap_small`, `_medium`,
+`_large` and `velta_res_small`, `_medium`, `_large`. `doc/primitives.md` is
+their datasheet. The layout check passes all of them. The modulator is not
+built yet. Everything that is not built or not met stands
 in `signoff/pending`, which `make check` prints.
 
 ## Tools
@@ -123,8 +124,8 @@ The mirror bench (`cells/benches/mirror.sp`) prints each cell's ratio error,
 I(db) / (R I(da)) - 1 in %, at 20 uA into the reference with both drains at
 the same voltage, on the extracted netlist.
 
-Cell records whose names end in `_minimum` or `_two_rows` are variants that
-no row of the specification names. They are built and judged by signoff's
+Cell records whose names end in `_minimum`, `_two_rows`, `_odd_length` or
+`_centre` are variants that no row of the specification names. They are built and judged by signoff's
 drc, lvs and pex so that PMOS and minimum sizes stay covered.
 
 ## The resistor array
@@ -151,6 +152,31 @@ wiring would add more than 0.1 % to the ratio (`doc/res.md`). The Makefile adds 
 The res bench (`cells/benches/res.sp`) prints each cell's ratio error,
 R_B / (R R_A) - 1 in %, at 10 uA through each string, on the extracted
 netlist.
+
+## The capacitor array
+
+`velta::caparray -w W -l L -units N -ratio 1:R` draws N `cap_cmim` units of W
+by L um on the most nearly square grid that holds them, inside a complete
+ring of dummy units. A takes N/(1+R) units and B the rest, each all in
+parallel, so that B is R times A. A and B are placed point symmetric about
+the array's centre, so both centroids fall on it. Units run from 4.2 to 30 um
+wide and from 2.3 to 30 um long (`doc/cap.md`).
+
+| port | meaning |
+|---|---|
+| `ta`, `ba` | top and bottom plate of A |
+| `tb`, `bb` | top and bottom plate of B |
+| `sub` | the guard ring and both plates of each dummy; it taps the substrate, so it must be the ground |
+
+| cell | units | W and L | ratio |
+|---|---|---|---|
+| `velta_cap_small` | 2 x 2 | 5 um | 1:1 |
+| `velta_cap_medium` | 4 x 4 | 8 um | 1:1 |
+| `velta_cap_large` | 4 x 4 | 10 um | 1:3 |
+
+The cap bench (`cells/benches/cap.sp`) prints each cell's ratio error,
+C_B / (R C_A) - 1 in %, from the AC currents into the bottom plates at 1 MHz,
+on the extracted netlist.
 
 ## The layout check
 
