@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import hashlib
 import json
 import math
 import re
@@ -249,6 +250,19 @@ def read_report(path):
     return report
 
 
+def check_inputs(report, root, path):
+    """The run's layouts and netlists must be the ones in the tree, so that the commit named is theirs."""
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        raise Refusal(f"{path}: no inputs, so the run cannot be tied to the source tree")
+    for name, digest in sorted(inputs.items()):
+        file = root / name
+        if not file.is_file():
+            raise Refusal(f"{path}: input {name} of the run is missing under {root}")
+        if hashlib.sha256(file.read_bytes()).hexdigest() != digest:
+            raise Refusal(f"{path}: {name} has changed since the run; run {COMMAND} again")
+
+
 def read_params(path):
     record = {}
     for index, line in enumerate(read_text(path).splitlines(), 1):
@@ -316,6 +330,7 @@ def build(arguments, command):
     values = read_values(arguments.run / "spec" / "values.csv", rows, corners, typical)
     report_path = arguments.run / "report.json"
     report = read_report(report_path)
+    check_inputs(report, arguments.root, report_path)
     corner_names = [corner["name"] for corner in corners]
 
     # every row measured everywhere, or open and allowed
@@ -415,6 +430,7 @@ def main(argv=None):
     parser.add_argument("--limits", type=Path, default=Path("signoff/primitives.limits.toml"))
     parser.add_argument("--cells", type=Path, default=Path("cells"), help="folder of the cells' params records")
     parser.add_argument("--out", type=Path, default=Path("doc/primitives.md"))
+    parser.add_argument("--root", type=Path, default=Path("."), help="the folder that the run's input paths start from")
     parser.add_argument("--allow-open", action="store_true", help="write rows that were not measured as not measured")
     words = sys.argv[1:] if argv is None else argv
     arguments = parser.parse_args(words)

@@ -1,5 +1,6 @@
 """Tests of the datasheet generator on a cut-down run of one pair and one resistor array."""
 
+import hashlib
 import importlib.util
 import json
 import shutil
@@ -34,7 +35,7 @@ def case(tmp_path):
 
 def options(case, *extra):
     return ["--run", str(case / "run"), "--limits", str(case / "limits.toml"), "--cells", str(case / "cells"),
-            "--out", str(case / "out.md"), *extra]
+            "--out", str(case / "out.md"), "--root", str(case), *extra]
 
 
 def written(case):
@@ -241,6 +242,24 @@ def test_missing_area(case):
     assert "report.json: no figure velta_res_small.area_um2" in refused(case)
 
 
+def test_input_changed_since_the_run(case):
+    edit(case / "inputs" / "velta_pair_small.spice", ".ends", ".ends velta_pair_small")
+    assert "inputs/velta_pair_small.spice has changed since the run" in refused(case)
+
+
+def test_input_missing(case):
+    (case / "inputs" / "velta_pair_small.spice").unlink()
+    assert "input inputs/velta_pair_small.spice of the run is missing" in refused(case)
+
+
+def test_run_without_inputs(case):
+    path = case / "run" / "report.json"
+    report = json.loads(path.read_text())
+    del report["inputs"]
+    path.write_text(json.dumps(report))
+    assert "no inputs, so the run cannot be tied to the source tree" in refused(case)
+
+
 def test_run_of_another_configuration(case):
     edit(case / "run" / "report.json", '"name": "primitives"', '"name": "sosdm"')
     assert "report.json: the run is of configuration 'sosdm', not 'primitives'" in refused(case)
@@ -323,7 +342,7 @@ def test_not_measured_row_with_values(case):
 # the project's own limits file and records
 
 def test_project_limits_and_records(tmp_path):
-    """A made-up run of every row of the real limits file, with the cap rows open."""
+    """A made-up run of every row of the real limits file."""
     limits = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
     rows = limits["spec"]
     corners = [corner["name"] for corner in limits["corner"]]
@@ -333,7 +352,7 @@ def test_project_limits_and_records(tmp_path):
     figures = {}
     for index, row in enumerate(rows):
         stretch = " (stretch)" * bool(row.get("stretch"))
-        measured = not row["cell"].startswith("velta_cap_")
+        measured = True
         if measured and row.get("samples"):
             values.append(f'{row["name"]},"typical, sigma of {row["samples"]} samples",{index + 0.5},{row["unit"]},layout')
         elif measured:
@@ -344,10 +363,13 @@ def test_project_limits_and_records(tmp_path):
             figures[f"{row['cell']}.area_um2"] = 100.0
     (tmp_path / "run" / "spec" / "values.csv").write_text("\n".join(values) + "\n")
     (tmp_path / "run" / "spec" / "table.md").write_text("\n".join(table) + "\n")
-    (tmp_path / "run" / "report.json").write_text(json.dumps({"name": "primitives", "version": "test", "verdict": "OPEN", "figures": figures}))
+    limits_file = "signoff/primitives.limits.toml"
+    inputs = {limits_file: hashlib.sha256((ROOT / limits_file).read_bytes()).hexdigest()}
+    (tmp_path / "run" / "report.json").write_text(json.dumps({"name": "primitives", "version": "test", "verdict": "PASS",
+                                                              "figures": figures, "inputs": inputs}))
 
     out = tmp_path / "out.md"
-    done = subprocess.run([sys.executable, str(SCRIPT), "--run", str(tmp_path / "run"), "--allow-open", "--out", str(out)],
+    done = subprocess.run([sys.executable, str(SCRIPT), "--run", str(tmp_path / "run"), "--out", str(out)],
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0, done.stderr
     text = out.read_text()
