@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Layout check of the VELTA cells: common centroid, end dummies and a closed guard ring."""
+"""Layout check of the VELTA cells: common centroid, end dummies or a dummy ring, and a closed guard ring."""
 
 import math
 import sys
@@ -23,11 +23,12 @@ LAYERS = {
     "salblock": (28, 0), "nwell": (31, 0), "polyres": (128, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
-    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0),
+    "topmetal2": (134, 0), "mim": (36, 0), "vmim": (129, 0),
 }
 STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4",
-         "metal5", "topvia1", "topmetal1"]
-LABELS = {(8, 25): "metal1", (10, 25): "metal2"}
+         "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2"]
+LABELS = {(8, 25): "metal1", (10, 25): "metal2", (30, 25): "metal3"}
 SIDES = {"x": ("left", "right"), "y": ("bottom", "top")}
 ACROSS = {"x": "y", "y": "x"}
 
@@ -117,7 +118,7 @@ def inner_point(polygon):
 class Extraction:
     """Nets of one flattened cell, conductors from diffusion and poly up to `top`."""
 
-    def __init__(self, layout, cell, top="topmetal1"):
+    def __init__(self, layout, cell, top="topmetal2"):
         cell.flatten(False)
         self.dbu = Fraction(str(layout.dbu))
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -146,6 +147,15 @@ class Extraction:
             self.l2n.connect(self.layer["cont"], wire)
         for lower, upper in zip(stack, stack[1:]):
             self.l2n.connect(self.layer[lower], self.layer[upper])
+
+        # the MIM top plate reaches TopMetal1 through Vmim only, never the Metal5 below it
+        if "topmetal1" in stack:
+            mim, vmim = self.layer["mim"], self.layer["vmim"]
+            self.l2n.connect(mim)
+            self.l2n.connect(vmim)
+            self.l2n.connect(mim, vmim)
+            self.l2n.connect(vmim, self.layer["topmetal1"])
+        self.mims = self.layer["mim"].merged()
         self.l2n.extract_netlist()
 
     def net(self, region, point):
@@ -176,6 +186,17 @@ def rppd_units(ex):
     return units
 
 
+def mim_units(ex):
+    units = []
+    for mim in ex.mims.each():
+        point = inner_point(mim)
+        unit = Unit("mim", mim, [ex.net(ex.layer["mim"], point), ex.net(ex.layer["metal5"], point)])
+        if unit.terminals[1] is None:
+            unit.problem = "has no Metal5 bottom plate under it"
+        units.append(unit)
+    return units
+
+
 def place_ends(unit, pieces, nets, name):
     """Sets the unit's direction and its nets from the low end to the high end, or its problem."""
     if len(pieces) != 2:
@@ -195,7 +216,7 @@ def place_ends(unit, pieces, nets, name):
     unit.problem = f"has its {name} on sides that are not opposite"
 
 
-FINDERS = (mos_units, rppd_units)
+FINDERS = (mos_units, rppd_units, mim_units)
 
 
 def find_ring(ex):
@@ -248,8 +269,12 @@ def analyse(layout, cell):
 
     labels = port_labels(layout, cell, ex, problems)
     if labels is None:
-        layers = ", ".join(f"{number}/{datatype}" for number, datatype in LABELS)
-        problems.append(f"no port labels on Metal1 or Metal2 text layers {layers}")
+        # named are the text layers of the metals the cell draws
+        searched = [spec for spec, metal in LABELS.items() if not ex.layer[metal].is_empty()] or list(LABELS)
+        metals = [LABELS[spec].capitalize() for spec in searched]
+        metals = f"{', '.join(metals[:-1])} or {metals[-1]}" if len(metals) > 1 else metals[0]
+        layers = ", ".join(f"{number}/{datatype}" for number, datatype in searched)
+        problems.append(f"no port labels on {metals} text layers {layers}")
         return result
 
     # nets joined through the bodies of resistor units that are not dummies
@@ -309,7 +334,9 @@ def analyse(layout, cell):
 
     # a unit outside the ring is reported there, and left out of the rows
     guard, hole, ring_problems = guard_ring(ring, result)
-    check_rows(result, [unit for unit in units if hole is None or inside(unit.polygon, hole)])
+    held = [unit for unit in units if hole is None or inside(unit.polygon, hole)]
+    check_rows(result, [unit for unit in held if unit.kind != "mim"])
+    check_grid(result, [unit for unit in held if unit.kind == "mim"])
 
     # matched units are drawn alike
     for kind in sorted({unit.kind for unit in units}):
@@ -403,6 +430,91 @@ def check_rows(result, units):
                 if offset != anchor:
                     off = Fraction(abs(offset - anchor), 2) * scale
                     problems.append(f"{result.where(unit)} is off the row's pitch by {nm(off)} nm")
+
+
+def lines(units, axis):
+    """Units in lines across `axis` by overlapping extent along it, from the low end."""
+    found = []
+    for unit in sorted(units, key=lambda unit: span(unit.box, axis)):
+        low, high = span(unit.box, axis)
+        if found and low < found[-1][0]:
+            found[-1][0] = max(found[-1][0], high)
+            found[-1][1].append(unit)
+        else:
+            found.append([high, [unit]])
+    return [line for _, line in found]
+
+
+def lattice(positions):
+    """The pitch and offset that put the most positions on a regular lattice, and each one's offset."""
+    steps = sorted({b - a for a, b in zip(positions, positions[1:])})
+    if not steps:
+        return positions[0], list(positions)
+    best = None
+    for step in steps:
+        offsets = [position - k * step for k, position in enumerate(positions)]
+        anchor = usual(offsets)
+        # the most positions on the lattice, then the smallest pitch
+        score = (offsets.count(anchor), -step)
+        if best is None or score > best[0]:
+            best = score, anchor, offsets
+    return best[1], best[2]
+
+
+def check_grid(result, units):
+    """MIM units on one full grid of one pitch in x and in y, with a complete ring of dummies round it."""
+    if not units:
+        return
+    problems = result.problems
+    scale = result.dbu * 1000
+    columns, rows = lines(units, "x"), lines(units, "y")
+    if not result.rows:
+        result.rows = [sorted(row, key=lambda unit: unit.box.left) for row in rows]
+
+    # each unit on its column's and its row's centre line, with centres doubled to stay whole
+    centres = {}
+    for name, axis, found in (("column", "x", columns), ("row", "y", rows)):
+        centres[axis] = []
+        for line in found:
+            middle = usual(sum(span(unit.box, axis)) for unit in line)
+            centres[axis].append(middle)
+            for unit in line:
+                off = sum(span(unit.box, axis)) - middle
+                if off:
+                    problems.append(f"{result.where(unit)} is off its {name} by {nm(Fraction(abs(off), 2) * scale)} nm")
+
+    # one pitch in x and one in y
+    for name, axis in (("column", "x"), ("row", "y")):
+        anchor, offsets = lattice(centres[axis])
+        for k, (centre, offset) in enumerate(zip(centres[axis], offsets)):
+            if offset != anchor:
+                problems.append(f"{name} {k} (at {axis} = {um(Fraction(centre, 2) * result.dbu)} um) is off the"
+                                f" grid's pitch by {nm(Fraction(abs(offset - anchor), 2) * scale)} nm")
+
+    # every place of the grid holds one unit, dummies on the border and only there
+    place = {}
+    for c, column in enumerate(columns):
+        for unit in column:
+            place.setdefault(id(unit), [None, c])
+    for r, row in enumerate(rows):
+        for unit in row:
+            place[id(unit)][0] = r
+    last_row, last_column = len(rows) - 1, len(columns) - 1
+    for r in range(len(rows)):
+        for c in range(len(columns)):
+            border = r in (0, last_row) or c in (0, last_column)
+            held = [unit for unit in rows[r] if place[id(unit)] == [r, c]]
+            if not held:
+                x, y = Fraction(centres["x"][c], 2), Fraction(centres["y"][r], 2)
+                where = f"({um(x * result.dbu)}, {um(y * result.dbu)}) um"
+                problems.append(f"the {'dummy ring' if border else 'grid'} has no unit at {where}")
+            if len(held) > 1:
+                problems.append(f"{len(held)} units share the grid place of {result.where(held[0])}")
+            for unit in held:
+                if border and unit.group != "dummy":
+                    problems.append(f"{result.where(unit)} on the border of the grid is not a dummy")
+                elif not border and unit.group == "dummy":
+                    problems.append(f"{result.where(unit)} inside the dummy ring is a dummy")
 
 
 def guard_ring(ring, result):
