@@ -44,7 +44,7 @@ def main(arguments):
     hole = db.Polygon(list(pieces[0].each_point_hole(0))).bbox()
     middle = (ring.bottom + ring.top) // 2
     gap = db.Box(hole.right - MARGIN, middle - GAP // 2, ring.right + MARGIN, middle + GAP // 2)
-    if not (ex.gates + ex.bodies).interacting(db.Region(gap)).is_empty():
+    if not (ex.gates + ex.bodies + ex.mims).interacting(db.Region(gap)).is_empty():
         refuse(f"the gap {gap} would cut into a unit of {cell.name}")
 
     for spec, reach in {**TRIMMED, **REMOVED}.items():

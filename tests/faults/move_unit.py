@@ -52,6 +52,8 @@ def main(arguments):
 
     # the two units and their groups
     result = layout_check.analyse(layout, cell)
+    if any(unit.kind == "mim" for unit in result.units):
+        refuse(f"{cell.name} is a MIM array, whose units move_cap_unit.py exchanges within a column")
     if result.axis != "x":
         refuse(f"the rows of {cell.name} run along {result.axis}, and units are moved along x only")
     if row_index >= len(result.rows):
