@@ -269,7 +269,7 @@ def analyse(layout, cell):
 
     labels = port_labels(layout, cell, ex, problems)
     if labels is None:
-        # named are the text layers of the metals the cell draws
+        # only the text layers of the metals the cell draws are named
         searched = [spec for spec, metal in LABELS.items() if not ex.layer[metal].is_empty()] or list(LABELS)
         metals = [LABELS[spec].capitalize() for spec in searched]
         metals = f"{', '.join(metals[:-1])} or {metals[-1]}" if len(metals) > 1 else metals[0]
@@ -332,7 +332,7 @@ def analyse(layout, cell):
 
     check_turns(result, label)
 
-    # a unit outside the ring is reported there, and left out of the rows
+    # a unit outside the ring is reported there, and left out of the rows and the grid
     guard, hole, ring_problems = guard_ring(ring, result)
     held = [unit for unit in units if hole is None or inside(unit.polygon, hole)]
     check_rows(result, [unit for unit in held if unit.kind != "mim"])
@@ -388,6 +388,19 @@ def check_turns(result, label):
                 problems.append(f"{result.where(unit)} is mirrored against the other {name} units")
 
 
+def lines(units, axis):
+    """Units in rows or columns by overlapping extent along `axis`, from the low end."""
+    found = []
+    for unit in sorted(units, key=lambda unit: span(unit.box, axis)):
+        low, high = span(unit.box, axis)
+        if found and low < found[-1][0]:
+            found[-1][0] = max(found[-1][0], high)
+            found[-1][1].append(unit)
+        else:
+            found.append([high, [unit]])
+    return [line for _, line in found]
+
+
 def check_rows(result, units):
     """Rows along the units' own axis, each with a dummy at both ends, on one line and at one pitch."""
     problems = result.problems
@@ -397,15 +410,7 @@ def check_rows(result, units):
     across = ACROSS[axis]
 
     # rows by overlapping extent across the axis
-    rows = []
-    for unit in sorted(units, key=lambda unit: span(unit.box, across)):
-        low, high = span(unit.box, across)
-        if rows and low < rows[-1][0]:
-            rows[-1][0] = max(rows[-1][0], high)
-            rows[-1][1].append(unit)
-        else:
-            rows.append([high, [unit]])
-    result.rows = [sorted(row, key=lambda unit: sum(span(unit.box, axis))) for _, row in rows]
+    result.rows = [sorted(row, key=lambda unit: sum(span(unit.box, axis))) for row in lines(units, across)]
 
     for number, row in enumerate(result.rows):
         for end, unit in zip(SIDES[axis], (row[0], row[-1])):
@@ -430,19 +435,6 @@ def check_rows(result, units):
                 if offset != anchor:
                     off = Fraction(abs(offset - anchor), 2) * scale
                     problems.append(f"{result.where(unit)} is off the row's pitch by {nm(off)} nm")
-
-
-def lines(units, axis):
-    """Units in lines across `axis` by overlapping extent along it, from the low end."""
-    found = []
-    for unit in sorted(units, key=lambda unit: span(unit.box, axis)):
-        low, high = span(unit.box, axis)
-        if found and low < found[-1][0]:
-            found[-1][0] = max(found[-1][0], high)
-            found[-1][1].append(unit)
-        else:
-            found.append([high, [unit]])
-    return [line for _, line in found]
 
 
 def lattice(positions):
