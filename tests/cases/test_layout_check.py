@@ -580,3 +580,326 @@ def test_cut_ring_plants_a_gap(tmp_path, name, in_place):
         for cut_shape in db.Region(top.begin_shapes_rec(gds.layer(*spec))).interacting(near).each():
             assert (db.Region(cut_shape.bbox().enlarged(x, y)) - wire).is_empty(), (spec, cut_shape)
     assert ((activ & near).not_outside(psd).sized(30) - psd).is_empty()
+
+
+# MIM arrays
+MIM, VIA4, METAL5, TOPVIA1, TOPVIA2 = (36, 0), (66, 0), (67, 0), (125, 0), (133, 0)
+# the Metal5 bottom plate reaches 0.6 um beyond the MIM, a matched unit's tab 1.75 um below it
+PLATE, TAB = 600, 1750
+CAP_LINES = {
+    "velta_cap_small": "16 units in 4 rows", "velta_cap_medium": "36 units in 6 rows",
+    "velta_cap_large": "36 units in 6 rows",
+}
+
+
+def mim_grid(gds):
+    """The MIM boxes of a cap cell by (row, column) of the full grid, from 0 at the bottom left."""
+    top = gds.top_cell()
+    boxes = [polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(gds.layer(*MIM))).merged().each()]
+    lefts, bottoms = sorted({box.left for box in boxes}), sorted({box.bottom for box in boxes})
+    return {(bottoms.index(box.bottom), lefts.index(box.left)): box for box in boxes}
+
+
+def unit_shapes(gds, box):
+    """The shapes of one MIM unit: those wholly within its bottom plate and the tab below it."""
+    window = db.Box(box.left - PLATE, box.bottom - TAB, box.right + PLATE, box.top + PLATE)
+    top = gds.top_cell()
+    return [shape for layer in gds.layer_indexes() for shape in top.shapes(layer).each()
+            if not shape.is_text() and shape.bbox().inside(window)]
+
+
+def move_units(gds, places, dx, dy):
+    grid = mim_grid(gds)
+    for shape in [shape for place in places for shape in unit_shapes(gds, grid[place])]:
+        shape.transform(db.Trans(db.Vector(dx, dy)))
+
+
+def cap_copy(tmp_path, name, edit):
+    gds = read(built(name))
+    edit(gds)
+    path = tmp_path / f"{name}.gds"
+    gds.write(str(path))
+    return path
+
+
+def centre_of(box):
+    return f"({layout.um(Fraction(box.left + box.right, 2000))}, {layout.um(Fraction(box.bottom + box.top, 2000))}) um"
+
+
+def test_cap_cells_pass():
+    code, lines = run(*(built(name) for name in CAP_LINES))
+    assert code == 0
+    assert lines == [f"{name}: pass, centroids of ba/ta and bb/tb differ by 0 nm, 0 in x and 0 in y,"
+                     f" {units}, ring closed" for name, units in CAP_LINES.items()]
+
+
+def test_cap_groups_and_dummies():
+    # small: D D D D / D B A D / D A B D / D D D D from the top; large 1:3 has 4 A and 12 B units
+    for name, counts in (("velta_cap_small", (2, 2, 12)), ("velta_cap_large", (4, 12, 20))):
+        gds = read(built(name))
+        result = layout.analyse(gds, gds.top_cell())
+        groups = [unit.group for unit in result.units]
+        assert (groups.count("ba/ta"), groups.count("bb/tb"), groups.count("dummy")) == counts
+
+
+@pytest.mark.parametrize("place, hole", [((0, 0), "(2.5, 2.5)"), ((0, 2), "(16.5, 2.5)"), ((2, 3), "(23.5, 17.7)")])
+def test_cap_ring_without_a_dummy_fails(tmp_path, place, hole):
+    def remove(gds):
+        for shape in unit_shapes(gds, mim_grid(gds)[place]):
+            shape.delete()
+
+    line = check_here(cap_copy(tmp_path, "velta_cap_small", remove))
+    assert line == f"velta_cap_small: FAIL, the dummy ring has no unit at {hole} um"
+
+
+def test_cap_inner_unit_removed_fails(tmp_path):
+    def remove(gds):
+        for shape in unit_shapes(gds, mim_grid(gds)[2, 2]):
+            shape.delete()
+
+    line = check_here(cap_copy(tmp_path, "velta_cap_medium", remove))
+    assert line.startswith("velta_cap_medium: FAIL, centroids of ba/ta and bb/tb differ by")
+    assert line.endswith("; the grid has no unit at (24, 25.2) um")
+
+
+def test_cap_inner_unit_tied_to_the_ring_fails(tmp_path):
+    # A unit (1, 1) of velta_cap_small loses its TopVia2 and tab Via4, and its plates
+    # are joined to each other and to the bottom plate of dummy (1, 0)
+    def tie(gds):
+        top = gds.top_cell()
+        grid = mim_grid(gds)
+        box, left = grid[1, 1], grid[1, 0]
+        for shape in unit_shapes(gds, box):
+            if gds.get_info(shape.layer).layer in (TOPVIA2[0], VIA4[0]):
+                shape.delete()
+        middle = (box.bottom + box.top) // 2
+        top.shapes(gds.layer(*TOPVIA1)).insert(db.Box(box.left + 1000, middle - 310, box.left + 1620, middle + 310))
+        top.shapes(gds.layer(*METAL5)).insert(db.Box(left.right, middle - 500, box.left, middle + 500))
+
+    # A keeps (16.5, 17.7) alone, B sits at (16.5, 10.1) and (9.5, 17.7) with its
+    # centroid at (13, 13.9), 3500 and 3800 nm off: sqrt(3500^2 + 3800^2) = 5166.237 nm
+    line = check_here(cap_copy(tmp_path, "velta_cap_small", tie))
+    assert line == ("velta_cap_small: FAIL, centroids of ba/ta and bb/tb differ by 5166.237 nm, 3500 in x and 3800 in y"
+                    " (limit 5 nm); unit at (9.5, 10.1) um inside the dummy ring is a dummy")
+
+
+def test_cap_border_unit_off_the_ring_fails(tmp_path):
+    # dummy (0, 1) loses the Via4 of its stack down to the ring, so both its plates float
+    def cut(gds):
+        box = mim_grid(gds)[0, 1]
+        below = db.Box(box.left, gds.top_cell().bbox().bottom, box.right, box.bottom)
+        for shape in list(gds.top_cell().shapes(gds.layer(*VIA4)).each_overlapping(below)):
+            shape.delete()
+
+    line = check_here(cap_copy(tmp_path, "velta_cap_small", cut))
+    assert line == ("velta_cap_small: FAIL, unit at (9.5, 2.5) um has a terminal that reaches no port;"
+                    " unit at (9.5, 2.5) um on the border of the grid is not a dummy")
+
+
+def test_cap_unit_without_bottom_plate_fails(tmp_path):
+    def strip(gds):
+        for shape in list(gds.top_cell().shapes(gds.layer(*METAL5)).each_overlapping(mim_grid(gds)[0, 1])):
+            shape.delete()
+
+    line = check_here(cap_copy(tmp_path, "velta_cap_small", strip))
+    assert line.startswith("velta_cap_small: FAIL, unit at (9.5, 2.5) um has no Metal5 bottom plate under it;")
+    assert line.endswith("; unit at (9.5, 2.5) um on the border of the grid is not a dummy")
+
+
+# the odd column or row at either end of the grid, and a step of 1 nm
+@pytest.mark.parametrize("places, dx, dy, message", [
+    ([(r, 3) for r in range(4)], 500, 0, "column 3 (at x = 24 um) is off the grid's pitch by 500 nm"),
+    ([(r, 0) for r in range(4)], -500, 0, "column 0 (at x = 2 um) is off the grid's pitch by 500 nm"),
+    ([(0, c) for c in range(4)], 0, -500, "row 0 (at y = 2 um) is off the grid's pitch by 500 nm"),
+    ([(3, c) for c in range(4)], 0, 1, "row 3 (at y = 25.301 um) is off the grid's pitch by 1 nm"),
+])
+def test_cap_unequal_pitch_fails(tmp_path, places, dx, dy, message):
+    line = check_here(cap_copy(tmp_path, "velta_cap_small", lambda gds: move_units(gds, places, dx, dy)))
+    assert line == f"velta_cap_small: FAIL, {message}"
+
+
+def test_cap_hand_computed_centroids(tmp_path):
+    # velta_cap_large: A unit (1, 2) moved by (40, 20) nm shifts A's four-unit centroid by
+    # (10, 5), B unit (1, 1) moved by (24, -36) nm shifts B's twelve-unit one by (2, -3),
+    # so they lie (8, 8) nm apart, 8 sqrt(2) = 11.314 nm
+    def edit(gds):
+        move_units(gds, [(1, 2)], 40, 20)
+        move_units(gds, [(1, 1)], 24, -36)
+
+    line = check_here(cap_copy(tmp_path, "velta_cap_large", edit))
+    assert line == ("velta_cap_large: FAIL, centroids of ba/ta and bb/tb differ by 11.314 nm, 8 in x and 8 in y"
+                    " (limit 5 nm); unit at (17.024, 17.564) um is off its column by 24 nm;"
+                    " unit at (29.04, 17.62) um is off its column by 40 nm;"
+                    " unit at (17.024, 17.564) um is off its row by 36 nm;"
+                    " unit at (29.04, 17.62) um is off its row by 20 nm")
+
+
+# One of two A or B units of velta_cap_small moved shifts its group's centroid by
+# half the move: (6, 8) gives the 3-4-5 triangle on the limit, (6, 9) 5.408 nm.
+@pytest.mark.parametrize("place, dx, dy, far", [
+    ((1, 1), 6, 8, False), ((1, 1), 6, 9, True), ((2, 1), 0, -10, False), ((2, 1), 0, -12, True),
+    ((1, 2), 10, 0, False), ((2, 2), -12, 0, True),
+])
+def test_cap_centroid_limit(tmp_path, place, dx, dy, far):
+    line = check_here(cap_copy(tmp_path, "velta_cap_small", lambda gds: move_units(gds, [place], dx, dy)))
+    assert line.startswith("velta_cap_small: FAIL, ")
+    assert ("(limit 5 nm)" in line) is far
+    assert centroid(tmp_path / "velta_cap_small.gds") == pytest.approx(math.hypot(dx, dy) / 2)
+    moved = centre_of(mim_grid(read(built("velta_cap_small")))[place].moved(dx, dy))
+    off = [f"is off its column by {abs(dx)} nm"] * bool(dx) + [f"is off its row by {abs(dy)} nm"] * bool(dy)
+    assert line.endswith("; ".join(f"unit at {moved} {text}" for text in off))
+
+
+def test_cap_labels_on_metal2_or_missing(tmp_path):
+    # the port texts of a cap cell are written on Metal3; on Metal2 they name the same nets
+    def to_metal2(gds):
+        top = gds.top_cell()
+        for shape in top.shapes(gds.layer(30, 25)).each():
+            top.shapes(gds.layer(*METAL2_LABEL)).insert(shape.text)
+        top.shapes(gds.layer(30, 25)).clear()
+
+    assert check_here(cap_copy(tmp_path, "velta_cap_small", to_metal2)).startswith("velta_cap_small: pass,")
+
+    def remove(gds):
+        for spec in (METAL1_LABEL, METAL2_LABEL, (30, 25)):
+            gds.top_cell().shapes(gds.layer(*spec)).clear()
+
+    assert check_here(cap_copy(tmp_path, "velta_cap_small", remove)) == (
+        "velta_cap_small: FAIL, no port labels on Metal1, Metal2 or Metal3 text layers 8/25, 10/25, 30/25")
+
+    def stray(gds):
+        gds.top_cell().shapes(gds.layer(30, 25)).insert(db.Text("ta", 10000, 10000))
+
+    assert check_here(cap_copy(tmp_path, "velta_cap_small", stray)) == "velta_cap_small: FAIL, label ta is not on Metal3"
+
+
+def test_cap_empty_and_truncated_files_fail(tmp_path):
+    def clear(gds):
+        for layer in gds.layer_indexes():
+            gds.top_cell().shapes(layer).clear()
+
+    assert check_here(cap_copy(tmp_path, "velta_cap_small", clear)) == (
+        "velta_cap_small: FAIL, no units found (no gate region or resistor body); no guard ring found (no tap Activ with Cont)")
+    truncated = tmp_path / "truncated.gds"
+    data = built("velta_cap_medium").read_bytes()
+    truncated.write_bytes(data[:len(data) // 3])
+    assert check_one(truncated).startswith(f"{truncated}: FAIL, cannot read GDS")
+
+
+# the grid rules alone, on units drawn as boxes of 5 um at a pitch of 7 by 7.6 um
+GROUPS = {"D": "dummy", "A": "ba/ta", "B": "bb/tb"}
+
+
+def grid_problems(rows, moved=None):
+    """The grid's problems for rows of letters from the bottom, '.' for an empty place."""
+    moved = moved or {}
+    result = layout.Analysis(Fraction(1, 1000))
+    units = []
+    for r, row in enumerate(rows):
+        for c, letter in enumerate(row):
+            if letter != ".":
+                dx, dy = moved.get((r, c), (0, 0))
+                box = db.Box(c * 7000 + dx, r * 7600 + dy, c * 7000 + dx + 5000, r * 7600 + dy + 5000)
+                units.append(layout.Unit("mim", db.Polygon(box), [], group=GROUPS[letter]))
+    layout.check_grid(result, units)
+    return result.problems
+
+
+RING = ["DDDD", "DABD", "DBAD", "DDDD"]
+
+
+def test_grid_passes():
+    assert grid_problems(RING) == []
+    assert grid_problems(["DDDDDD", "DABABD", "DBABAD", "DDDDDD"]) == []
+
+
+def test_grid_extra_unit_fails():
+    # a fifth column holding one dummy leaves holes in it and dummies inside the ring
+    assert grid_problems(["DDDD.", "DABDD", "DBAD.", "DDDD."]) == [
+        "the dummy ring has no unit at (30.5, 2.5) um",
+        "unit at (23.5, 10.1) um inside the dummy ring is a dummy",
+        "unit at (23.5, 17.7) um inside the dummy ring is a dummy",
+        "the dummy ring has no unit at (30.5, 17.7) um",
+        "the dummy ring has no unit at (30.5, 25.3) um",
+    ]
+
+
+def test_grid_hole_and_border_fail():
+    assert grid_problems(["DDDD", "DA.D", "DBAD", "DDDD"]) == ["the grid has no unit at (16.5, 10.1) um"]
+    assert grid_problems(["DDDD", "AABD", "DBAD", "DDDB"]) == [
+        "unit at (2.5, 10.1) um on the border of the grid is not a dummy",
+        "unit at (23.5, 25.3) um on the border of the grid is not a dummy",
+    ]
+
+
+@pytest.mark.parametrize("moved, message", [
+    ({(0, 1): (12, 0)}, "unit at (9.512, 2.5) um is off its column by 12 nm"),
+    ({(3, 1): (12, 0)}, "unit at (9.512, 25.3) um is off its column by 12 nm"),
+    ({(1, 0): (0, -7)}, "unit at (2.5, 10.093) um is off its row by 7 nm"),
+    ({(1, 3): (0, -7)}, "unit at (23.5, 10.093) um is off its row by 7 nm"),
+])
+def test_grid_unit_off_its_line_fails(moved, message):
+    assert grid_problems(RING, moved) == [message]
+
+
+@pytest.mark.parametrize("moved, message", [
+    # three columns with steps of 7 and 7.5 um, the odd step at either end: the smaller pitch wins
+    ({(r, 2): (500, 0) for r in range(4)}, "column 2 (at x = 17 um) is off the grid's pitch by 500 nm"),
+    ({(r, 0): (-500, 0) for r in range(4)}, "column 0 (at x = 2 um) is off the grid's pitch by 500 nm"),
+])
+def test_grid_pitch_tie(moved, message):
+    assert grid_problems(["DDD", "DAD", "DBD", "DDD"], moved) == [message]
+
+
+def test_grid_inner_column_off_pitch_fails():
+    # the lattice through most columns is kept, so only the odd one is named
+    moved = {(r, 2): (300, 0) for r in range(4)}
+    assert grid_problems(["DDDDD", "DABAD", "DBABD", "DDDDD"], moved) == [
+        "column 2 (at x = 16.8 um) is off the grid's pitch by 300 nm"]
+
+
+# the MIM fault steps
+def test_move_cap_unit_plants_a_centroid_fault(tmp_path):
+    # column 1 of velta_cap_small reads D A B D from the bottom; with rows 1 and 2
+    # exchanged both A units sit in row 2 and both B units in row 1, one row pitch
+    # (5 + 2.6 um) apart
+    target = tmp_path / "moved.gds"
+    step = subprocess.run([sys.executable, str(FAULTS / "move_cap_unit.py"), str(built("velta_cap_small")), str(target),
+                           "1", "1"], check=True, capture_output=True, text=True, timeout=300)
+    assert step.stdout.startswith("move_cap_unit: velta_cap_small column 1: units of rows 1 (ba/ta) and 2 (bb/tb)"
+                                  " exchanged,")
+    assert check_one(target) == ("velta_cap_small: FAIL, centroids of ba/ta and bb/tb differ by 7600 nm,"
+                                 " 0 in x and 7600 in y (limit 5 nm)")
+
+
+@pytest.mark.parametrize("name, row, column, message", [
+    ("velta_cap_small", 0, 1, "velta_cap_small has 4 rows, row 0 has no row below it and one above it"),
+    ("velta_cap_small", 1, 0, "velta_cap_small has 4 columns, column 0 has no neighbour on both sides"),
+    ("velta_cap_small", 2, 1, "the units at rows 2 and 3 of column 1 are not both matched (bb/tb, dummy)"),
+    ("velta_cap_large", 1, 1, "the units at rows 1 and 2 of column 1 both belong to bb/tb,"
+                              " so exchanging them would plant nothing"),
+])
+def test_move_cap_unit_refuses(tmp_path, name, row, column, message):
+    target = tmp_path / "moved.gds"
+    result = subprocess.run([sys.executable, str(FAULTS / "move_cap_unit.py"), str(built(name)), str(target),
+                             str(row), str(column)], capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert result.stderr == f"move_cap_unit: {message}\n"
+    assert not target.exists()
+
+
+def test_move_unit_refuses_a_cap_cell(tmp_path):
+    target = tmp_path / "moved.gds"
+    result = subprocess.run([sys.executable, str(FAULTS / "move_unit.py"), str(built("velta_cap_small")), str(target),
+                             "1", "1"], capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert result.stderr == ("move_unit: velta_cap_small is a MIM array,"
+                             " whose units move_cap_unit.py exchanges within a column\n")
+
+
+@pytest.mark.parametrize("name", ["velta_cap_medium", "velta_cap_large"])
+def test_cut_ring_cuts_a_cap_ring(tmp_path, name):
+    target = tmp_path / f"{name}.gds"
+    subprocess.run([sys.executable, str(FAULTS / "cut_ring.py"), str(built(name)), str(target)],
+                   check=True, capture_output=True, timeout=300)
+    assert check_one(target) == f"{name}: FAIL, guard ring has a gap (it is not a closed loop)"
