@@ -156,14 +156,24 @@ netlist.
 
 `python3 check/layout.py CELL.gds ...` (`make layout`, part of `make check`)
 prints one line per cell and exits 1 when a cell fails. It finds the units
-from the layers (gates as Activ under GatPoly, `rppd` bodies) and sorts them
-into A, B and dummies by tracing their terminals through the drawn metal to
-the labelled ports, so it reads nothing from the generator. A cell fails when
-the centroids of A and B lie more than 5 nm apart, when a row lacks a dummy
-at either end, or when the tap ring is not one closed loop around every
-unit.
+from the layers (gates as Activ under GatPoly, `rppd` bodies, MIM shapes) and
+sorts them into A, B and dummies by tracing their terminals through the drawn
+metal up to TopMetal2 to the port labels on the Metal1, Metal2 and Metal3 text
+layers, so it reads nothing from the generator. A cell fails when the
+centroids of A and B lie more than 5 nm apart, when a row lacks a dummy at
+either end, or when the tap ring is not one closed loop around every unit.
 
     velta_pair_small: pass, centroids of da/ga and db/gb differ by 0 nm, 0 in x and 0 in y, 6 units in 1 row, ring closed
+
+A MIM unit is traced from its top plate through Vmim to TopMetal1 and from
+its bottom plate on the Metal5 under it. The check never joins the MIM to
+that Metal5, since they are the two plates of the capacitor. A MIM array has a
+complete ring of dummies in place of the end dummies. Its units must fill one
+rectangular grid of a single pitch in x and a single pitch in y, with no
+empty place and no unit beside the grid, and a unit must be a dummy (both
+plates on the guard ring) exactly when it lies on the grid's border.
+
+    velta_cap_small: pass, centroids of ba/ta and bb/tb differ by 0 nm, 0 in x and 0 in y, 16 units in 4 rows, ring closed
 
 ## Layout of the repository
 
