@@ -843,9 +843,10 @@ proc velta::draw::dummy_ties {placed box} {
     }
 }
 
-# Ports in the given order: ta and tb on their buses' Metal2 pads, ba and bb
-# on a Metal2 pad at the lowest and highest track of their jumpers, the body
-# on the ring below the array
+# Ports in the given order: ta and tb on Metal2 beside their buses' via
+# stacks, ba and bb on Metal2 beside the lowest and highest track of their
+# jumpers, the body on the ring below the array. A label on a via would go
+# to the metal above it, so each Metal2 pad runs 0.6 um on, outwards.
 proc velta::draw::cap_labels {ports jumpers buses box body} {
     variable ring
     variable pad
@@ -855,20 +856,23 @@ proc velta::draw::cap_labels {ports jumpers buses box body} {
         if {$net eq $body} {
             set x [expr {($inner_left + $inner_right) / 2}]
             set y [expr {$inner_bottom - $ring / 2}]
-            set layer m1
-        } elseif {[dict exists $buses $net]} {
+            label_port $net m1 $x $y $index
+            incr index
+            continue
+        }
+        if {[dict exists $buses $net]} {
             set x [dict get $buses $net x]
             set y [dict get $buses $net y]
-            set layer m2
         } else {
             set x [dict get $jumpers $net x]
             set levels [lsort -integer [dict get $jumpers $net levels]]
             set y [lindex $levels [expr {$net eq "ba" ? 0 : "end"}]]
             via_stack $x $y 2 3
-            rect m2 [expr {$x - $pad / 2}] [expr {$y - $pad / 2}] [expr {$x + $pad / 2}] [expr {$y + $pad / 2}]
-            set layer m2
         }
-        label_port $net $layer $x $y $index
+        set outwards [expr {$net in {ta bb} ? 600 : -600}]
+        set y_label [expr {$y + $outwards}]
+        rect m2 [expr {$x - $pad / 2}] [expr {min($y, $y_label) - $pad / 2}] [expr {$x + $pad / 2}] [expr {max($y, $y_label) + $pad / 2}]
+        label_port $net m2 $x $y_label $index
         incr index
     }
 }
