@@ -539,21 +539,26 @@ proc velta::draw::res_array {w l nets order ports body} {
 # MIM unit array. Each unit is a cap_cmim with its Metal5 bottom plate 0.6 um
 # beyond the MIM (MIM.c) and its TopMetal1 top plate over the Vmim field,
 # 0.2 um inside the MIM.
+
+# MIM unit array. Each unit is a cap_cmim with its Metal5 bottom plate 0.6 um
+# beyond the MIM (MIM.c) and its TopMetal1 top plate over the Vmim field,
+# 0.2 um inside the MIM.
 namespace eval velta::draw {
     variable mim_border 600
     variable mim_inset 200
-    # gap between MIMs: a TopMetal2 lane across, Metal4 tracks up and down
-    variable lane_gap 2000
-    variable row_gap 2600
+    # a column gap holds one TopMetal2 lane over one Metal4 track
+    variable lane_gap 2400
+    variable row_gap 1700
     variable lane 2000
     variable via6 1900
-    # bottom-plate tab and its Metal4 tracks below the unit, nearest first;
-    # Via4 keeps 0.81 um from every MIM (MIM.i)
+    # bottom-plate tab into the column gap: its Via4 0.27 um off the gap's
+    # centre on the unit's own side and 0.81 um clear of every MIM (MIM.i)
     variable tab 1000
-    variable tab_tracks {1000 1600}
-    variable tab_end 1750
+    variable tab_via 270
+    variable gap_track 830
+    # Metal3 bar that joins the tracks of one net, beyond the dummy rows
+    variable bar 2700
     # dummy tie: TopVia1 1.117 um clear of the Vmim field, TopMetal1 0.32 um round it
-    variable tie_via 620
     variable tie_near 920
     variable tie_far 1540
     variable tie_metal 1640
@@ -572,17 +577,17 @@ namespace eval velta::draw {
 proc velta::draw::cap_array {w l grid ports body} {
     variable layers
     set placed [mim_units $w $l $grid]
-    top_lanes $placed
-    set jumpers [bottom_tracks $placed]
-    set buses [top_buses $placed]
-    set box [mim_ring_box $placed $jumpers $buses]
+    set gaps [column_gaps $placed]
+    set buses [top_plates $placed $gaps]
+    set bars [bottom_plates $placed $gaps]
+    set box [mim_ring_box $placed $buses]
     dummy_ties $placed $box
     set outer [guard_ring [dict get $layers nmos] $box]
-    cap_labels $ports $jumpers $buses $box $body
+    cap_labels $ports $buses $bars $box $body
     return [dict create outer $outer units [dict get $placed units]]
 }
 
-# Units on a grid of pitch W + 2 um by L + 2.6 um, the lower left MIM at 0 0
+# Units on a grid of pitch W + 2.4 um by L + 1.7 um, the lower left MIM at 0 0
 proc velta::draw::mim_units {w l grid} {
     variable lane_gap
     variable row_gap
@@ -601,8 +606,10 @@ proc velta::draw::mim_units {w l grid} {
         }
         incr r
     }
-    return [dict create w $w l $l pitch_x $pitch_x pitch_y $pitch_y \
-                rows [llength $grid] cols [llength [lindex $grid 0]] units $units]
+    set rows [llength $grid]
+    return [dict create w $w l $l pitch_x $pitch_x pitch_y $pitch_y rows $rows \
+                cols [llength [lindex $grid 0]] units $units \
+                top [expr {($rows - 1) * $pitch_y + $l}]]
 }
 
 proc velta::draw::mim_unit {x y w l} {
@@ -613,47 +620,164 @@ proc velta::draw::mim_unit {x y w l} {
     rect mimcc [expr {$x + $mim_inset}] [expr {$y + $mim_inset}] [expr {$x + $w - $mim_inset}] [expr {$y + $l - $mim_inset}]
 }
 
-# TopMetal2 lanes between the columns, ta and tb in turn from the left. A
-# matched unit joins the lane of its net on one side with a TopVia2 at that
-# side of its top plate and a TopMetal2 stub. Returns each lane's x and net.
-proc velta::draw::lane_nets {placed} {
+# The gaps between columns, from the left, each {x lane track}: the
+# TopMetal2 lanes take ta and tb in turn, and under each lane runs the Metal4
+# track of the other capacitor's bottom plate, so that no top-plate lane ever
+# crosses its own capacitor's bottom-plate wiring.
+proc velta::draw::column_gaps {placed} {
     variable lane_gap
-    set lanes {}
+    set gaps {}
     for {set k 0} {$k < [dict get $placed cols] - 1} {incr k} {
         set x [expr {($k + 1) * [dict get $placed pitch_x] - $lane_gap / 2}]
-        lappend lanes [list $x [expr {$k % 2 == 0 ? "ta" : "tb"}]]
+        lappend gaps [expr {$k % 2 == 0 ? [list $x ta bb] : [list $x tb ba]}]
     }
-    return $lanes
+    return $gaps
 }
 
-proc velta::draw::top_lanes {placed} {
+# The gaps either side of a matched unit: its top plate joins the lane of its
+# own net on one side, its bottom plate the track of its own net on the other.
+proc velta::draw::unit_sides {gaps c net} {
+    set left [lindex $gaps [expr {$c - 1}]]
+    set right [lindex $gaps $c]
+    if {[lindex $left 1] eq $net} {
+        return [list left $left right $right]
+    }
+    return [list right $right left $left]
+}
+
+# Top plates: each matched unit drops a TopVia2 at the side of its top plate
+# nearest its lane and joins the lane with a TopMetal2 stub. The lanes end on
+# TopMetal1 buses beyond the dummy rows, ta's above the array and tb's below
+# it, each joined by one TopVia2 a lane; a lane stops at the far edge of the
+# dummy row on its other end. A stack of vias at the outer end of each bus
+# brings the net down to a Metal2 pad. Returns each bus's level and the point
+# of its pad.
+proc velta::draw::top_plates {placed gaps} {
     variable lane
     variable via6
     variable mim_inset
+    variable bus
+    variable bus_near
+    variable pad
     set w [dict get $placed w]
     set l [dict get $placed l]
-    set lanes [lane_nets $placed]
+    set top [dict get $placed top]
+
+    # stubs
     foreach letter {A B} net {ta tb} {
         foreach unit [dict get $placed units $letter] {
             lassign $unit x y r c
-            lassign [lindex $lanes [expr {$c - 1}]] left left_net
+            lassign [unit_sides $gaps $c $net] side gap
+            set lane_x [lindex $gap 0]
             set y_mid [expr {$y + $l / 2}]
-            if {$left_net eq $net} {
+            if {$side eq "left"} {
                 set via_x0 [expr {$x + $mim_inset}]
-                set stub [list [expr {$left - $lane / 2}] [expr {$via_x0 + $via6}]]
+                set stub [list [expr {$lane_x - $lane / 2}] [expr {$via_x0 + $via6}]]
             } else {
-                set right [lindex $lanes $c 0]
                 set via_x0 [expr {$x + $w - $mim_inset - $via6}]
-                set stub [list $via_x0 [expr {$right + $lane / 2}]]
+                set stub [list $via_x0 [expr {$lane_x + $lane / 2}]]
             }
             rect via6 $via_x0 [expr {$y_mid - $via6 / 2}] [expr {$via_x0 + $via6}] [expr {$y_mid + $via6 / 2}]
-            rect m7 {*}[lindex $stub 0] [expr {$y_mid - $lane / 2}] {*}[lindex $stub 1] [expr {$y_mid + $lane / 2}]
+            rect m7 [lindex $stub 0] [expr {$y_mid - $lane / 2}] [lindex $stub 1] [expr {$y_mid + $lane / 2}]
         }
     }
+
+    # lanes and buses
+    set buses [dict create \
+        ta [dict create y [expr {$top + $bus_near + $bus / 2}] x [expr {$w / 2}]] \
+        tb [dict create y [expr {-$bus_near - $bus / 2}] \
+                        x [expr {([dict get $placed cols] - 1) * [dict get $placed pitch_x] + $w / 2}]]]
+    set ends [dict create ta [list 0 [expr {[dict get $buses ta y] + $bus / 2}]] \
+                          tb [list [expr {[dict get $buses tb y] - $bus / 2}] $top]]
+    foreach gap $gaps {
+        lassign $gap x net
+        rect m7 [expr {$x - $lane / 2}] {*}[lindex [dict get $ends $net] 0] [expr {$x + $lane / 2}] [lindex [dict get $ends $net] 1]
+        set y [dict get $buses $net y]
+        rect via6 [expr {$x - $via6 / 2}] [expr {$y - $via6 / 2}] [expr {$x + $via6 / 2}] [expr {$y + $via6 / 2}]
+    }
+    dict for {net place} $buses {
+        set x [dict get $place x]
+        set y [dict get $place y]
+        set xs [list $x]
+        foreach gap $gaps {
+            if {[lindex $gap 1] eq $net} {
+                lappend xs [lindex $gap 0]
+            }
+        }
+        set xs [lsort -integer $xs]
+        rect m6 [expr {[lindex $xs 0] - $lane / 2}] [expr {$y - $bus / 2}] [expr {[lindex $xs end] + $lane / 2}] [expr {$y + $bus / 2}]
+        via_stack $x $y 2 6
+    }
+    return $buses
 }
 
-# Stacked vias at x y from metal `low` up to metal `high`, with a pad on
-# every metal between; the two end metals are drawn by the caller
+# Bottom plates: each matched unit runs a Metal5 tab from its plate into the
+# gap on the side away from its lane, at its own height, and joins the
+# track there with one Via4. The tracks of ba and bb end on Metal3 bars
+# beyond the dummy rows, ba's below the array and bb's above it, each track
+# stopping at the far edge of the dummy row on its other end. Returns each
+# bar's level and its ends.
+proc velta::draw::bottom_plates {placed gaps} {
+    variable tab
+    variable tab_via
+    variable gap_track
+    variable mim_border
+    variable bar
+    variable track
+    set w [dict get $placed w]
+    set l [dict get $placed l]
+    set top [dict get $placed top]
+
+    # tabs
+    foreach letter {A B} top_net {ta tb} {
+        foreach unit [dict get $placed units $letter] {
+            lassign $unit x y r c
+            lassign [unit_sides $gaps $c $top_net] - - side gap
+            set y_mid [expr {$y + $l / 2}]
+            if {$side eq "left"} {
+                set via_x [expr {[lindex $gap 0] + $tab_via}]
+                rect m5 [expr {$via_x - 145}] [expr {$y_mid - $tab / 2}] [expr {$x - $mim_border + 100}] [expr {$y_mid + $tab / 2}]
+            } else {
+                set via_x [expr {[lindex $gap 0] - $tab_via}]
+                rect m5 [expr {$x + $w + $mim_border - 100}] [expr {$y_mid - $tab / 2}] [expr {$via_x + 145}] [expr {$y_mid + $tab / 2}]
+            }
+            rect via4 [expr {$via_x - 100}] [expr {$y_mid - 100}] [expr {$via_x + 100}] [expr {$y_mid + 100}]
+        }
+    }
+
+    # tracks and bars
+    set bars [dict create ba [dict create y [expr {-$bar}] xs {}] bb [dict create y [expr {$top + $bar}] xs {}]]
+    set ends [dict create ba [list [expr {-$bar - $track / 2}] $top] bb [list 0 [expr {$top + $bar + $track / 2}]]]
+    foreach gap $gaps {
+        lassign $gap x - net
+        rect m4 [expr {$x - $gap_track / 2}] [lindex [dict get $ends $net] 0] [expr {$x + $gap_track / 2}] [lindex [dict get $ends $net] 1]
+        set y [dict get $bars $net y]
+        rect via3 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
+        dict with bars $net {
+            lappend xs $x
+        }
+    }
+    dict for {net place} $bars {
+        set xs [lsort -integer [dict get $place xs]]
+        set y [dict get $place y]
+        rect m3 [expr {[lindex $xs 0] - 500}] [expr {$y - $track / 2}] [expr {[lindex $xs end] + 500}] [expr {$y + $track / 2}]
+        dict set bars $net xs $xs
+    }
+    return $bars
+}
+
+# Inner edges of the guard ring, 1 um clear of the dummies' ties and the buses
+proc velta::draw::mim_ring_box {placed buses} {
+    variable mim_ring_gap
+    variable tie_end
+    variable bus
+    set right [expr {([dict get $placed cols] - 1) * [dict get $placed pitch_x] + [dict get $placed w]}]
+    return [list [expr {-$tie_end - $mim_ring_gap}] \
+                 [expr {[dict get $buses tb y] - $bus / 2 - $mim_ring_gap}] \
+                 [expr {$right + $tie_end + $mim_ring_gap}] \
+                 [expr {[dict get $buses ta y] + $bus / 2 + $mim_ring_gap}]]
+}
+
 proc velta::draw::via_stack {x y low high} {
     variable pad
     for {set level $low} {$level < $high} {incr level} {
@@ -666,118 +790,6 @@ proc velta::draw::via_stack {x y low high} {
     }
 }
 
-# Bottom plates: every matched unit drops a Metal5 tab into the gap below
-# it, over the Metal4 tracks of ba and bb, and joins its own net's track with
-# one Via4. Every tab reaches the farther track, so that all are alike. The
-# tracks of each net are joined by a Metal3 jumper, ba's left of the array
-# and bb's right of it. Returns each jumper's x and track levels.
-proc velta::draw::bottom_tracks {placed} {
-    variable tab
-    variable tab_tracks
-    variable tab_end
-    variable mim_border
-    variable track
-    set w [dict get $placed w]
-    set half [expr {$track / 2}]
-    set x_left [expr {-$mim_border - 1400}]
-    set x_right [expr {([dict get $placed cols] - 1) * [dict get $placed pitch_x] + $w + $mim_border + 1400}]
-    set jumpers [dict create ba [dict create x $x_left levels {}] bb [dict create x $x_right levels {}]]
-
-    # tracks below each matched row
-    for {set r 1} {$r < [dict get $placed rows] - 1} {incr r} {
-        set y [expr {$r * [dict get $placed pitch_y]}]
-        foreach net {ba bb} offset $tab_tracks {
-            set yt [expr {$y - $offset}]
-            rect m4 [expr {$x_left - $half}] [expr {$yt - $half}] [expr {$x_right + $half}] [expr {$yt + $half}]
-            dict with jumpers $net {
-                lappend levels $yt
-            }
-        }
-    }
-
-    # tabs
-    foreach letter {A B} net {ba bb} {
-        set offset [lindex $tab_tracks [expr {$net eq "ba" ? 0 : 1}]]
-        foreach unit [dict get $placed units $letter] {
-            lassign $unit x y
-            set xc [expr {$x + $w / 2}]
-            rect m5 [expr {$xc - $tab / 2}] [expr {$y - $tab_end}] [expr {$xc + $tab / 2}] [expr {$y - $mim_border + 100}]
-            rect via4 [expr {$xc - 100}] [expr {$y - $offset - 100}] [expr {$xc + 100}] [expr {$y - $offset + 100}]
-        }
-    }
-
-    # jumpers, with Via3 onto each track
-    dict for {net jumper} $jumpers {
-        set x [dict get $jumper x]
-        set levels [lsort -integer [dict get $jumper levels]]
-        rect m3 [expr {$x - $half}] [expr {[lindex $levels 0] - $half}] [expr {$x + $half}] [expr {[lindex $levels end] + $half}]
-        foreach yt $levels {
-            rect via3 [expr {$x - 100}] [expr {$yt - 100}] [expr {$x + 100}] [expr {$yt + 100}]
-        }
-    }
-    return $jumpers
-}
-
-# TopMetal1 buses beyond the dummy rows, ta's above the array and tb's below
-# it, each joining the lanes of its net with one TopVia2. Every lane runs
-# from the bottom of the lower bus to the top of the upper one. A stack of
-# vias at the bus's outer end brings the net down to a Metal2 pad. Returns
-# each bus's level and the point of its pad.
-proc velta::draw::top_buses {placed} {
-    variable bus
-    variable bus_near
-    variable lane
-    variable via6
-    variable pad
-    set w [dict get $placed w]
-    set l [dict get $placed l]
-    set y_top [expr {([dict get $placed rows] - 1) * [dict get $placed pitch_y] + $l}]
-    set buses [dict create \
-        ta [dict create y [expr {$y_top + $bus_near + $bus / 2}] x [expr {$w / 2}]] \
-        tb [dict create y [expr {-$bus_near - $bus / 2}] \
-                        x [expr {([dict get $placed cols] - 1) * [dict get $placed pitch_x] + $w / 2}]]]
-    set lanes [lane_nets $placed]
-    set low [expr {[dict get $buses tb y] - $bus / 2}]
-    set high [expr {[dict get $buses ta y] + $bus / 2}]
-    foreach item $lanes {
-        lassign $item x net
-        rect m7 [expr {$x - $lane / 2}] $low [expr {$x + $lane / 2}] $high
-        set y [dict get $buses $net y]
-        rect via6 [expr {$x - $via6 / 2}] [expr {$y - $via6 / 2}] [expr {$x + $via6 / 2}] [expr {$y + $via6 / 2}]
-    }
-    dict for {net place} $buses {
-        set xs [list [dict get $place x]]
-        foreach item $lanes {
-            if {[lindex $item 1] eq $net} {
-                lappend xs [lindex $item 0]
-            }
-        }
-        set xs [lsort -integer $xs]
-        set y [dict get $place y]
-        set x [dict get $place x]
-        rect m6 [expr {[lindex $xs 0] - $lane / 2}] [expr {$y - $bus / 2}] [expr {[lindex $xs end] + $lane / 2}] [expr {$y + $bus / 2}]
-        via_stack $x $y 2 6
-        rect m2 [expr {$x - $pad / 2}] [expr {$y - $pad / 2}] [expr {$x + $pad / 2}] [expr {$y + $pad / 2}]
-    }
-    return $buses
-}
-
-# Inner edges of the guard ring, 1 um clear of the jumpers and buses
-proc velta::draw::mim_ring_box {placed jumpers buses} {
-    variable mim_ring_gap
-    variable track
-    variable bus
-    set half [expr {$track / 2}]
-    return [list [expr {[dict get $jumpers ba x] - $half - $mim_ring_gap}] \
-                 [expr {[dict get $buses tb y] - $bus / 2 - $mim_ring_gap}] \
-                 [expr {[dict get $jumpers bb x] + $half + $mim_ring_gap}] \
-                 [expr {[dict get $buses ta y] + $bus / 2 + $mim_ring_gap}]]
-}
-
-# Dummies: the top plate joins the bottom plate through a TopVia1 just
-# outside the unit, and a Metal5 tab runs on outwards to a stack of vias on
-# the ring. Units of the left and right columns tie sideways, the others of
-# the top and bottom rows upwards and downwards.
 proc velta::draw::dummy_ties {placed box} {
     variable tab
     variable mim_inset
@@ -844,10 +856,10 @@ proc velta::draw::dummy_ties {placed box} {
 }
 
 # Ports in the given order: ta and tb on Metal2 beside their buses' via
-# stacks, ba and bb on Metal2 beside the lowest and highest track of their
-# jumpers, the body on the ring below the array. A label on a via would go
-# to the metal above it, so each Metal2 pad runs 0.6 um on, outwards.
-proc velta::draw::cap_labels {ports jumpers buses box body} {
+# stacks, ba at the left end of its bar and bb at the right end of its own,
+# the body on the ring below the array. A label on a via would go to the
+# metal above it, so each Metal2 pad runs 0.6 um on, outwards.
+proc velta::draw::cap_labels {ports buses bars box body} {
     variable ring
     variable pad
     lassign $box inner_left inner_bottom inner_right
@@ -864,9 +876,9 @@ proc velta::draw::cap_labels {ports jumpers buses box body} {
             set x [dict get $buses $net x]
             set y [dict get $buses $net y]
         } else {
-            set x [dict get $jumpers $net x]
-            set levels [lsort -integer [dict get $jumpers $net levels]]
-            set y [lindex $levels [expr {$net eq "ba" ? 0 : "end"}]]
+            set xs [dict get $bars $net xs]
+            set x [expr {$net eq "ba" ? [lindex $xs 0] : [lindex $xs end]}]
+            set y [dict get $bars $net y]
             via_stack $x $y 2 3
         }
         set outwards [expr {$net in {ta bb} ? 600 : -600}]

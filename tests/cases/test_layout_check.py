@@ -584,8 +584,8 @@ def test_cut_ring_plants_a_gap(tmp_path, name, in_place):
 
 # MIM arrays
 MIM, VIA4, METAL5, TOPVIA1, TOPVIA2 = (36, 0), (66, 0), (67, 0), (125, 0), (133, 0)
-# the Metal5 bottom plate reaches 0.6 um beyond the MIM, a matched unit's tab 1.75 um below it
-PLATE, TAB = 600, 1750
+# the Metal5 bottom plate reaches 0.6 um beyond the MIM, a matched unit's tab 1.075 um beside it
+PLATE, TAB = 600, 1100
 CAP_LINES = {
     "velta_cap_small": "16 units in 4 rows", "velta_cap_medium": "36 units in 6 rows",
     "velta_cap_large": "36 units in 6 rows",
@@ -601,8 +601,8 @@ def mim_grid(gds):
 
 
 def unit_shapes(gds, box):
-    """The shapes of one MIM unit: those wholly within its bottom plate and the tab below it."""
-    window = db.Box(box.left - PLATE, box.bottom - TAB, box.right + PLATE, box.top + PLATE)
+    """The shapes of one MIM unit: those wholly within its bottom plate and the tab beside it."""
+    window = db.Box(box.left - TAB, box.bottom - PLATE, box.right + TAB, box.top + PLATE)
     top = gds.top_cell()
     return [shape for layer in gds.layer_indexes() for shape in top.shapes(layer).each()
             if not shape.is_text() and shape.bbox().inside(window)]
@@ -642,7 +642,7 @@ def test_cap_groups_and_dummies():
         assert (groups.count("ba/ta"), groups.count("bb/tb"), groups.count("dummy")) == counts
 
 
-@pytest.mark.parametrize("place, hole", [((0, 0), "(2.5, 2.5)"), ((0, 2), "(16.5, 2.5)"), ((2, 3), "(23.5, 17.7)")])
+@pytest.mark.parametrize("place, hole", [((0, 0), "(2.5, 2.5)"), ((0, 2), "(17.3, 2.5)"), ((2, 3), "(24.7, 15.9)")])
 def test_cap_ring_without_a_dummy_fails(tmp_path, place, hole):
     def remove(gds):
         for shape in unit_shapes(gds, mim_grid(gds)[place]):
@@ -659,7 +659,7 @@ def test_cap_inner_unit_removed_fails(tmp_path):
 
     line = check_here(cap_copy(tmp_path, "velta_cap_medium", remove))
     assert line.startswith("velta_cap_medium: FAIL, centroids of ba/ta and bb/tb differ by")
-    assert line.endswith("; the grid has no unit at (24, 25.2) um")
+    assert line.endswith("; the grid has no unit at (24.8, 23.4) um")
 
 
 def test_cap_inner_unit_tied_to_the_ring_fails(tmp_path):
@@ -676,11 +676,11 @@ def test_cap_inner_unit_tied_to_the_ring_fails(tmp_path):
         top.shapes(gds.layer(*TOPVIA1)).insert(db.Box(box.left + 1000, middle - 310, box.left + 1620, middle + 310))
         top.shapes(gds.layer(*METAL5)).insert(db.Box(left.right, middle - 500, box.left, middle + 500))
 
-    # A keeps (16.5, 17.7) alone, B sits at (16.5, 10.1) and (9.5, 17.7) with its
-    # centroid at (13, 13.9), 3500 and 3800 nm off: sqrt(3500^2 + 3800^2) = 5166.237 nm
+    # A keeps (17.3, 15.9) alone, B sits at (17.3, 9.2) and (9.9, 15.9) with its
+    # centroid at (13.6, 12.55), 3700 and 3350 nm off: sqrt(3700^2 + 3350^2) = 4991.242 nm
     line = check_here(cap_copy(tmp_path, "velta_cap_small", tie))
-    assert line == ("velta_cap_small: FAIL, centroids of ba/ta and bb/tb differ by 5166.237 nm, 3500 in x and 3800 in y"
-                    " (limit 5 nm); unit at (9.5, 10.1) um inside the dummy ring is a dummy")
+    assert line == ("velta_cap_small: FAIL, centroids of ba/ta and bb/tb differ by 4991.242 nm, 3700 in x and 3350 in y"
+                    " (limit 5 nm); unit at (9.9, 9.2) um inside the dummy ring is a dummy")
 
 
 def test_cap_border_unit_off_the_ring_fails(tmp_path):
@@ -692,8 +692,8 @@ def test_cap_border_unit_off_the_ring_fails(tmp_path):
             shape.delete()
 
     line = check_here(cap_copy(tmp_path, "velta_cap_small", cut))
-    assert line == ("velta_cap_small: FAIL, unit at (9.5, 2.5) um has a terminal that reaches no port;"
-                    " unit at (9.5, 2.5) um on the border of the grid is not a dummy")
+    assert line == ("velta_cap_small: FAIL, unit at (9.9, 2.5) um has a terminal that reaches no port;"
+                    " unit at (9.9, 2.5) um on the border of the grid is not a dummy")
 
 
 def test_cap_unit_without_bottom_plate_fails(tmp_path):
@@ -702,16 +702,16 @@ def test_cap_unit_without_bottom_plate_fails(tmp_path):
             shape.delete()
 
     line = check_here(cap_copy(tmp_path, "velta_cap_small", strip))
-    assert line.startswith("velta_cap_small: FAIL, unit at (9.5, 2.5) um has no Metal5 bottom plate under it;")
-    assert line.endswith("; unit at (9.5, 2.5) um on the border of the grid is not a dummy")
+    assert line.startswith("velta_cap_small: FAIL, unit at (9.9, 2.5) um has no Metal5 bottom plate under it;")
+    assert line.endswith("; unit at (9.9, 2.5) um on the border of the grid is not a dummy")
 
 
 # the odd column or row at either end of the grid, and a step of 1 nm
 @pytest.mark.parametrize("places, dx, dy, message", [
-    ([(r, 3) for r in range(4)], 500, 0, "column 3 (at x = 24 um) is off the grid's pitch by 500 nm"),
+    ([(r, 3) for r in range(4)], 500, 0, "column 3 (at x = 25.2 um) is off the grid's pitch by 500 nm"),
     ([(r, 0) for r in range(4)], -500, 0, "column 0 (at x = 2 um) is off the grid's pitch by 500 nm"),
     ([(0, c) for c in range(4)], 0, -500, "row 0 (at y = 2 um) is off the grid's pitch by 500 nm"),
-    ([(3, c) for c in range(4)], 0, 1, "row 3 (at y = 25.301 um) is off the grid's pitch by 1 nm"),
+    ([(3, c) for c in range(4)], 0, 1, "row 3 (at y = 22.601 um) is off the grid's pitch by 1 nm"),
 ])
 def test_cap_unequal_pitch_fails(tmp_path, places, dx, dy, message):
     line = check_here(cap_copy(tmp_path, "velta_cap_small", lambda gds: move_units(gds, places, dx, dy)))
@@ -728,10 +728,10 @@ def test_cap_hand_computed_centroids(tmp_path):
 
     line = check_here(cap_copy(tmp_path, "velta_cap_large", edit))
     assert line == ("velta_cap_large: FAIL, centroids of ba/ta and bb/tb differ by 11.314 nm, 8 in x and 8 in y"
-                    " (limit 5 nm); unit at (17.024, 17.564) um is off its column by 24 nm;"
-                    " unit at (29.04, 17.62) um is off its column by 40 nm;"
-                    " unit at (17.024, 17.564) um is off its row by 36 nm;"
-                    " unit at (29.04, 17.62) um is off its row by 20 nm")
+                    " (limit 5 nm); unit at (17.424, 16.664) um is off its column by 24 nm;"
+                    " unit at (29.84, 16.72) um is off its column by 40 nm;"
+                    " unit at (17.424, 16.664) um is off its row by 36 nm;"
+                    " unit at (29.84, 16.72) um is off its row by 20 nm")
 
 
 # One of two A or B units of velta_cap_small moved shifts its group's centroid by
@@ -751,14 +751,11 @@ def test_cap_centroid_limit(tmp_path, place, dx, dy, far):
 
 
 def test_cap_labels_on_metal2_or_missing(tmp_path):
-    # the port texts of a cap cell are written on Metal3; on Metal2 they name the same nets
-    def to_metal2(gds):
-        top = gds.top_cell()
-        for shape in top.shapes(gds.layer(30, 25)).each():
-            top.shapes(gds.layer(*METAL2_LABEL)).insert(shape.text)
-        top.shapes(gds.layer(30, 25)).clear()
-
-    assert check_here(cap_copy(tmp_path, "velta_cap_small", to_metal2)).startswith("velta_cap_small: pass,")
+    # the four plates' port texts are on Metal2 and the ring's on Metal1
+    gds = read(built("velta_cap_small"))
+    texts = {spec: sorted(shape.text.string for shape in gds.top_cell().shapes(gds.layer(*spec)).each() if shape.is_text())
+             for spec in (METAL1_LABEL, METAL2_LABEL, (30, 25))}
+    assert texts == {METAL1_LABEL: ["sub"], METAL2_LABEL: ["ba", "bb", "ta", "tb"], (30, 25): []}
 
     def remove(gds):
         for spec in (METAL1_LABEL, METAL2_LABEL, (30, 25)):
@@ -862,14 +859,14 @@ def test_grid_inner_column_off_pitch_fails():
 def test_move_cap_unit_plants_a_centroid_fault(tmp_path):
     # column 1 of velta_cap_small reads D A B D from the bottom; with rows 1 and 2
     # exchanged both A units sit in row 2 and both B units in row 1, one row pitch
-    # (5 + 2.6 um) apart
+    # (5 + 1.7 um) apart
     target = tmp_path / "moved.gds"
     step = subprocess.run([sys.executable, str(FAULTS / "move_cap_unit.py"), str(built("velta_cap_small")), str(target),
                            "1", "1"], check=True, capture_output=True, text=True, timeout=300)
     assert step.stdout.startswith("move_cap_unit: velta_cap_small column 1: units of rows 1 (ba/ta) and 2 (bb/tb)"
                                   " exchanged,")
-    assert check_one(target) == ("velta_cap_small: FAIL, centroids of ba/ta and bb/tb differ by 7600 nm,"
-                                 " 0 in x and 7600 in y (limit 5 nm)")
+    assert check_one(target) == ("velta_cap_small: FAIL, centroids of ba/ta and bb/tb differ by 6700 nm,"
+                                 " 0 in x and 6700 in y (limit 5 nm)")
 
 
 @pytest.mark.parametrize("name, row, column, message", [

@@ -7,9 +7,9 @@ The unit at row ROW and column COLUMN of the full grid (from 0 at the bottom
 and at the left, dummies counted) moves one row pitch up and the unit above it
 one row pitch down. A sideways exchange would short a unit's TopMetal2 stub
 onto the other net's lane, so the units are exchanged within their column.
-Each unit's window spans the column from lane centre to lane centre and the
-row from the bottom of the gap below it to the top of its bottom plate, and
-its contents on every layer are clipped at the window's edges and moved. The
+Each unit's window spans the column from gap centre to gap centre and the
+row from the top of the bottom plate below it to the top of its own, and its
+contents on every layer are clipped at the window's edges and moved. The
 lanes and tracks cross both windows alike, so the copy stays connected.
 """
 
@@ -74,7 +74,7 @@ def main(arguments):
         refuse(f"the units at rows {row} and {row + 1} of column {column} both belong to {lower.group}, "
                "so exchanging them would plant nothing")
 
-    # windows from lane centre to lane centre, and from plate top to plate top
+    # windows from gap centre to gap centre, and from plate top to plate top
     left = (at(row, column - 1).box.right + lower.box.left) // 2
     right = (lower.box.right + at(row, column + 1).box.left) // 2
     span = db.Box(left, cell.bbox().bottom, right, cell.bbox().top)
