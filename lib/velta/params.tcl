@@ -234,13 +234,11 @@ proc velta::cap_params {arguments} {
         error "velta::caparray: -units $units is not a multiple of $group of at least 2; a ratio of 1:$ratio needs 1 + $ratio units for each A unit"
     }
     lassign [cap_grid $units] rows cols
-    if {$rows < 2} {
-        error "velta::caparray: -units $units is prime and gives a single row; use a count with two factors of at least 2"
-    }
-    # the placement search tries every symmetric choice of A
+    # the placement search tries every symmetric choice of A, except for a
+    # checkerboard at 1:1
     set na [expr {$units / $group}]
     set tries [expr {[binomial [expr {$units / 2}] [expr {$na / 2}]]}]
-    if {$tries > 25000} {
+    if {!($ratio == 1 && ($rows + $cols) % 2 == 0) && $tries > 25000} {
         error "velta::caparray: -units $units at 1:$ratio has $tries symmetric placements of A, more than the 25000 that the search tries"
     }
     if {$na % 2 == 1 && ($rows % 2 == 0 || $cols % 2 == 0)} {

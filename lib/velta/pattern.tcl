@@ -216,14 +216,28 @@ proc velta::cap_grid {units} {
 # Matched units of a MIM array, bottom row first, A and B placed point
 # symmetric about the array's centre. Every placement of A by pairs of cells
 # that map onto each other is tried, and the best is kept: A spread as evenly
-# as the count allows over the rows and then the columns, then the largest
-# least distance between two A units, then the fewest A units at that distance.
-# Ties keep the first placement found, so the pattern is repeatable.
+# as the count allows over the rows and then the columns, then A and B at the
+# same mean square distance from the centre, so that a gradient that grows
+# with the square of the distance cancels too, then the largest least
+# distance between two A units, then the fewest A units at that distance.
+# Ties keep the first placement found, so the pattern is repeatable. At 1:1
+# a checkerboard that is point symmetric is taken without a search.
 proc velta::cap_pattern {rows cols ratio} {
     set units [expr {$rows * $cols}]
     set na [expr {$units / (1 + $ratio)}]
     if {$na < 1 || $na * (1 + $ratio) != $units} {
         error "velta: $units units cannot be split 1:$ratio"
+    }
+    if {$ratio == 1 && ($rows + $cols) % 2 == 0} {
+        set grid {}
+        for {set r 0} {$r < $rows} {incr r} {
+            set row {}
+            for {set c 0} {$c < $cols} {incr c} {
+                lappend row [expr {($r + $c) % 2 == 0 ? "A" : "B"}]
+            }
+            lappend grid $row
+        }
+        return $grid
     }
     set pairs {}
     set centre {}
@@ -284,8 +298,11 @@ proc velta::choose {n k {first 0}} {
     return $result
 }
 
-# Lexicographic cost of A's cells: row spread, column spread, minus the least
-# squared distance, the count of pairs at that distance
+# Lexicographic cost of A's cells: row spread, column spread, the difference
+# of A's and B's mean square distance from the centre, minus the least squared
+# distance, the count of pairs at that distance. Distances are in half
+# pitches, and the means are compared as whole numbers, n_B sum_A against
+# n_A sum_B.
 proc velta::cap_spread_cost {cells rows cols} {
     set per_row [lrepeat $rows 0]
     set per_col [lrepeat $cols 0]
@@ -302,6 +319,20 @@ proc velta::cap_spread_cost {cells rows cols} {
         }
         lappend cost $spread
     }
+    set sum_a 0
+    set sum_all 0
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set square [expr {(2 * $r - $rows + 1) ** 2 + (2 * $c - $cols + 1) ** 2}]
+            incr sum_all $square
+            if {[list $r $c] in $cells} {
+                incr sum_a $square
+            }
+        }
+    }
+    set na [llength $cells]
+    set nb [expr {$rows * $cols - $na}]
+    lappend cost [expr {abs($nb * $sum_a - $na * ($sum_all - $sum_a))}]
     set least {}
     set at_least 0
     foreach a $cells {

@@ -50,9 +50,13 @@ test cap-off-grid "W off the 5 nm grid" -body {
 test cap-units-not-multiple "N one past a multiple of 1 + R" -body {
     cap_error -w 5 -l 5 -units 17 -ratio 1:3
 } -match glob -result {*-units 17 is not a multiple of 4*}
-test cap-units-prime "a prime N gives one row" -body {
+test cap-units-prime "a prime N gives one row between dummy rows" -body {
+    set p [velta::cap_params {-w 5 -l 5 -units 5 -ratio 1:4}]
+    list [dict get $p rows] [dict get $p cols]
+} -result {1 5}
+test cap-units-two "two units at 1:1 leave A without a symmetric partner" -body {
     cap_error -w 5 -l 5 -units 2 -ratio 1:1
-} -match glob -result {*-units 2 is prime*}
+} -match glob -result {*1 A units, an odd count, and the 1 by 2 grid has no centre unit*}
 test cap-odd-a-no-centre "an odd A count needs the centre of an odd grid" -body {
     cap_error -w 5 -l 5 -units 6 -ratio 1:5
 } -match glob -result {*1 A units, an odd count, and the 2 by 3 grid has no centre unit*}
@@ -60,8 +64,14 @@ test cap-odd-a-centre "an odd A count takes the centre of a 3 by 3 grid" -body {
     dict get [velta::cap_params {-w 5 -l 5 -units 9 -ratio 1:2}] rows
 } -result 3
 test cap-search-limit "a grid past the search limit is refused" -body {
-    cap_error -w 5 -l 5 -units 36 -ratio 1:1
-} -match glob -result {*48620 symmetric placements of A, more than the 25000*}
+    cap_error -w 5 -l 5 -units 48 -ratio 1:3
+} -match glob -result {*-units 48 at 1:3 has 134596 symmetric placements of A, more than the 25000*}
+test cap-search-checkerboard "a 1:1 checkerboard needs no search" -body {
+    dict get [velta::cap_params {-w 5 -l 5 -units 64 -ratio 1:1}] rows
+} -result 8
+test cap-search-odd-checkerboard "a 1:1 grid whose checkerboard is not point symmetric is searched" -body {
+    cap_error -w 5 -l 5 -units 42 -ratio 1:1
+} -match glob -result {*-units 42 at 1:1 has * symmetric placements of A, more than the 25000*}
 test cap-missing-option "every option is required" -body {
     cap_error -w 5 -l 5 -units 4
 } -match glob -result {*missing option -ratio}
@@ -90,7 +100,22 @@ test cap-pattern-large "4 by 4 at 1:3 puts one A in every row and column, no two
 test cap-pattern-centre "3 by 3 at 1:2 puts one A on the centre" -body {
     lindex [velta::cap_pattern 3 3 2] 1 1
 } -result A
-foreach {rows cols ratio} {2 2 1 4 4 1 4 4 3 2 4 1 3 3 2 2 6 2 4 6 1} {
+test cap-pattern-sparse "two A units of 16 sit where B's mean square distance from the centre is theirs" -body {
+    velta::cap_pattern 4 4 7
+} -result {{B A B B} {B B B B} {B B B B} {B B A B}}
+test cap-pattern-single-row "one row of five at 1:4 puts A in the middle" -body {
+    velta::cap_pattern 1 5 4
+} -result {{B B A B B}}
+# In half pitches from the centre of a 4 by 4 grid the squares sum to 160 over
+# all cells. A corner is 9 + 9 = 18 out, so A at two corners sums 36 against
+# B's 124: |14 * 36 - 2 * 124| = 256. A knight's place is 9 + 1 = 10 out,
+# so |14 * 20 - 2 * 140| = 0.
+test cap-cost-second-moment "A at the corners costs more than A at the knight's places" -body {
+    set corners [velta::cap_spread_cost {{0 0} {3 3}} 4 4]
+    set knight [velta::cap_spread_cost {{0 1} {3 2}} 4 4]
+    list [lindex $corners 2] [lindex $knight 2] [velta::cost_less $knight $corners] [velta::cost_less $corners $knight]
+} -result {256 0 1 0}
+foreach {rows cols ratio} {2 2 1 4 4 1 4 4 3 2 4 1 3 3 2 2 6 2 4 6 1 4 4 7 1 5 4 6 6 1 3 5 4} {
     test cap-pattern-symmetric-$rows-$cols-$ratio "A and B map onto themselves at the point mirror" -body {
         set grid [velta::cap_pattern $rows $cols $ratio]
         expr {$grid eq [cap_rotated $grid]}

@@ -70,6 +70,8 @@ foreach {name options} {
     cap_centre {-w 5 -l 5 -units 9 -ratio 1:2}
     cap_wide_row {-w 6 -l 4 -units 8 -ratio 1:1}
     cap_six {-w 5 -l 12 -units 6 -ratio 1:2}
+    cap_single_row {-w 5 -l 5 -units 7 -ratio 1:6}
+    cap_checkerboard {-w 4.2 -l 2.3 -units 36 -ratio 1:1}
 } {
     velta::caparray -name $name {*}$options
     check_cell $name {ta ba tb bb sub}

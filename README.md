@@ -124,9 +124,10 @@ The mirror bench (`cells/benches/mirror.sp`) prints each cell's ratio error,
 I(db) / (R I(da)) - 1 in %, at 20 uA into the reference with both drains at
 the same voltage, on the extracted netlist.
 
-Cell records whose names end in `_minimum`, `_two_rows`, `_odd_length` or
-`_centre` are variants that no row of the specification names. They are built and judged by signoff's
-drc, lvs and pex so that PMOS and minimum sizes stay covered.
+Cell records whose names end in `_minimum`, `_two_rows`, `_odd_length`,
+`_centre` or `_row` are variants that no row of the specification names. They
+are built and judged by signoff's drc, lvs and pex and by the layout check, so
+that PMOS, minimum sizes and odd grids stay covered.
 
 ## The resistor array
 

@@ -8,20 +8,25 @@ closes the grid on all four sides, and a `ptap` guard ring surrounds it all.
 
 | cell | grid | W and L | ratio | A | B | dummies | size |
 |---|---|---|---|---|---|---|---|
-| `velta_cap_small` | 2 x 2 | 5 um | 1:1 | 2 | 2 | 12 | 33.2 x 41.7 um |
-| `velta_cap_medium` | 4 x 4 | 8 um | 1:1 | 8 | 8 | 20 | 65.2 x 74.9 um |
-| `velta_cap_large` | 4 x 4 | 10 um | 1:3 | 4 | 12 | 20 | 77.2 x 86.9 um |
+| `velta_cap_small` | 2 x 2 | 5 um | 1:1 | 2 | 2 | 12 | 33.8 x 39.0 um |
+| `velta_cap_medium` | 4 x 4 | 8 um | 1:1 | 8 | 8 | 20 | 66.6 x 70.4 um |
+| `velta_cap_large` | 4 x 4 | 10 um | 1:3 | 4 | 12 | 20 | 78.6 x 82.4 um |
 
 ## Placement
 
 A and B are placed point symmetric: the unit opposite each A unit through
 the array's centre is an A unit too, so both centroids fall exactly on the
 centre. `velta::cap_pattern` tries every such placement of A, taking the
-cells in mirrored pairs, and keeps the best by four figures in turn: A spread
-as evenly as its count allows over the rows, then over the columns, then the
-largest least distance between two A units, then the fewest A units at that
-distance. Ties keep the first placement found, so the pattern never changes
-between runs. An odd count of A needs the centre unit of an odd grid.
+cells in mirrored pairs, and keeps the best by five figures in turn: A spread
+as evenly as its count allows over the rows, then over the columns, then A
+and B at the same mean square distance from the centre, so that a gradient
+growing with the square of the distance cancels as well, then the largest
+least distance between two A units, then the fewest A units at that distance.
+Ties keep the first placement found, so the pattern never changes between
+runs. At 1:1 a grid whose checkerboard is point symmetric takes the
+checkerboard without a search. An odd count of A needs the centre unit of an
+odd grid, and a prime count of units is drawn as one row between the dummy
+rows.
 
 The three cells come out as below, top row first.
 
@@ -32,47 +37,54 @@ The three cells come out as below, top row first.
                A B A B     B A B B
 
 The medium array is a checkerboard, and the large one puts exactly one A unit
-in every row and every column with no two A units side by side. The search
-grows quickly with N, so the generator refuses a count with more than 25000
-placements to try (36 units at 1:1 has 48620); up to 24 units at 1:1 and 32
-at 1:3 it takes well under a second.
+in every row and every column with no two A units side by side, each at the
+same mean square distance from the centre as B. The search grows quickly with
+N, so the generator refuses a count with more than 25000 placements to try
+(48 units at 1:3 has 134596). Up to 32 units at 1:3 it takes well under a
+second.
 
 ## The unit
 
 Every unit, dummies included, is drawn the same way. The MIM is W by L. The
 Metal5 bottom plate reaches 0.6 um beyond it (MIM.c), and the Vmim field with
-its TopMetal1 top plate stays 0.2 um inside it. Units stand 2 um apart side
-by side and 2.6 um apart from row to row. The unit is at least 4.2 um wide so
+its TopMetal1 top plate stays 0.2 um inside it. Units stand 2.4 um apart side
+by side and 1.7 um apart from row to row. The unit is at least 4.2 um wide so
 that a top-plate via at one side of the unit keeps 2 um of TopMetal2 clear of
 the lane at the other side, and at least 2.3 um long so that the via fits on
-the top plate. We stop at 30 um, the largest unit the kit's own generator
-draws.
+the top plate and the TopMetal2 stubs of two rows keep 2 um apart. We stop at
+30 um, the largest unit the kit's own generator draws.
 
 ## Routing
 
 The capacitance that the row judges is only what flows from a top plate to
 the bottom plate of the same capacitor. Coupling from A to B, or to the
 substrate, adds nothing to that current. The wiring is therefore laid out so
-that each matched unit sees the same share of its own top-to-bottom wiring
-capacitance.
+that every matched unit sees the same top-to-bottom wiring of its own, and so
+that no top-plate wire of a capacitor ever crosses that capacitor's
+bottom-plate wiring. A crossing adds about 0.01 fF, and the count of
+crossings grows with the rows and columns rather than with the units of A,
+so crossings would weigh most on the smaller side of a large ratio.
 
-Top plates go up. A TopMetal2 lane runs the full height of the array in each
-gap between two columns, and the lanes take `ta` and `tb` in turn from the
-left. Each column has one lane of each net beside it. A matched unit drops a
-TopVia2 at the side of its top plate nearest its own net's lane and joins the
-lane with a TopMetal2 stub, 2 um high. Every unit therefore has exactly one
-lane of its own net along one side, over the border of its bottom plate. The
+Each gap between two columns holds one TopMetal2 lane and, under it, one
+Metal4 track 0.83 um wide. The lanes take `ta` and `tb` in turn from the
+left, and under a `ta` lane runs the `bb` track, under a `tb` lane the `ba`
+track. A matched unit has one lane of its own net on one side and one track
+of its own net on the other.
+
+Top plates go up. A matched unit drops a TopVia2 at the side of its top plate
+nearest its lane and joins the lane with a TopMetal2 stub, 2 um high. The
 lanes end on TopMetal1 buses beyond the dummy rows, `ta`'s above the array and
-`tb`'s below it, each joined by one TopVia2 a lane. A stack of vias at the
-outer end of each bus brings the net down to a Metal2 pad for its port.
+`tb`'s below it, each joined by one TopVia2 a lane. At its other end a lane
+stops at the outer edge of the dummy row. A stack of vias at the outer end of
+each bus brings the net down to a Metal2 pad for its port.
 
-Bottom plates go down. Every matched unit has a Metal5 tab, 1 um wide, into
-the gap below it, over two Metal4 tracks, `ba` 1 um below the MIM and `bb`
-1.6 um below it. One Via4 joins the tab to its own net's track, and every tab
-reaches the farther track, so all tabs are alike. The Via4 keeps 0.81 um from
-every MIM (MIM.i). The tracks span the whole array and end on Metal3
-jumpers, `ba`'s left of the array and `bb`'s right of it, each with a Metal2
-pad for its port.
+Bottom plates go sideways. A matched unit runs a Metal5 tab, 1 um high, from
+its plate into the gap on the side away from its lane, at its own height,
+and joins the track there with one Via4, 0.27 um off the gap's centre on its
+own side. Two units that face each other across a gap therefore keep their
+tabs 0.25 um apart, and every Via4 keeps 0.81 um from every MIM (MIM.i). The
+tracks end on Metal3 bars beyond the dummy rows, `ba`'s below the array and
+`bb`'s above it, with a Metal2 pad at the bar's outer end for the port.
 
 A dummy joins its top plate to its bottom plate through a TopVia1 just
 outside the unit, 1.117 um clear of the Vmim field, and a Metal5 tab runs on
@@ -80,12 +92,12 @@ outwards to a stack of vias down to the guard ring's Metal1. Dummies of the
 side columns tie sideways, the others upwards or downwards, so that nothing
 of the dummies lies between two matched units.
 
-| port | layer of the label | meaning |
+| port | label | meaning |
 |---|---|---|
 | `ta` | Metal2, top left | top plate of A |
-| `ba` | Metal2, left | bottom plate of A |
+| `ba` | Metal2, bottom left | bottom plate of A |
 | `tb` | Metal2, bottom right | top plate of B |
-| `bb` | Metal2, right | bottom plate of B |
+| `bb` | Metal2, top right | bottom plate of B |
 | `sub` | Metal1, on the ring | substrate, dummies and guard ring |
 
 ## The bench
@@ -122,13 +134,15 @@ holds the same run's datasheet of all twelve cells.
 | `velta_cap_medium` | -0.0102 % | -0.0093 % | -0.0113 % | 0.0665 % | 4886 um2 |
 | `velta_cap_large` | +0.0423 % | +0.0385 % | +0.0469 % | 0.0419 % | 6712 um2 |
 
-Every figure is at least ten times inside the 0.5 % row. What remains is the
-wiring's own top-to-bottom capacitance, about 0.49 fF per matched unit of the
-small array, which differs between A and B by 0.04 fF in all. The planted
-copy `cap_asymmetric_strap` draws the top plate of one A unit out over its own
-bottom plate's border and a widened tab, about 0.5 fF more on A, and reads
--0.64 % at typical, -0.58 % at slow and -0.70 % at fast on the small array
-(`signoff sim` on the patched cell).
+Every figure is at least five times inside the 0.5 % row. What remains is
+the wiring's own top-to-bottom capacitance, about 0.47 fF per matched unit of
+the small array, the same for A and B to within 0.001 fF, and the
+neighbours' share described below, which moves the large array to +0.08 %.
+The planted copy `cap_asymmetric_strap` runs a Metal4 strap of A's bottom
+plate under the whole of `ta`'s TopMetal1 bus, about 1 fF more on A, and
+reads -1.33 % at typical, -1.22 % at slow and -1.48 % at fast on the small
+array (`signoff sim` on the patched cells; the medium and large arrays read
+-0.30 % and -0.38 % at typical).
 
 The spread is one sigma over 40 mismatch samples at typical. The kit gives
 each unit a capacitance spread of 1 % over the square root of its area in
@@ -141,19 +155,53 @@ netlist, each with its own random draw, read 0.0540 %, and 200 of the whole
 bench read 0.0513 %, so the 40 samples of signoff's fixed seeds are a low
 draw (40 samples leave about 11 % of statistical error on a sigma).
 
+## Larger ratios and small units
+
+What is left in the figure comes from the neighbours. A unit's top plate
+couples a little to the bottom plate of the unit next to it, above or below
+across the 1.7 um row gap, or across a column gap beside its tab, and that
+counts only where the neighbour belongs to the same capacitor. At a large
+ratio B's units mostly have B neighbours and A's have none, so B gains about
+0.06 fF per unit over A, and the figure moves by that over the unit's
+capacitance. Six arrays of the least unit (4.2 by 2.3 um, 15 fF) and of 5 um
+units at ratios from 1:7 to 1:80 read as below (our own copy of the cap bench
+on `signoff extract` netlists, `cap_typ`, `cap_wcs` and `cap_bcs` models, on
+the routing of this note).
+
+| units | unit | ratio | typical | slow | fast |
+|---|---|---|---|---|---|
+| 16 | 4.2 x 2.3 um | 1:7 | +0.319 % | +0.291 % | +0.352 % |
+| 25 | 4.2 x 2.3 um | 1:24 | +0.202 % | +0.185 % | +0.224 % |
+| 64 | 4.2 x 2.3 um | 1:15 | +0.377 % | +0.345 % | +0.416 % |
+| 81 | 4.2 x 2.3 um | 1:80 | -0.089 % | -0.082 % | -0.099 % |
+| 100 | 4.2 x 2.3 um | 1:24 | +0.351 % | +0.321 % | +0.388 % |
+| 49 | 5 x 5 um | 1:48 | +0.057 % | +0.052 % | +0.063 % |
+
+All stay inside 0.5 %, but with the least unit at a large ratio the margin is
+under 0.1 point at fast. The one array of 5 um units read +0.063 % at fast.
+At about 0.06 fF per unit over 38 fF, such units should stay under 0.2 % at
+any ratio, which is an estimate and was not run beyond the table. The
+generator does not refuse the small units.
+
 ## Coupling between the capacitors
 
 The extracted netlists show how much each capacitor couples to the other and
 to the substrate. These are not part of any row, and a circuit that uses A and
-B as two separate capacitors must allow for them.
+B as two separate capacitors must allow for them (`signoff extract` of the
+three cells, capacitance summed over each pair of nets).
 
 | cell | ta to ba wiring | tb to bb wiring | ta to tb | ba to bb | ta to sub | ba to sub |
 |---|---|---|---|---|---|---|
-| `velta_cap_small` | 0.98 fF | 0.94 fF | 4.7 fF | 13.0 fF | 9.8 fF | 6.0 fF |
-| `velta_cap_medium` | 6.0 fF | 5.9 fF | 16.6 fF | 61.2 fF | 29.8 fF | 25.3 fF |
-| `velta_cap_large` | 3.8 fF | 12.1 fF | 14.1 fF | 65.4 fF | 32.2 fF | 24.8 fF |
+| `velta_cap_small` | 0.95 fF | 0.95 fF | 3.5 fF | 3.6 fF | 9.3 fF | 5.5 fF |
+| `velta_cap_medium` | 5.9 fF | 5.9 fF | 16.7 fF | 24.5 fF | 27.6 fF | 25.3 fF |
+| `velta_cap_large` | 3.7 fF | 12.5 fF | 12.9 fF | 19.8 fF | 30.4 fF | 24.5 fF |
 
-The bottom plates couple most, about half of it between the two Metal4 tracks
-that run side by side, 0.3 um apart, under every matched row. Spacing them
-0.9 um apart brought the small array's `ba` to `bb` down from 13.0 to 6.2 fF
-for 0.6 um more per row; that change is not made here.
+Note that the top plate carries more capacitance to the substrate than the
+bottom plate of the small array does, because the TopMetal2 lanes and the
+TopMetal1 bus run over the dummies, which are tied to the substrate. That is
+the reverse of a lone MIM, where the bottom plate is the one near the
+substrate, so the usual choice of putting the top plate on the sensitive node
+must be checked against this table. Between the two capacitors the bottom
+plates couple least now that their tracks sit in different gaps, one column
+pitch apart; when both tracks ran side by side under every row, `ba` to `bb`
+was 13.0 fF in the small array.
