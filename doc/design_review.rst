@@ -659,3 +659,104 @@ inverted ratio; the strap fault (-1.12 to -1.37 % over the corners, and
 ring against the kit's Rppd and EXTB rules; fourteen other arrays that drew
 clean with equal centroids; and the pair and mirror rows after the body
 tracks.
+
+Review of the capacitor array
+-----------------------------
+
+The MIM unit array went to a reviewer who had no part in it. The reviewer
+built variants with Magic (grids from 2 x 3 to 10 x 10, units from the least
+4.2 x 2.3 um to 30 um, ratios from 1:1 to 1:80), ran the kit's DRC on fifteen
+of them and signoff's lvs and pex on twenty-four, ran ``signoff extract`` and
+``signoff sim`` on the three cells and on variants at the three corners,
+measured the figure a second way (a transient step charge) and at other
+frequencies and biases, split the strap fault into its parts, and checked
+every accepted placement up to 100 units for point symmetry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 42 8 34
+
+   * - id
+     - part
+     - failing case
+     - severity
+     - outcome
+   * - R6-1
+     - routing
+     - Arrays with a large ratio broke the 0.5 % row although drc, lvs and
+       pex passed: 25 units of 4.2 x 2.3 um at 1:24 read -0.83 % at typical
+       and -0.92 % at fast, 81 units at 1:80 read -3.01 %. Every ``ta`` lane
+       crossed every ``ba`` track below each row, about 0.01 fF a crossing,
+       and the count of crossings follows the rows and columns, not A's
+       units.
+     - major
+     - Fixed by new routing. Each column gap now holds one lane and, under
+       it, the Metal4 track of the other capacitor's bottom plate, and the
+       tabs run sideways, so no top-plate wire crosses its own capacitor's
+       bottom-plate wiring. The same cases read +0.224 % and -0.099 % at
+       fast. What is left is the neighbours' coupling, about 0.06 fF per
+       unit, which reaches +0.416 % at fast for 64 units of the least size
+       at 1:15 (``doc/cap.md``, Larger ratios and small units). The
+       generator does not refuse such units, so their margin stays under
+       0.1 point.
+   * - R6-2
+     - placement
+     - Sparse A went to the corners: 16 units at 1:7 put A at (0, 0) and
+       (3, 3), whose mean square distance from the centre is 2.29 pitch²
+       off B's, where 0 was reachable.
+     - minor
+     - Fixed. A cost term matches A's and B's mean square distance from the
+       centre, ahead of the distance terms. 16 units at 1:7 now put A at
+       (0, 1) and (3, 2); the three cells keep their patterns
+       (``cap.test``, ``cap-pattern-sparse`` and ``cap-cost-second-moment``,
+       which holds the arithmetic).
+   * - R6-3
+     - placement
+     - 36, 40, 48 and 64 units at 1:1 were refused by the search limit
+       although the checkerboard is symmetric and best.
+     - minor
+     - Fixed. A 1:1 grid whose checkerboard is point symmetric takes it
+       without a search (``cap-search-checkerboard``; 36 units are drawn in
+       ``draw.tcl``). Other counts past 25000 placements are still refused.
+   * - R6-4
+     - strap fault
+     - The planted copy broke its row by only 0.079 point at slow, and the
+       part that broke it was an enlarged top plate, not a strap. A purely
+       resistive strap cannot move a figure taken at 1 MHz.
+     - minor
+     - Fixed. The fault is now a Metal4 strap of A's bottom plate under the
+       whole of ``ta``'s bus, and reads -1.33, -1.22 and -1.48 % at
+       typical, slow and fast on the small array.
+   * - R6-5
+     - note
+     - The top plate carries more capacitance to the substrate than the
+       bottom plate (9.8 against 6.0 fF in the small array), the reverse of
+       a lone MIM.
+     - note
+     - Written in ``doc/cap.md`` (Coupling between the capacitors), with the
+       new figures (9.3 against 5.5 fF).
+   * - R6-6
+     - routing
+     - ``ba`` to ``bb`` coupling was 13.0 fF in the small array, 17 % of A,
+       mostly two Metal4 tracks side by side under every row.
+     - note
+     - Fixed by the new routing of R6-1: 3.6 fF in the small array, 24.5 and
+       19.8 fF in the medium and large ones.
+   * - R6-7
+     - parameters
+     - A prime count such as 5 units at 1:4 was refused, although one row
+       with A in the middle is point symmetric.
+     - note
+     - Fixed. A prime count is drawn as one row between the dummy rows
+       (``velta_cap_row``, in signoff's drc, lvs and pex and the layout
+       check).
+
+Sound in the reviewer's cases: the bench, whose figure a step-charge
+transient matched to 0.0001 point on the small and large arrays and which
+10 kHz to 10 MHz, a 0 V bias and 10 fF of coupling to every other net left
+unchanged; the hand check of the extracted small array (77.585 against
+77.543 fF, -0.0534 %); the three cells at the three corners; the spread of 40
+samples; DRC on fifteen variants and lvs and pex on twenty-four, with no
+``cap_rfcmim``; and point symmetry in all 140 accepted placements up to 100
+units. The reviewer worked the routing that R6-1 replaced; the new routing
+went to a second reviewer (R7 below).

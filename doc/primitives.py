@@ -90,17 +90,24 @@ def read_limits(path):
     def place(name, occurrence=1):
         return where_in(path, line_of(text, rf'\s*name\s*=\s*"{re.escape(name)}"', occurrence))
 
-    corners = data.get("corner", [])
-    if not corners:
-        raise Refusal(f"{path}: no [[corner]] table")
-    seen = set()
+    def named(table, word):
+        """The [[table]] entries, each with a name of its own."""
+        entries = data.get(table, [])
+        if not entries:
+            raise Refusal(f"{path}: no [[{table}]] {'table' if table == 'corner' else 'row'}")
+        seen = set()
+        for entry in entries:
+            name = entry.get("name")
+            if not name:
+                raise Refusal(f"{path}: a [[{table}]] {'' if table == 'corner' else 'row '}has no name")
+            if name in seen:
+                raise Refusal(f"{place(name, 2)}: {word} {name} appears twice")
+            seen.add(name)
+        return entries
+
+    corners = named("corner", "corner")
     for corner in corners:
-        name = corner.get("name")
-        if not name:
-            raise Refusal(f"{path}: a [[corner]] has no name")
-        if name in seen:
-            raise Refusal(f"{place(name, 2)}: corner {name} appears twice")
-        seen.add(name)
+        name = corner["name"]
         for key in ("process", "vdd", "temp"):
             if key not in corner:
                 raise Refusal(f"{place(name)}: corner {name} has no {key}")
@@ -109,17 +116,9 @@ def read_limits(path):
     if len(typical) != 1:
         raise Refusal(f"{path}: {len(typical)} corners are typical (process tt, typical passives), and exactly one is needed")
 
-    rows = data.get("spec", [])
-    if not rows:
-        raise Refusal(f"{path}: no [[spec]] row")
-    names = set()
+    rows = named("spec", "row")
     for row in rows:
-        name = row.get("name")
-        if not name:
-            raise Refusal(f"{path}: a [[spec]] row has no name")
-        if name in names:
-            raise Refusal(f"{place(name, 2)}: row {name} appears twice")
-        names.add(name)
+        name = row["name"]
         row["place"] = place(name)
         for key in ("figure", "unit", "cell"):
             if not row.get(key):

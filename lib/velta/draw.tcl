@@ -634,15 +634,21 @@ proc velta::draw::column_gaps {placed} {
     return $gaps
 }
 
-# The gaps either side of a matched unit: its top plate joins the lane of its
-# own net on one side, its bottom plate the track of its own net on the other.
-proc velta::draw::unit_sides {gaps c net} {
-    set left [lindex $gaps [expr {$c - 1}]]
-    set right [lindex $gaps $c]
-    if {[lindex $left 1] eq $net} {
-        return [list left $left right $right]
+# Every matched unit with the gap of its lane and the gap of its track, each
+# {side x}: its top plate joins the lane of its own net on one side, its
+# bottom plate the track of its own net on the other.
+proc velta::draw::matched_sides {placed gaps} {
+    set result {}
+    foreach letter {A B} net {ta tb} {
+        foreach unit [dict get $placed units $letter] {
+            lassign $unit x y r c
+            set left [list left [lindex $gaps [expr {$c - 1}] 0]]
+            set right [list right [lindex $gaps $c 0]]
+            set sides [expr {[lindex $gaps [expr {$c - 1}] 1] eq $net ? [list $left $right] : [list $right $left]}]
+            lappend result [list $x [expr {$y + [dict get $placed l] / 2}] {*}$sides]
+        }
     }
-    return [list right $right left $left]
+    return $result
 }
 
 # Top plates: each matched unit drops a TopVia2 at the side of its top plate
@@ -658,28 +664,22 @@ proc velta::draw::top_plates {placed gaps} {
     variable mim_inset
     variable bus
     variable bus_near
-    variable pad
     set w [dict get $placed w]
-    set l [dict get $placed l]
     set top [dict get $placed top]
 
     # stubs
-    foreach letter {A B} net {ta tb} {
-        foreach unit [dict get $placed units $letter] {
-            lassign $unit x y r c
-            lassign [unit_sides $gaps $c $net] side gap
-            set lane_x [lindex $gap 0]
-            set y_mid [expr {$y + $l / 2}]
-            if {$side eq "left"} {
-                set via_x0 [expr {$x + $mim_inset}]
-                set stub [list [expr {$lane_x - $lane / 2}] [expr {$via_x0 + $via6}]]
-            } else {
-                set via_x0 [expr {$x + $w - $mim_inset - $via6}]
-                set stub [list $via_x0 [expr {$lane_x + $lane / 2}]]
-            }
-            rect via6 $via_x0 [expr {$y_mid - $via6 / 2}] [expr {$via_x0 + $via6}] [expr {$y_mid + $via6 / 2}]
-            rect m7 [lindex $stub 0] [expr {$y_mid - $lane / 2}] [lindex $stub 1] [expr {$y_mid + $lane / 2}]
+    foreach unit [matched_sides $placed $gaps] {
+        lassign $unit x y_mid lane_side
+        lassign $lane_side side lane_x
+        if {$side eq "left"} {
+            set via_x0 [expr {$x + $mim_inset}]
+            set stub [list [expr {$lane_x - $lane / 2}] [expr {$via_x0 + $via6}]]
+        } else {
+            set via_x0 [expr {$x + $w - $mim_inset - $via6}]
+            set stub [list $via_x0 [expr {$lane_x + $lane / 2}]]
         }
+        rect via6 $via_x0 [expr {$y_mid - $via6 / 2}] [expr {$via_x0 + $via6}] [expr {$y_mid + $via6 / 2}]
+        rect m7 [lindex $stub 0] [expr {$y_mid - $lane / 2}] [lindex $stub 1] [expr {$y_mid + $lane / 2}]
     }
 
     # lanes and buses
@@ -725,24 +725,20 @@ proc velta::draw::bottom_plates {placed gaps} {
     variable bar
     variable track
     set w [dict get $placed w]
-    set l [dict get $placed l]
     set top [dict get $placed top]
 
     # tabs
-    foreach letter {A B} top_net {ta tb} {
-        foreach unit [dict get $placed units $letter] {
-            lassign $unit x y r c
-            lassign [unit_sides $gaps $c $top_net] - - side gap
-            set y_mid [expr {$y + $l / 2}]
-            if {$side eq "left"} {
-                set via_x [expr {[lindex $gap 0] + $tab_via}]
-                rect m5 [expr {$via_x - 145}] [expr {$y_mid - $tab / 2}] [expr {$x - $mim_border + 100}] [expr {$y_mid + $tab / 2}]
-            } else {
-                set via_x [expr {[lindex $gap 0] - $tab_via}]
-                rect m5 [expr {$x + $w + $mim_border - 100}] [expr {$y_mid - $tab / 2}] [expr {$via_x + 145}] [expr {$y_mid + $tab / 2}]
-            }
-            rect via4 [expr {$via_x - 100}] [expr {$y_mid - 100}] [expr {$via_x + 100}] [expr {$y_mid + 100}]
+    foreach unit [matched_sides $placed $gaps] {
+        lassign $unit x y_mid - track_side
+        lassign $track_side side track_x
+        if {$side eq "left"} {
+            set via_x [expr {$track_x + $tab_via}]
+            rect m5 [expr {$via_x - 145}] [expr {$y_mid - $tab / 2}] [expr {$x - $mim_border + 100}] [expr {$y_mid + $tab / 2}]
+        } else {
+            set via_x [expr {$track_x - $tab_via}]
+            rect m5 [expr {$x + $w + $mim_border - 100}] [expr {$y_mid - $tab / 2}] [expr {$via_x + 145}] [expr {$y_mid + $tab / 2}]
         }
+        rect via4 [expr {$via_x - 100}] [expr {$y_mid - 100}] [expr {$via_x + 100}] [expr {$y_mid + 100}]
     }
 
     # tracks and bars

@@ -234,6 +234,16 @@ def test_duplicated_row_in_limits(case):
     assert "limits.toml line 56: row res_ratio_error_small appears twice" in refused(case)
 
 
+def test_limits_without_corners(case):
+    edit(case / "limits.toml", "[[corner]]", "[[corners]]", count=3)
+    assert "limits.toml: no [[corner]] table" in refused(case)
+
+
+def test_row_without_a_name_in_limits(case):
+    edit(case / "limits.toml", 'name = "res_ratio_error_small"', 'title = "res_ratio_error_small"')
+    assert "limits.toml: a [[spec]] row has no name" in refused(case)
+
+
 def test_missing_area(case):
     path = case / "run" / "report.json"
     report = json.loads(path.read_text())

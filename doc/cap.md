@@ -124,15 +124,15 @@ the test gives.
 ## Figures
 
 The figures below come from `signoff run signoff/primitives.toml` in
-`make check` on commit a52bd36, which ended in SIGNOFF PASS. They are taken
+`make check` on commit cc8d90b, which ended in SIGNOFF PASS. They are taken
 on the netlists extracted with R and C and no mismatch, and `doc/primitives.md`
 holds the same run's datasheet of all twelve cells.
 
 | cell | typical | slow | fast | spread | area |
 |---|---|---|---|---|---|
-| `velta_cap_small` | -0.0537 % | -0.0490 % | -0.0595 % | 0.199 % | 1386 um2 |
-| `velta_cap_medium` | -0.0102 % | -0.0093 % | -0.0113 % | 0.0665 % | 4886 um2 |
-| `velta_cap_large` | +0.0423 % | +0.0385 % | +0.0469 % | 0.0419 % | 6712 um2 |
+| `velta_cap_small` | +0.0012 % | +0.0011 % | +0.0014 % | 0.196 % | 1320 um2 |
+| `velta_cap_medium` | -0.00002 % | -0.00002 % | -0.00002 % | 0.0683 % | 4693 um2 |
+| `velta_cap_large` | +0.0771 % | +0.0702 % | +0.0856 % | 0.0632 % | 6482 um2 |
 
 Every figure is at least five times inside the 0.5 % row. What remains is
 the wiring's own top-to-bottom capacitance, about 0.47 fF per matched unit of
@@ -148,12 +148,12 @@ The spread is one sigma over 40 mismatch samples at typical. The kit gives
 each unit a capacitance spread of 1 % over the square root of its area in
 um2, so a ratio of n_A and n_B units of area a spreads
 (1 / sqrt(a)) sqrt(1/n_A + 1/n_B) %. That is 0.200 % for the small array,
-0.0625 % for the medium one and 0.0577 % for the large one. The small and
-medium arrays read within 7 % of it. The large array's 40 samples read
-0.0419 %, 27 % low. 200 samples of the large array alone on its schematic
-netlist, each with its own random draw, read 0.0540 %, and 200 of the whole
-bench read 0.0513 %, so the 40 samples of signoff's fixed seeds are a low
-draw (40 samples leave about 11 % of statistical error on a sigma).
+0.0625 % for the medium one and 0.0577 % for the large one, and the three
+read within 10 % of it, about what 40 samples allow (a sigma from 40 samples
+carries about 11 % of statistical error). On the earlier routing of R6-1 the
+same 40 seeds drew 0.0419 % for the large array, 27 % low, while 200 samples
+of it alone on its schematic netlist, each with its own random draw, read
+0.0540 %, so that draw was a low one.
 
 ## Larger ratios and small units
 
