@@ -4,7 +4,7 @@ namespace eval velta {}
 
 proc velta::caparray {args} {
     set p [cap_params $args]
-    set grid [cap_ring [cap_pattern {*}[cap_grid [dict get $p units]] [dict get $p ratio]]]
+    set grid [cap_units $p]
     draw::new_cell [dict get $p name]
     draw::cap_array [dict get $p w] [dict get $p l] $grid [cap_ports] sub
     return [dict get $p name]

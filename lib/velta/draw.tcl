@@ -545,15 +545,15 @@ proc velta::draw::res_array {w l nets order ports body} {
 # 0.2 um inside the MIM.
 namespace eval velta::draw {
     variable mim_border 600
-    variable mim_inset 200
+    variable mim_inset 500
     # a column gap holds one TopMetal2 lane over one Metal4 track
-    variable lane_gap 2400
-    variable row_gap 1700
+    variable lane_gap [dict get $::velta::mim_gap x]
+    variable row_gap [dict get $::velta::mim_gap y]
     variable lane 2000
     variable via6 1900
     # bottom-plate tab into the column gap: its Via4 0.27 um off the gap's
     # centre on the unit's own side and 0.81 um clear of every MIM (MIM.i)
-    variable tab 1000
+    variable tab 300
     variable tab_via 270
     variable gap_track 830
     # Metal3 bar that joins the tracks of one net, beyond the dummy rows
@@ -563,6 +563,7 @@ namespace eval velta::draw {
     variable tie_far 1540
     variable tie_metal 1640
     variable tie_end 1860
+    variable tie_tab 1000
     # TopMetal1 bus 1.64 um clear of the dummies' ties (TM1.b)
     variable bus 2000
     variable bus_near 3500
@@ -578,8 +579,9 @@ proc velta::draw::cap_array {w l grid ports body} {
     variable layers
     set placed [mim_units $w $l $grid]
     set gaps [column_gaps $placed]
-    set buses [top_plates $placed $gaps]
-    set bars [bottom_plates $placed $gaps]
+    set sides [matched_sides $placed $gaps]
+    set buses [top_plates $placed $gaps $sides]
+    set bars [bottom_plates $placed $gaps $sides]
     set box [mim_ring_box $placed $buses]
     dummy_ties $placed $box
     set outer [guard_ring [dict get $layers nmos] $box]
@@ -623,7 +625,9 @@ proc velta::draw::mim_unit {x y w l} {
 # The gaps between columns, from the left, each {x lane track}: the
 # TopMetal2 lanes take ta and tb in turn, and under each lane runs the Metal4
 # track of the other capacitor's bottom plate, so that no top-plate lane ever
-# crosses its own capacitor's bottom-plate wiring.
+# crosses its own capacitor's bottom-plate wiring. A lane or track that no
+# unit joins is tied to the ring instead of its net, since on its net it would
+# only add to that capacitor's wiring.
 proc velta::draw::column_gaps {placed} {
     variable lane_gap
     set gaps {}
@@ -651,6 +655,52 @@ proc velta::draw::matched_sides {placed gaps} {
     return $result
 }
 
+# A unit's TopVia2 at the side of its top plate nearest a lane and the
+# TopMetal2 stub across to that lane
+proc velta::draw::lane_stub {x y_mid w side lane_x} {
+    variable lane
+    variable via6
+    variable mim_inset
+    if {$side eq "left"} {
+        set via_x0 [expr {$x + $mim_inset}]
+        set stub [list [expr {$lane_x - $lane / 2}] [expr {$via_x0 + $via6}]]
+    } else {
+        set via_x0 [expr {$x + $w - $mim_inset - $via6}]
+        set stub [list $via_x0 [expr {$lane_x + $lane / 2}]]
+    }
+    rect via6 $via_x0 [expr {$y_mid - $via6 / 2}] [expr {$via_x0 + $via6}] [expr {$y_mid + $via6 / 2}]
+    rect m7 [lindex $stub 0] [expr {$y_mid - $lane / 2}] [lindex $stub 1] [expr {$y_mid + $lane / 2}]
+}
+
+# A unit's Metal5 tab from its bottom plate into a gap, with its Via4 onto
+# the gap's track 0.27 um off the centre on the unit's own side
+proc velta::draw::track_tab {x y_mid w side track_x} {
+    variable tab
+    variable tab_via
+    variable mim_border
+    if {$side eq "left"} {
+        set via_x [expr {$track_x + $tab_via}]
+        rect m5 [expr {$via_x - 145}] [expr {$y_mid - $tab / 2}] [expr {$x - $mim_border + 100}] [expr {$y_mid + $tab / 2}]
+    } else {
+        set via_x [expr {$track_x - $tab_via}]
+        rect m5 [expr {$x + $w + $mim_border - 100}] [expr {$y_mid - $tab / 2}] [expr {$via_x + 145}] [expr {$y_mid + $tab / 2}]
+    }
+    rect via4 [expr {$via_x - 100}] [expr {$y_mid - 100}] [expr {$via_x + 100}] [expr {$y_mid + 100}]
+}
+
+# The dummy of the top row left of gap k, which ties the gap's unused lane
+# or track to the ring: returns its x and middle
+proc velta::draw::gap_dummy {placed k} {
+    set row [expr {[dict get $placed rows] - 1}]
+    foreach unit [dict get $placed units D] {
+        lassign $unit x y r c
+        if {$r == $row && $c == $k} {
+            return [list $x [expr {$y + [dict get $placed l] / 2}]]
+        }
+    }
+    error "velta: no dummy above gap $k"
+}
+
 # Top plates: each matched unit drops a TopVia2 at the side of its top plate
 # nearest its lane and joins the lane with a TopMetal2 stub. The lanes end on
 # TopMetal1 buses beyond the dummy rows, ta's above the array and tb's below
@@ -658,48 +708,50 @@ proc velta::draw::matched_sides {placed gaps} {
 # dummy row on its other end. A stack of vias at the outer end of each bus
 # brings the net down to a Metal2 pad. Returns each bus's level and the point
 # of its pad.
-proc velta::draw::top_plates {placed gaps} {
+proc velta::draw::top_plates {placed gaps sides} {
     variable lane
     variable via6
-    variable mim_inset
     variable bus
     variable bus_near
     set w [dict get $placed w]
     set top [dict get $placed top]
 
     # stubs
-    foreach unit [matched_sides $placed $gaps] {
+    set used {}
+    foreach unit $sides {
         lassign $unit x y_mid lane_side
-        lassign $lane_side side lane_x
-        if {$side eq "left"} {
-            set via_x0 [expr {$x + $mim_inset}]
-            set stub [list [expr {$lane_x - $lane / 2}] [expr {$via_x0 + $via6}]]
-        } else {
-            set via_x0 [expr {$x + $w - $mim_inset - $via6}]
-            set stub [list $via_x0 [expr {$lane_x + $lane / 2}]]
-        }
-        rect via6 $via_x0 [expr {$y_mid - $via6 / 2}] [expr {$via_x0 + $via6}] [expr {$y_mid + $via6 / 2}]
-        rect m7 [lindex $stub 0] [expr {$y_mid - $lane / 2}] [lindex $stub 1] [expr {$y_mid + $lane / 2}]
+        lappend used [lindex $lane_side 1]
+        lane_stub $x $y_mid $w {*}$lane_side
     }
 
-    # lanes and buses
+    # lanes and buses; a lane that no unit joins is tied to a dummy of the
+    # top row, so that every gap holds a lane over its track
     set buses [dict create \
         ta [dict create y [expr {$top + $bus_near + $bus / 2}] x [expr {$w / 2}]] \
         tb [dict create y [expr {-$bus_near - $bus / 2}] \
                         x [expr {([dict get $placed cols] - 1) * [dict get $placed pitch_x] + $w / 2}]]]
     set ends [dict create ta [list 0 [expr {[dict get $buses ta y] + $bus / 2}]] \
                           tb [list [expr {[dict get $buses tb y] - $bus / 2}] $top]]
+    set k 0
+    set joined {}
     foreach gap $gaps {
         lassign $gap x net
-        rect m7 [expr {$x - $lane / 2}] {*}[lindex [dict get $ends $net] 0] [expr {$x + $lane / 2}] [lindex [dict get $ends $net] 1]
-        set y [dict get $buses $net y]
-        rect via6 [expr {$x - $via6 / 2}] [expr {$y - $via6 / 2}] [expr {$x + $via6 / 2}] [expr {$y + $via6 / 2}]
+        if {$x in $used} {
+            rect m7 [expr {$x - $lane / 2}] [lindex [dict get $ends $net] 0] [expr {$x + $lane / 2}] [lindex [dict get $ends $net] 1]
+            set y [dict get $buses $net y]
+            rect via6 [expr {$x - $via6 / 2}] [expr {$y - $via6 / 2}] [expr {$x + $via6 / 2}] [expr {$y + $via6 / 2}]
+            lappend joined $gap
+        } else {
+            rect m7 [expr {$x - $lane / 2}] 0 [expr {$x + $lane / 2}] $top
+            lane_stub {*}[gap_dummy $placed $k] $w right $x
+        }
+        incr k
     }
     dict for {net place} $buses {
         set x [dict get $place x]
         set y [dict get $place y]
         set xs [list $x]
-        foreach gap $gaps {
+        foreach gap $joined {
             if {[lindex $gap 1] eq $net} {
                 lappend xs [lindex $gap 0]
             }
@@ -717,41 +769,40 @@ proc velta::draw::top_plates {placed gaps} {
 # beyond the dummy rows, ba's below the array and bb's above it, each track
 # stopping at the far edge of the dummy row on its other end. Returns each
 # bar's level and its ends.
-proc velta::draw::bottom_plates {placed gaps} {
-    variable tab
-    variable tab_via
+proc velta::draw::bottom_plates {placed gaps sides} {
     variable gap_track
-    variable mim_border
     variable bar
     variable track
     set w [dict get $placed w]
     set top [dict get $placed top]
 
     # tabs
-    foreach unit [matched_sides $placed $gaps] {
+    set used {}
+    foreach unit $sides {
         lassign $unit x y_mid - track_side
-        lassign $track_side side track_x
-        if {$side eq "left"} {
-            set via_x [expr {$track_x + $tab_via}]
-            rect m5 [expr {$via_x - 145}] [expr {$y_mid - $tab / 2}] [expr {$x - $mim_border + 100}] [expr {$y_mid + $tab / 2}]
-        } else {
-            set via_x [expr {$track_x - $tab_via}]
-            rect m5 [expr {$x + $w + $mim_border - 100}] [expr {$y_mid - $tab / 2}] [expr {$via_x + 145}] [expr {$y_mid + $tab / 2}]
-        }
-        rect via4 [expr {$via_x - 100}] [expr {$y_mid - 100}] [expr {$via_x + 100}] [expr {$y_mid + 100}]
+        lappend used [lindex $track_side 1]
+        track_tab $x $y_mid $w {*}$track_side
     }
 
-    # tracks and bars
+    # tracks and bars; a track that no unit joins is tied to a dummy of the
+    # top row, so that every gap holds a track under its lane
     set bars [dict create ba [dict create y [expr {-$bar}] xs {}] bb [dict create y [expr {$top + $bar}] xs {}]]
     set ends [dict create ba [list [expr {-$bar - $track / 2}] $top] bb [list 0 [expr {$top + $bar + $track / 2}]]]
+    set k 0
     foreach gap $gaps {
         lassign $gap x - net
-        rect m4 [expr {$x - $gap_track / 2}] [lindex [dict get $ends $net] 0] [expr {$x + $gap_track / 2}] [lindex [dict get $ends $net] 1]
-        set y [dict get $bars $net y]
-        rect via3 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
-        dict with bars $net {
-            lappend xs $x
+        if {$x in $used} {
+            rect m4 [expr {$x - $gap_track / 2}] [lindex [dict get $ends $net] 0] [expr {$x + $gap_track / 2}] [lindex [dict get $ends $net] 1]
+            set y [dict get $bars $net y]
+            rect via3 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
+            dict with bars $net {
+                lappend xs $x
+            }
+        } else {
+            rect m4 [expr {$x - $gap_track / 2}] 0 [expr {$x + $gap_track / 2}] $top
+            track_tab {*}[gap_dummy $placed $k] $w right $x
         }
+        incr k
     }
     dict for {net place} $bars {
         set xs [lsort -integer [dict get $place xs]]
@@ -787,7 +838,7 @@ proc velta::draw::via_stack {x y low high} {
 }
 
 proc velta::draw::dummy_ties {placed box} {
-    variable tab
+    variable tie_tab
     variable mim_inset
     variable tie_near
     variable tie_far
@@ -840,12 +891,12 @@ proc velta::draw::dummy_ties {placed box} {
         if {$side in {left right}} {
             rect m6 $inner [expr {$yc - $tie_metal / 2}] $metal_end [expr {$yc + $tie_metal / 2}]
             rect via5 $near [expr {$yc - 310}] $far [expr {$yc + 310}]
-            rect m5 $edge [expr {$yc - $tab / 2}] $tab_end [expr {$yc + $tab / 2}]
+            rect m5 $edge [expr {$yc - $tie_tab / 2}] $tab_end [expr {$yc + $tie_tab / 2}]
             via_stack $end $yc 1 5
         } else {
             rect m6 [expr {$xc - $tie_metal / 2}] $inner [expr {$xc + $tie_metal / 2}] $metal_end
             rect via5 [expr {$xc - 310}] $near [expr {$xc + 310}] $far
-            rect m5 [expr {$xc - $tab / 2}] $edge [expr {$xc + $tab / 2}] $tab_end
+            rect m5 [expr {$xc - $tie_tab / 2}] $edge [expr {$xc + $tie_tab / 2}] $tab_end
             via_stack $xc $end 1 5
         }
     }

@@ -233,7 +233,7 @@ proc velta::cap_params {arguments} {
     if {$units < 2 || $units % $group != 0} {
         error "velta::caparray: -units $units is not a multiple of $group of at least 2; a ratio of 1:$ratio needs 1 + $ratio units for each A unit"
     }
-    lassign [cap_grid $units] rows cols
+    lassign [cap_grid $units $ratio] rows cols
     # the placement search tries every symmetric choice of A, except for a
     # checkerboard at 1:1
     set na [expr {$units / $group}]

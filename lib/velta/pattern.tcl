@@ -204,13 +204,23 @@ proc velta::res_wiring_error {row nets w l ratio} {
 }
 
 # MIM array: rows by cols matched units, the most nearly square grid that
-# holds them with rows no more than cols
-proc velta::cap_grid {units} {
-    set rows [expr {int(sqrt($units))}]
-    while {$rows > 1 && $units % $rows != 0} {
-        incr rows -1
+# holds them with rows no more than cols. At 1:1 a grid whose checkerboard is
+# point symmetric (rows + cols even) comes first, since it needs no search.
+proc velta::cap_grid {units {ratio 1}} {
+    set grids {}
+    for {set rows [expr {int(sqrt($units))}]} {$rows >= 1} {incr rows -1} {
+        if {$units % $rows == 0} {
+            lappend grids [list $rows [expr {$units / $rows}]]
+        }
     }
-    return [list $rows [expr {$units / $rows}]]
+    if {$ratio == 1} {
+        foreach grid $grids {
+            if {([lindex $grid 0] + [lindex $grid 1]) % 2 == 0} {
+                return $grid
+            }
+        }
+    }
+    return [lindex $grids 0]
 }
 
 # Matched units of a MIM array, bottom row first, A and B placed point
@@ -221,8 +231,9 @@ proc velta::cap_grid {units} {
 # with the square of the distance cancels too, then the largest least
 # distance between two A units, then the fewest A units at that distance.
 # Ties keep the first placement found, so the pattern is repeatable. At 1:1
-# a checkerboard that is point symmetric is taken without a search.
-proc velta::cap_pattern {rows cols ratio} {
+# a checkerboard that is point symmetric is taken without a search. Distances
+# are taken at the unit pitches, in x and y.
+proc velta::cap_pattern {rows cols ratio {pitch_x 1} {pitch_y 1}} {
     set units [expr {$rows * $cols}]
     set na [expr {$units / (1 + $ratio)}]
     if {$na < 1 || $na * (1 + $ratio) != $units} {
@@ -267,7 +278,7 @@ proc velta::cap_pattern {rows cols ratio} {
         foreach index $chosen {
             lappend cells {*}[lindex $pairs $index]
         }
-        set cost [cap_spread_cost $cells $rows $cols]
+        set cost [cap_spread_cost $cells $rows $cols $pitch_x $pitch_y]
         if {$best_cost eq "" || [cost_less $cost $best_cost]} {
             set best $cells
             set best_cost $cost
@@ -300,10 +311,10 @@ proc velta::choose {n k {first 0}} {
 
 # Lexicographic cost of A's cells: row spread, column spread, the difference
 # of A's and B's mean square distance from the centre, minus the least squared
-# distance, the count of pairs at that distance. Distances are in half
-# pitches, and the means are compared as whole numbers, n_B sum_A against
-# n_A sum_B.
-proc velta::cap_spread_cost {cells rows cols} {
+# distance, the count of pairs at that distance. The mean square distances
+# are taken in half pitches scaled by the pitches, and compared as whole
+# numbers, n_B sum_A against n_A sum_B.
+proc velta::cap_spread_cost {cells rows cols {pitch_x 1} {pitch_y 1}} {
     set per_row [lrepeat $rows 0]
     set per_col [lrepeat $cols 0]
     foreach cell $cells {
@@ -323,7 +334,7 @@ proc velta::cap_spread_cost {cells rows cols} {
     set sum_all 0
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
-            set square [expr {(2 * $r - $rows + 1) ** 2 + (2 * $c - $cols + 1) ** 2}]
+            set square [expr {((2 * $r - $rows + 1) * $pitch_y) ** 2 + ((2 * $c - $cols + 1) * $pitch_x) ** 2}]
             incr sum_all $square
             if {[list $r $c] in $cells} {
                 incr sum_a $square
@@ -371,4 +382,12 @@ proc velta::cap_ring {grid} {
     }
     lappend rows $edge
     return $rows
+}
+
+# The full grid of a MIM array from its parameters, dummies included
+proc velta::cap_units {p} {
+    variable mim_gap
+    set pitch_x [expr {[dict get $p w] + [dict get $mim_gap x]}]
+    set pitch_y [expr {[dict get $p l] + [dict get $mim_gap y]}]
+    return [cap_ring [cap_pattern [dict get $p rows] [dict get $p cols] [dict get $p ratio] $pitch_x $pitch_y]]
 }

@@ -28,7 +28,7 @@ proc cap_column_counts {grid letter} {
     return $counts
 }
 
-# parameters: 4.2 to 30 um wide, 2.3 to 30 um long, N a multiple of 1 + R
+# parameters: 4.2 to 30 um wide, 2.9 to 30 um long, N a multiple of 1 + R
 test cap-width-under "W just under the least unit" -body {
     cap_error -w 4.195 -l 5 -units 4 -ratio 1:1
 } -match glob -result {*-w 4.195 um is outside 4.2 to 30 um*}
@@ -36,11 +36,14 @@ test cap-width-least "W at the least unit passes" -body {
     dict get [velta::cap_params {-w 4.2 -l 5 -units 4 -ratio 1:1}] w
 } -result 4200
 test cap-length-under "L just under the least unit" -body {
-    cap_error -w 5 -l 2.295 -units 4 -ratio 1:1
-} -match glob -result {*-l 2.295 um is outside 2.3 to 30 um*}
+    cap_error -w 5 -l 2.895 -units 4 -ratio 1:1
+} -match glob -result {*-l 2.895 um is outside 2.9 to 30 um*}
+test cap-length-least "L at the least unit passes" -body {
+    dict get [velta::cap_params {-w 5 -l 2.9 -units 4 -ratio 1:1}] l
+} -result 2900
 test cap-length-over "L just over the greatest unit" -body {
     cap_error -w 5 -l 30.005 -units 4 -ratio 1:1
-} -match glob -result {*-l 30.005 um is outside 2.3 to 30 um*}
+} -match glob -result {*-l 30.005 um is outside 2.9 to 30 um*}
 test cap-width-greatest "W at the greatest unit passes" -body {
     dict get [velta::cap_params {-w 30 -l 5 -units 4 -ratio 1:1}] w
 } -result 30000
@@ -72,6 +75,10 @@ test cap-search-checkerboard "a 1:1 checkerboard needs no search" -body {
 test cap-search-odd-checkerboard "a 1:1 grid whose checkerboard is not point symmetric is searched" -body {
     cap_error -w 5 -l 5 -units 42 -ratio 1:1
 } -match glob -result {*-units 42 at 1:1 has * symmetric placements of A, more than the 25000*}
+test cap-search-72 "72 units at 1:1 take the 6 by 12 checkerboard" -body {
+    set p [velta::cap_params {-w 5 -l 5 -units 72 -ratio 1:1}]
+    list [dict get $p rows] [dict get $p cols]
+} -result {6 12}
 test cap-missing-option "every option is required" -body {
     cap_error -w 5 -l 5 -units 4
 } -match glob -result {*missing option -ratio}
@@ -86,6 +93,15 @@ test cap-grid-wide "8 units are 2 by 4" -body {
 test cap-grid-prime "7 units are one row" -body {
     velta::cap_grid 7
 } -result {1 7}
+test cap-grid-checkerboard "72 units at 1:1 are 6 by 12, whose checkerboard is point symmetric, not 8 by 9" -body {
+    velta::cap_grid 72 1
+} -result {6 12}
+test cap-grid-ratio "72 units at 1:2 are the most nearly square 8 by 9" -body {
+    velta::cap_grid 72 2
+} -result {8 9}
+test cap-grid-no-checkerboard "a 1:1 count with no even-sum grid keeps the most nearly square" -body {
+    velta::cap_grid 6 1
+} -result {2 3}
 
 # placement
 test cap-pattern-small "2 by 2 at 1:1 puts A on a diagonal" -body {

@@ -66,12 +66,12 @@ check "bad resistor parameters stop drawing" [catch {velta::resarray -name bad -
 
 # MIM arrays
 foreach {name options} {
-    cap_minimum {-w 4.2 -l 2.3 -units 4 -ratio 1:1}
+    cap_minimum {-w 4.2 -l 2.9 -units 4 -ratio 1:1}
     cap_centre {-w 5 -l 5 -units 9 -ratio 1:2}
     cap_wide_row {-w 6 -l 4 -units 8 -ratio 1:1}
     cap_six {-w 5 -l 12 -units 6 -ratio 1:2}
     cap_single_row {-w 5 -l 5 -units 7 -ratio 1:6}
-    cap_checkerboard {-w 4.2 -l 2.3 -units 36 -ratio 1:1}
+    cap_checkerboard {-w 4.2 -l 2.9 -units 36 -ratio 1:1}
 } {
     velta::caparray -name $name {*}$options
     check_cell $name {ta ba tb bb sub}

@@ -642,7 +642,7 @@ def test_cap_groups_and_dummies():
         assert (groups.count("ba/ta"), groups.count("bb/tb"), groups.count("dummy")) == counts
 
 
-@pytest.mark.parametrize("place, hole", [((0, 0), "(2.5, 2.5)"), ((0, 2), "(17.3, 2.5)"), ((2, 3), "(24.7, 15.9)")])
+@pytest.mark.parametrize("place, hole", [((0, 0), "(2.5, 2.5)"), ((0, 2), "(17.3, 2.5)"), ((2, 3), "(24.7, 17.7)")])
 def test_cap_ring_without_a_dummy_fails(tmp_path, place, hole):
     def remove(gds):
         for shape in unit_shapes(gds, mim_grid(gds)[place]):
@@ -659,7 +659,7 @@ def test_cap_inner_unit_removed_fails(tmp_path):
 
     line = check_here(cap_copy(tmp_path, "velta_cap_medium", remove))
     assert line.startswith("velta_cap_medium: FAIL, centroids of ba/ta and bb/tb differ by")
-    assert line.endswith("; the grid has no unit at (24.8, 23.4) um")
+    assert line.endswith("; the grid has no unit at (24.8, 25.2) um")
 
 
 def test_cap_inner_unit_tied_to_the_ring_fails(tmp_path):
@@ -676,11 +676,11 @@ def test_cap_inner_unit_tied_to_the_ring_fails(tmp_path):
         top.shapes(gds.layer(*TOPVIA1)).insert(db.Box(box.left + 1000, middle - 310, box.left + 1620, middle + 310))
         top.shapes(gds.layer(*METAL5)).insert(db.Box(left.right, middle - 500, box.left, middle + 500))
 
-    # A keeps (17.3, 15.9) alone, B sits at (17.3, 9.2) and (9.9, 15.9) with its
-    # centroid at (13.6, 12.55), 3700 and 3350 nm off: sqrt(3700^2 + 3350^2) = 4991.242 nm
+    # A keeps (17.3, 17.7) alone, B sits at (17.3, 10.1) and (9.9, 17.7) with its
+    # centroid at (13.6, 13.9), 3700 and 3800 nm off: sqrt(3700^2 + 3800^2) = 5303.772 nm
     line = check_here(cap_copy(tmp_path, "velta_cap_small", tie))
-    assert line == ("velta_cap_small: FAIL, centroids of ba/ta and bb/tb differ by 4991.242 nm, 3700 in x and 3350 in y"
-                    " (limit 5 nm); unit at (9.9, 9.2) um inside the dummy ring is a dummy")
+    assert line == ("velta_cap_small: FAIL, centroids of ba/ta and bb/tb differ by 5303.772 nm, 3700 in x and 3800 in y"
+                    " (limit 5 nm); unit at (9.9, 10.1) um inside the dummy ring is a dummy")
 
 
 def test_cap_border_unit_off_the_ring_fails(tmp_path):
@@ -711,7 +711,7 @@ def test_cap_unit_without_bottom_plate_fails(tmp_path):
     ([(r, 3) for r in range(4)], 500, 0, "column 3 (at x = 25.2 um) is off the grid's pitch by 500 nm"),
     ([(r, 0) for r in range(4)], -500, 0, "column 0 (at x = 2 um) is off the grid's pitch by 500 nm"),
     ([(0, c) for c in range(4)], 0, -500, "row 0 (at y = 2 um) is off the grid's pitch by 500 nm"),
-    ([(3, c) for c in range(4)], 0, 1, "row 3 (at y = 22.601 um) is off the grid's pitch by 1 nm"),
+    ([(3, c) for c in range(4)], 0, 1, "row 3 (at y = 25.301 um) is off the grid's pitch by 1 nm"),
 ])
 def test_cap_unequal_pitch_fails(tmp_path, places, dx, dy, message):
     line = check_here(cap_copy(tmp_path, "velta_cap_small", lambda gds: move_units(gds, places, dx, dy)))
@@ -728,10 +728,10 @@ def test_cap_hand_computed_centroids(tmp_path):
 
     line = check_here(cap_copy(tmp_path, "velta_cap_large", edit))
     assert line == ("velta_cap_large: FAIL, centroids of ba/ta and bb/tb differ by 11.314 nm, 8 in x and 8 in y"
-                    " (limit 5 nm); unit at (17.424, 16.664) um is off its column by 24 nm;"
-                    " unit at (29.84, 16.72) um is off its column by 40 nm;"
-                    " unit at (17.424, 16.664) um is off its row by 36 nm;"
-                    " unit at (29.84, 16.72) um is off its row by 20 nm")
+                    " (limit 5 nm); unit at (17.424, 17.564) um is off its column by 24 nm;"
+                    " unit at (29.84, 17.62) um is off its column by 40 nm;"
+                    " unit at (17.424, 17.564) um is off its row by 36 nm;"
+                    " unit at (29.84, 17.62) um is off its row by 20 nm")
 
 
 # One of two A or B units of velta_cap_small moved shifts its group's centroid by
@@ -859,14 +859,14 @@ def test_grid_inner_column_off_pitch_fails():
 def test_move_cap_unit_plants_a_centroid_fault(tmp_path):
     # column 1 of velta_cap_small reads D A B D from the bottom; with rows 1 and 2
     # exchanged both A units sit in row 2 and both B units in row 1, one row pitch
-    # (5 + 1.7 um) apart
+    # (5 + 2.6 um) apart
     target = tmp_path / "moved.gds"
     step = subprocess.run([sys.executable, str(FAULTS / "move_cap_unit.py"), str(built("velta_cap_small")), str(target),
                            "1", "1"], check=True, capture_output=True, text=True, timeout=300)
     assert step.stdout.startswith("move_cap_unit: velta_cap_small column 1: units of rows 1 (ba/ta) and 2 (bb/tb)"
                                   " exchanged,")
-    assert check_one(target) == ("velta_cap_small: FAIL, centroids of ba/ta and bb/tb differ by 6700 nm,"
-                                 " 0 in x and 6700 in y (limit 5 nm)")
+    assert check_one(target) == ("velta_cap_small: FAIL, centroids of ba/ta and bb/tb differ by 7600 nm,"
+                                 " 0 in x and 7600 in y (limit 5 nm)")
 
 
 @pytest.mark.parametrize("name, row, column, message", [
