@@ -760,3 +760,100 @@ samples; DRC on fifteen variants and lvs and pex on twenty-four, with no
 ``cap_rfcmim``; and point symmetry in all 140 accepted placements up to 100
 units. The reviewer worked the routing that R6-1 replaced; the new routing
 went to a second reviewer (R7 below).
+
+Second review of the capacitor array
+------------------------------------
+
+The routing that answered R6-1 went to a second reviewer, who had no part in
+it. The reviewer built 36 variants (single rows of 3 to 61 units, odd and
+rectangular grids, the least unit, 30 um units, checkerboards of 36 and 64
+units, ratios up to 1:168), ran the layout check and ``signoff extract`` on
+all of them and the kit's DRC on eleven, simulated thirteen at the three
+corners with ``signoff sim`` and predicted others from their extracted
+netlists (the prediction matched the simulation to four digits on the
+thirteen), deleted and clipped lanes and tracks in copies to find what
+carried the error, and ran both faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 42 8 34
+
+   * - id
+     - part
+     - failing case
+     - severity
+     - outcome
+   * - R7-1
+     - routing
+     - Single rows at large ratios broke the row: 13 units of 4.2 x 2.3 um
+       at 1:12 read -0.514 % at fast, 31 at 1:30 -1.527 %, 61 at 1:60
+       -3.19 %, and 31 of 5 um units at 1:30 -0.606 %. Every gap had a
+       lane and a track whether or not a unit joined them, so A's own
+       wiring grew with the columns, not with A's units.
+     - major
+     - Fixed. A lane or track that no unit joins is tied to a dummy of the
+       top row instead of its net. Leaving such wiring out, as first tried,
+       left B's gaps emptier than A's and moved the figures to +0.45 % the
+       other way, so every gap keeps a lane over a track. With the changes
+       of R7-3 the same rows of the least unit, now 4.2 x 2.9 um, read
+       +0.132, +0.075 and +0.145 % at fast, and 31 of 5 um units +0.078 %
+       (``doc/cap.md``, Larger ratios and small units).
+   * - R7-2
+     - routing
+     - The same cause in a square grid: 169 units at 1:168 read -0.573 % at
+       fast.
+     - major
+     - Fixed with R7-1. The grid reads +0.228 % at fast, the worst of the
+       nine arrays in the note.
+   * - R7-3
+     - design note
+     - The note's bound of about +0.42 % was broken on the positive side too
+       (63 units at 1:8 read +0.441 % at fast), and its estimate for 5 um
+       units was refuted.
+     - major
+     - Fixed in the design and the note. The positive term is the coupling
+       of a top plate to its neighbours' bottom plates. The top plate now
+       stays 0.5 um inside the MIM, the rows stand 2.6 um apart and the
+       bottom-plate tabs are 0.3 um high, which brought 63 units at 1:8 to
+       +0.155 % at fast. The least unit grew from 2.3 to 2.9 um long so
+       that the TopVia2 still fits on the smaller top plate. The note gives
+       the nine arrays as measured and says that larger ones were not run
+       and are not refused.
+   * - R7-4
+     - placement
+     - The second-moment term compared A and B in half pitches, not in um,
+       although the two pitches differ, so 16 units at 1:7 of 30 x 2.3 um
+       units matched 341 against 1501 um².
+     - major
+     - Fixed. The term is taken at the real pitches, which the netlister
+       and the drawing share (``velta::mim_gap``, ``velta::cap_units``).
+   * - R7-5
+     - design note
+     - The note's figure table came from a run before the routing change.
+     - minor
+     - Fixed. The table is from the ``make check`` named in the note, the
+       same run as ``doc/primitives.md``.
+   * - R7-6
+     - design note
+     - A sentence said the bottom plates coupled least between the two
+       capacitors, which the table contradicted.
+     - minor
+     - Fixed. The sentence gives the bottom plates' coupling and what it was
+       before.
+   * - R7-7
+     - ``cap_grid``
+     - 72 units at 1:1 were refused (8 x 9), although a 6 x 12 checkerboard
+       is point symmetric; 26 units at 1:12 came out 2 x 13.
+     - minor
+     - Fixed for 1:1: the grid is chosen so that its checkerboard is point
+       symmetric where the count allows (``cap-grid-checkerboard``). 26
+       units have no squarer grid than 2 x 13, so that case stands.
+
+Sound in the reviewer's cases: no crossing of a capacitor's own wiring in the
+buses, bars, stacks, pads, lane ends and ties; equal own wiring per unit in
+the small and medium arrays (0.4735 against 0.4740 fF and 0.7408 against
+0.7408 fF); the layout check and netgen on all 36 variants; the kit's DRC on
+eleven; point symmetry on thirty placements; the strap fault (-1.335,
+-1.218 and -1.476 % on the small array); the moved-unit fault on five cells,
+clean in the kit's DRC; and the ring-gap fault. The changes made for R7-1,
+R7-3, R7-4 and R7-7 went to a third reviewer (R8 below).

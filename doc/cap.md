@@ -8,9 +8,9 @@ closes the grid on all four sides, and a `ptap` guard ring surrounds it all.
 
 | cell | grid | W and L | ratio | A | B | dummies | size |
 |---|---|---|---|---|---|---|---|
-| `velta_cap_small` | 2 x 2 | 5 um | 1:1 | 2 | 2 | 12 | 33.8 x 39.0 um |
-| `velta_cap_medium` | 4 x 4 | 8 um | 1:1 | 8 | 8 | 20 | 66.6 x 70.4 um |
-| `velta_cap_large` | 4 x 4 | 10 um | 1:3 | 4 | 12 | 20 | 78.6 x 82.4 um |
+| `velta_cap_small` | 2 x 2 | 5 um | 1:1 | 2 | 2 | 12 | 33.8 x 41.7 um |
+| `velta_cap_medium` | 4 x 4 | 8 um | 1:1 | 8 | 8 | 20 | 66.6 x 74.9 um |
+| `velta_cap_large` | 4 x 4 | 10 um | 1:3 | 4 | 12 | 20 | 78.6 x 86.9 um |
 
 ## Placement
 
@@ -19,14 +19,16 @@ the array's centre is an A unit too, so both centroids fall exactly on the
 centre. `velta::cap_pattern` tries every such placement of A, taking the
 cells in mirrored pairs, and keeps the best by five figures in turn: A spread
 as evenly as its count allows over the rows, then over the columns, then A
-and B at the same mean square distance from the centre, so that a gradient
-growing with the square of the distance cancels as well, then the largest
-least distance between two A units, then the fewest A units at that distance.
-Ties keep the first placement found, so the pattern never changes between
-runs. At 1:1 a grid whose checkerboard is point symmetric takes the
-checkerboard without a search. An odd count of A needs the centre unit of an
-odd grid, and a prime count of units is drawn as one row between the dummy
-rows.
+and B at the same mean square distance from the centre, taken at the real
+pitches in x and y, so that a gradient growing with the square of the
+distance cancels as well, then the largest least distance between two A
+units, then the fewest A units at that distance. Ties keep the first
+placement found, so the pattern never changes between runs. At 1:1 the grid
+is chosen, where the count allows, so that its checkerboard is point
+symmetric (rows plus columns even, 6 by 12 rather than 8 by 9 for 72 units),
+and the checkerboard is taken without a search. An odd count of A needs the
+centre unit of an odd grid, and a prime count of units is drawn as one row
+between the dummy rows.
 
 The three cells come out as below, top row first.
 
@@ -37,22 +39,24 @@ The three cells come out as below, top row first.
                A B A B     B A B B
 
 The medium array is a checkerboard, and the large one puts exactly one A unit
-in every row and every column with no two A units side by side, each at the
-same mean square distance from the centre as B. The search grows quickly with
-N, so the generator refuses a count with more than 25000 placements to try
-(48 units at 1:3 has 134596). Up to 32 units at 1:3 it takes well under a
-second.
+in every row and every column with no two A units side by side, which also
+gives A and B the same second moments in x and in y at any pitch. The search
+grows quickly with N, so the generator refuses a count with more than 25000
+placements to try (48 units at 1:3 has 134596). Up to 45 units at 1:4 it
+takes about a second.
 
 ## The unit
 
 Every unit, dummies included, is drawn the same way. The MIM is W by L. The
 Metal5 bottom plate reaches 0.6 um beyond it (MIM.c), and the Vmim field with
-its TopMetal1 top plate stays 0.2 um inside it. Units stand 2.4 um apart side
-by side and 1.7 um apart from row to row. The unit is at least 4.2 um wide so
-that a top-plate via at one side of the unit keeps 2 um of TopMetal2 clear of
-the lane at the other side, and at least 2.3 um long so that the via fits on
-the top plate and the TopMetal2 stubs of two rows keep 2 um apart. We stop at
-30 um, the largest unit the kit's own generator draws.
+its TopMetal1 top plate stays 0.5 um inside it. Units stand 2.4 um apart side
+by side and 2.6 um apart from row to row. Those distances, and the top plate
+kept 0.5 um in, hold down how much a unit's top plate sees of its neighbours'
+bottom plates, which is what the figure is left with (Larger ratios and small
+units, below). The unit is at least 4.2 um wide so that a top-plate via at
+one side of the unit keeps 2 um of TopMetal2 clear of the lane at the other
+side, and at least 2.9 um long so that the 1.9 um TopVia2 fits on the top
+plate. We stop at 30 um, the largest unit the kit's own generator draws.
 
 ## Routing
 
@@ -69,7 +73,13 @@ Each gap between two columns holds one TopMetal2 lane and, under it, one
 Metal4 track 0.83 um wide. The lanes take `ta` and `tb` in turn from the
 left, and under a `ta` lane runs the `bb` track, under a `tb` lane the `ba`
 track. A matched unit has one lane of its own net on one side and one track
-of its own net on the other.
+of its own net on the other. A lane or track that no unit joins is still
+drawn, so that every unit sees a lane over a track in both its gaps, but it
+is tied to a dummy of the top row and so to the ring. On its own net it
+would only add to that capacitor's wiring, which in a long row at a large
+ratio weighs on A alone: a 61-unit row at 1:60 read -2.9 % at typical
+on the routing that design review R7 worked. Left out, it would leave B's gaps emptier than A's,
+and the same row read +0.45 % at fast.
 
 Top plates go up. A matched unit drops a TopVia2 at the side of its top plate
 nearest its lane and joins the lane with a TopMetal2 stub, 2 um high. The
@@ -78,13 +88,14 @@ lanes end on TopMetal1 buses beyond the dummy rows, `ta`'s above the array and
 stops at the outer edge of the dummy row. A stack of vias at the outer end of
 each bus brings the net down to a Metal2 pad for its port.
 
-Bottom plates go sideways. A matched unit runs a Metal5 tab, 1 um high, from
-its plate into the gap on the side away from its lane, at its own height,
-and joins the track there with one Via4, 0.27 um off the gap's centre on its
-own side. Two units that face each other across a gap therefore keep their
-tabs 0.25 um apart, and every Via4 keeps 0.81 um from every MIM (MIM.i). The
-tracks end on Metal3 bars beyond the dummy rows, `ba`'s below the array and
-`bb`'s above it, with a Metal2 pad at the bar's outer end for the port.
+Bottom plates go sideways. A matched unit runs a Metal5 tab, 0.3 um high,
+from its plate into the gap on the side away from its lane, at its own
+height, and joins the track there with one Via4, 0.27 um off the gap's
+centre on its own side. Two units that face each other across a gap
+therefore keep their tabs 0.25 um apart, and every Via4 keeps 0.81 um from
+every MIM (MIM.i). The tracks end on Metal3 bars beyond the dummy rows,
+`ba`'s below the array and `bb`'s above it, with a Metal2 pad at the bar's
+outer end for the port.
 
 A dummy joins its top plate to its bottom plate through a TopVia1 just
 outside the unit, 1.117 um clear of the Vmim field, and a Metal5 tab runs on
@@ -124,64 +135,68 @@ the test gives.
 ## Figures
 
 The figures below come from `signoff run signoff/primitives.toml` in
-`make check` on commit cc8d90b, which ended in SIGNOFF PASS. They are taken
+`make check` on commit fe27e0f, which ended in SIGNOFF PASS. They are taken
 on the netlists extracted with R and C and no mismatch, and `doc/primitives.md`
 holds the same run's datasheet of all twelve cells.
 
 | cell | typical | slow | fast | spread | area |
 |---|---|---|---|---|---|
-| `velta_cap_small` | +0.0012 % | +0.0011 % | +0.0014 % | 0.196 % | 1320 um2 |
-| `velta_cap_medium` | -0.00002 % | -0.00002 % | -0.00002 % | 0.0683 % | 4693 um2 |
-| `velta_cap_large` | +0.0771 % | +0.0702 % | +0.0856 % | 0.0632 % | 6482 um2 |
+| `velta_cap_small` | +0.0022 % | +0.0020 % | +0.0025 % | 0.210 % | 1412 um2 |
+| `velta_cap_medium` | +0.0002 % | +0.0002 % | +0.0002 % | 0.0628 % | 4993 um2 |
+| `velta_cap_large` | +0.0421 % | +0.0383 % | +0.0467 % | 0.0677 % | 6835 um2 |
 
-Every figure is at least five times inside the 0.5 % row. What remains is
-the wiring's own top-to-bottom capacitance, about 0.47 fF per matched unit of
-the small array, the same for A and B to within 0.001 fF, and the
-neighbours' share described below, which moves the large array to +0.08 %.
-The planted copy `cap_asymmetric_strap` runs a Metal4 strap of A's bottom
-plate under the whole of `ta`'s TopMetal1 bus, about 1 fF more on A, and
-reads -1.33 % at typical, -1.22 % at slow and -1.48 % at fast on the small
-array (`signoff sim` on the patched cells; the medium and large arrays read
--0.30 % and -0.38 % at typical).
+Every figure is at least ten times inside the 0.5 % row. What remains is the
+wiring's own top-to-bottom capacitance, 0.384 fF per matched unit of the
+small array and 0.608 fF of the medium one, the same for A and B to within
+0.001 fF, and in the large array the neighbours' share described below
+(0.760 fF per A unit against 0.824 fF per B unit). The planted copy
+`cap_asymmetric_strap` runs a Metal4 strap of A's bottom plate under the
+whole of `ta`'s TopMetal1 bus, about 1 fF more on A, and reads -1.42 % at
+typical, -1.30 % at slow and -1.58 % at fast on the small array (`signoff sim`
+on the patched cells; the medium and large arrays read -0.32 % and -0.44 % at
+typical).
 
 The spread is one sigma over 40 mismatch samples at typical. The kit gives
 each unit a capacitance spread of 1 % over the square root of its area in
 um2, so a ratio of n_A and n_B units of area a spreads
 (1 / sqrt(a)) sqrt(1/n_A + 1/n_B) %. That is 0.200 % for the small array,
-0.0625 % for the medium one and 0.0577 % for the large one, and the three
-read within 10 % of it, about what 40 samples allow (a sigma from 40 samples
-carries about 11 % of statistical error). On the earlier routing of R6-1 the
-same 40 seeds drew 0.0419 % for the large array, 27 % low, while 200 samples
-of it alone on its schematic netlist, each with its own random draw, read
-0.0540 %, so that draw was a low one.
+0.0625 % for the medium one and 0.0577 % for the large one. The three read
+0.210, 0.0628 and 0.0677 %, within 17 %, and a sigma from 40 samples
+carries about 11 % of statistical error. On an earlier routing the same 40
+seeds drew 0.0419 % for the large array, while 200 samples of it alone on its
+schematic netlist, each with its own random draw, read 0.0540 %, so the
+sample-to-sample scatter of this figure is as wide as the statistics say.
 
 ## Larger ratios and small units
 
 What is left in the figure comes from the neighbours. A unit's top plate
-couples a little to the bottom plate of the unit next to it, above or below
-across the 1.7 um row gap, or across a column gap beside its tab, and that
-counts only where the neighbour belongs to the same capacitor. At a large
-ratio B's units mostly have B neighbours and A's have none, so B gains about
-0.06 fF per unit over A, and the figure moves by that over the unit's
-capacitance. Six arrays of the least unit (4.2 by 2.3 um, 15 fF) and of 5 um
-units at ratios from 1:7 to 1:80 read as below (our own copy of the cap bench
-on `signoff extract` netlists, `cap_typ`, `cap_wcs` and `cap_bcs` models, on
-the routing of this note).
+couples a little to the bottom plate of the unit next to it, across a row gap
+or a column gap, and that counts only where the neighbour belongs to the same
+capacitor. At a large ratio B's units mostly have B neighbours and A's have
+none, so B gains a little per unit over A, and the figure moves by that over
+the unit's capacitance. Nine arrays of the least unit (4.2 by 2.9 um, 18.8 fF)
+and of 5 um units at ratios from 1:8 to 1:168 read as below (our own copy of
+the cap bench on `signoff extract` netlists, with the `cap_typ`, `cap_wcs` and
+`cap_bcs` models, on the routing of this note).
 
-| units | unit | ratio | typical | slow | fast |
-|---|---|---|---|---|---|
-| 16 | 4.2 x 2.3 um | 1:7 | +0.319 % | +0.291 % | +0.352 % |
-| 25 | 4.2 x 2.3 um | 1:24 | +0.202 % | +0.185 % | +0.224 % |
-| 64 | 4.2 x 2.3 um | 1:15 | +0.377 % | +0.345 % | +0.416 % |
-| 81 | 4.2 x 2.3 um | 1:80 | -0.089 % | -0.082 % | -0.099 % |
-| 100 | 4.2 x 2.3 um | 1:24 | +0.351 % | +0.321 % | +0.388 % |
-| 49 | 5 x 5 um | 1:48 | +0.057 % | +0.052 % | +0.063 % |
+| units | grid | unit | ratio | typical | slow | fast |
+|---|---|---|---|---|---|---|
+| 13 | 1 x 13 | 4.2 x 2.9 um | 1:12 | +0.119 % | +0.109 % | +0.132 % |
+| 17 | 1 x 17 | 4.2 x 2.9 um | 1:16 | +0.123 % | +0.112 % | +0.136 % |
+| 31 | 1 x 31 | 5 x 5 um | 1:30 | +0.070 % | +0.064 % | +0.078 % |
+| 31 | 1 x 31 | 4.2 x 2.9 um | 1:30 | +0.068 % | +0.062 % | +0.075 % |
+| 61 | 1 x 61 | 4.2 x 2.9 um | 1:60 | +0.131 % | +0.120 % | +0.145 % |
+| 169 | 13 x 13 | 4.2 x 2.9 um | 1:168 | +0.206 % | +0.188 % | +0.228 % |
+| 63 | 7 x 9 | 4.2 x 2.9 um | 1:8 | +0.140 % | +0.128 % | +0.155 % |
+| 64 | 8 x 8 | 4.2 x 2.9 um | 1:15 | +0.156 % | +0.142 % | +0.172 % |
+| 100 | 10 x 10 | 4.2 x 2.9 um | 1:24 | +0.166 % | +0.152 % | +0.184 % |
 
-All stay inside 0.5 %, but with the least unit at a large ratio the margin is
-under 0.1 point at fast. The one array of 5 um units read +0.063 % at fast.
-At about 0.06 fF per unit over 38 fF, such units should stay under 0.2 % at
-any ratio, which is an estimate and was not run beyond the table. The
-generator does not refuse the small units.
+The worst is +0.228 % at fast, for the largest grid of the least unit at the
+largest ratio tried. Arrays beyond the table were not run, and the generator
+does not refuse any that it draws, so a much larger grid of the least unit
+could come nearer the row. With the rows 1.7 um apart and the top plate 0.2 um
+in, the same grid read +0.44 %, and before the unused lanes and tracks were
+tied to the ring a 61-unit row read +0.45 % (design review R7).
 
 ## Coupling between the capacitors
 
@@ -192,16 +207,15 @@ three cells, capacitance summed over each pair of nets).
 
 | cell | ta to ba wiring | tb to bb wiring | ta to tb | ba to bb | ta to sub | ba to sub |
 |---|---|---|---|---|---|---|
-| `velta_cap_small` | 0.95 fF | 0.95 fF | 3.5 fF | 3.6 fF | 9.3 fF | 5.5 fF |
-| `velta_cap_medium` | 5.9 fF | 5.9 fF | 16.7 fF | 24.5 fF | 27.6 fF | 25.3 fF |
-| `velta_cap_large` | 3.7 fF | 12.5 fF | 12.9 fF | 19.8 fF | 30.4 fF | 24.5 fF |
+| `velta_cap_small` | 0.77 fF | 0.77 fF | 3.1 fF | 2.8 fF | 8.9 fF | 4.7 fF |
+| `velta_cap_medium` | 4.9 fF | 4.9 fF | 12.2 fF | 17.1 fF | 27.2 fF | 23.5 fF |
+| `velta_cap_large` | 3.0 fF | 9.9 fF | 10.7 fF | 15.3 fF | 29.5 fF | 23.6 fF |
 
 Note that the top plate carries more capacitance to the substrate than the
-bottom plate of the small array does, because the TopMetal2 lanes and the
-TopMetal1 bus run over the dummies, which are tied to the substrate. That is
-the reverse of a lone MIM, where the bottom plate is the one near the
-substrate, so the usual choice of putting the top plate on the sensitive node
-must be checked against this table. Between the two capacitors the bottom
-plates couple least now that their tracks sit in different gaps, one column
-pitch apart; when both tracks ran side by side under every row, `ba` to `bb`
-was 13.0 fF in the small array.
+bottom plate does, because the TopMetal2 lanes and the TopMetal1 bus run
+over the dummies and the ring-tied lanes and tracks, which are all on the
+substrate. That is the reverse of a lone MIM, where the bottom plate is the
+one near the substrate, so the usual choice of putting the top plate on the
+sensitive node must be checked against this table. The bottom plates of A
+and B couple by 2.8 fF in the small array; when both tracks ran side by side
+under every row, as first drawn, that was 13.0 fF.
