@@ -161,7 +161,7 @@ by L um on the most nearly square grid that holds them, inside a complete
 ring of dummy units. A takes N/(1+R) units and B the rest, each all in
 parallel, so that B is R times A. A and B are placed point symmetric about
 the array's centre, so both centroids fall on it. Units run from 4.2 to 30 um
-wide and from 2.3 to 30 um long (`doc/cap.md`).
+wide and from 2.9 to 30 um long (`doc/cap.md`).
 
 | port | meaning |
 |---|---|
