@@ -857,3 +857,87 @@ eleven; point symmetry on thirty placements; the strap fault (-1.335,
 -1.218 and -1.476 % on the small array); the moved-unit fault on five cells,
 clean in the kit's DRC; and the ring-gap fault. The changes made for R7-1,
 R7-3, R7-4 and R7-7 went to a third reviewer (R8 below).
+
+Third review of the capacitor array
+-----------------------------------
+
+The changes made for R7 (ring-tied lanes and tracks, the top plate 0.5 um in,
+rows 2.6 um apart, thinner tabs, the second moment at the real pitches, the
+1:1 grid choice) went to a third reviewer, who had no part in them. The
+reviewer built 19 variants up to 21 x 21 units, extracted all of them with
+``signoff extract`` (netgen matched on the 16 checked), simulated eleven at
+the three corners with ``signoff sim`` and predicted five from their
+extracted netlists, ran the kit's DRC on six that hold ring-tied wiring,
+ran the layout check on all, planted the moved-unit fault on four arrays and
+the strap fault on the three cells, and checked 218 placements by script and
+one by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 42 8 34
+
+   * - id
+     - part
+     - failing case
+     - severity
+     - outcome
+   * - R8-1
+     - strap fault
+     - The note and the patch gave -1.42, -1.30 and -1.58 % for the small
+       array; the patched HEAD read -1.337, -1.220 and -1.479 %. The
+       figures had been taken before the dummies' ring ties got back their
+       1 um width, which shields the strap a little.
+     - minor
+     - Fixed. A run on HEAD read -1.3369, -1.2197 and -1.4786 % (medium
+       -0.2985 %, large -0.4133 % at typical), and the note and the patch
+       give these. The row still breaks by 0.72 point at slow.
+   * - R8-2
+     - design note
+     - The note's worst of +0.228 % at fast was exceeded by grids of
+       middling size: 63 units (7 x 9) at 1:62 read +0.241 % at fast, and
+       the figure falls again for larger grids (+0.194 % at 21 x 21).
+     - note
+     - Fixed in the note, which gives these grids and +0.241 % as the worst
+       measured.
+   * - R8-3
+     - placement
+     - The least-distance term counts grid steps, not um, although the
+       comment said distances were taken at the pitches. 16 units of
+       30 x 2.9 um at 1:7 tie between two placements whose A units lie 36.4
+       and 97.4 um apart; the figure did not move.
+     - note
+     - The comments now say that the least distance is in grid steps. The
+       term is left as it is.
+   * - R8-4
+     - search
+     - 445 units at 1:88 take 18.8 s to place, and come out as a 5 x 89
+       grid.
+     - note
+     - Written in the note (Larger ratios and small units). The limit stays
+       a count of placements.
+   * - R8-5
+     - ``draw.tcl``
+     - The comment of ``mim_units`` still gave a row pitch of L + 1.7 um.
+     - minor
+     - Fixed.
+   * - R8-6
+     - repository
+     - ``signoff/capfault.toml``, a scratch configuration of an earlier
+       review that reads ``scratch/fault``, had been committed.
+     - note
+     - Removed in a commit of its own.
+   * - R8-7
+     - coverage
+     - None of the three acceptance cells holds a ring-tied lane or track;
+       only ``velta_cap_row`` did.
+     - note
+     - Fixed. ``velta_cap_sparse`` (16 units of 4.2 x 2.9 um at 1:7) joins
+       the variants in signoff's drc, lvs and pex and in the layout check.
+
+Sound in the reviewer's cases: no accepted array broke the row (the worst is
++0.241 % at fast); the three cells at the three corners as in the note; the
+kit's DRC on six arrays with ring-tied wiring, including the moved copies of
+the small cell and of a 13 x 13 grid; the layout check on all variants; the
+moved-unit fault on 13 x 13, 7 x 9 and the small cell; and point symmetry on
+all 218 placements. Not run by the reviewer: ``make check``, any
+``signoff run``, the ring-gap fault and the mismatch spread.

@@ -589,7 +589,7 @@ proc velta::draw::cap_array {w l grid ports body} {
     return [dict create outer $outer units [dict get $placed units]]
 }
 
-# Units on a grid of pitch W + 2.4 um by L + 1.7 um, the lower left MIM at 0 0
+# Units on a grid of pitch W + 2.4 um by L + 2.6 um, the lower left MIM at 0 0
 proc velta::draw::mim_units {w l grid} {
     variable lane_gap
     variable row_gap

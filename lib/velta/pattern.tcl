@@ -231,8 +231,9 @@ proc velta::cap_grid {units {ratio 1}} {
 # with the square of the distance cancels too, then the largest least
 # distance between two A units, then the fewest A units at that distance.
 # Ties keep the first placement found, so the pattern is repeatable. At 1:1
-# a checkerboard that is point symmetric is taken without a search. Distances
-# are taken at the unit pitches, in x and y.
+# a checkerboard that is point symmetric is taken without a search. The mean
+# square distances are taken at the unit pitches in x and y, the least
+# distance in grid steps.
 proc velta::cap_pattern {rows cols ratio {pitch_x 1} {pitch_y 1}} {
     set units [expr {$rows * $cols}]
     set na [expr {$units / (1 + $ratio)}]
@@ -311,9 +312,9 @@ proc velta::choose {n k {first 0}} {
 
 # Lexicographic cost of A's cells: row spread, column spread, the difference
 # of A's and B's mean square distance from the centre, minus the least squared
-# distance, the count of pairs at that distance. The mean square distances
-# are taken in half pitches scaled by the pitches, and compared as whole
-# numbers, n_B sum_A against n_A sum_B.
+# distance in grid steps, the count of pairs at that distance. The mean square
+# distances are taken in half pitches scaled by the pitches, and compared as
+# whole numbers, n_B sum_A against n_A sum_B.
 proc velta::cap_spread_cost {cells rows cols {pitch_x 1} {pitch_y 1}} {
     set per_row [lrepeat $rows 0]
     set per_col [lrepeat $cols 0]

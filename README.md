@@ -125,7 +125,7 @@ I(db) / (R I(da)) - 1 in %, at 20 uA into the reference with both drains at
 the same voltage, on the extracted netlist.
 
 Cell records whose names end in `_minimum`, `_two_rows`, `_odd_length`,
-`_centre` or `_row` are variants that no row of the specification names. They
+`_centre`, `_row` or `_sparse` are variants that no row of the specification names. They
 are built and judged by signoff's drc, lvs and pex and by the layout check, so
 that PMOS, minimum sizes and odd grids stay covered.
 

@@ -151,9 +151,9 @@ small array and 0.608 fF of the medium one, the same for A and B to within
 0.001 fF, and in the large array the neighbours' share described below
 (0.760 fF per A unit against 0.824 fF per B unit). The planted copy
 `cap_asymmetric_strap` runs a Metal4 strap of A's bottom plate under the
-whole of `ta`'s TopMetal1 bus, about 1 fF more on A, and reads -1.42 % at
-typical, -1.30 % at slow and -1.58 % at fast on the small array (`signoff sim`
-on the patched cells; the medium and large arrays read -0.32 % and -0.44 % at
+whole of `ta`'s TopMetal1 bus, 1.05 fF more on A, and reads -1.34 % at
+typical, -1.22 % at slow and -1.48 % at fast on the small array (`signoff sim`
+on the patched cells; the medium and large arrays read -0.30 % and -0.41 % at
 typical).
 
 The spread is one sigma over 40 mismatch samples at typical. The kit gives
@@ -191,12 +191,24 @@ the cap bench on `signoff extract` netlists, with the `cap_typ`, `cap_wcs` and
 | 64 | 8 x 8 | 4.2 x 2.9 um | 1:15 | +0.156 % | +0.142 % | +0.172 % |
 | 100 | 10 x 10 | 4.2 x 2.9 um | 1:24 | +0.166 % | +0.152 % | +0.184 % |
 
-The worst is +0.228 % at fast, for the largest grid of the least unit at the
-largest ratio tried. Arrays beyond the table were not run, and the generator
-does not refuse any that it draws, so a much larger grid of the least unit
-could come nearer the row. With the rows 1.7 um apart and the top plate 0.2 um
-in, the same grid read +0.44 %, and before the unused lanes and tracks were
-tied to the ring a 61-unit row read +0.45 % (design review R7).
+A third review (design review R8) simulated more grids of the least unit
+the same way. The figure peaks at grids of middling size: 63 units (7 x 9)
+at 1:62 read +0.218, +0.199 and +0.241 % at typical, slow and fast, 81 units
+(9 x 9) at 1:80 +0.237 % at fast and 143 units (11 x 13) at 1:142 +0.235 %,
+while 441 units (21 x 21) at 1:440 fell back to +0.194 %. Per unit, B gains
+about 0.04 fF over A from its neighbours, against 18.8 fF of unit, so the
+least unit settles near +0.24 % at fast and larger units lower. The worst
+figure measured is therefore +0.241 % at fast, about half the row. Arrays
+beyond these were not run, and the generator refuses none for this reason.
+With the rows 1.7 um apart and the top plate 0.2 um in, a 13 x 13 grid read
++0.44 %, and before the unused lanes and tracks were tied to the ring a
+61-unit row read +0.45 % (design review R7).
+
+The search itself is limited by its count of placements, not by time. The
+slowest accepted searches took about 19 s (445 units at 1:88 and 448 at
+1:111, just under the 25000 placements), and a prime-rich count gives a long
+grid, such as 5 x 89 for 445 units. Arrays with two A units have few
+placements and are never refused by the search: 2500 units took 3.3 s.
 
 ## Coupling between the capacitors
 
