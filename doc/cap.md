@@ -135,7 +135,8 @@ the test gives.
 ## Figures
 
 The figures below come from `signoff run signoff/primitives.toml` in
-`make check` on commit fe27e0f, which ended in SIGNOFF PASS. They are taken
+`make check` on commit fe27e0f and again on 799a1a0, both ending in SIGNOFF
+PASS with the same figures. They are taken
 on the netlists extracted with R and C and no mismatch, and `doc/primitives.md`
 holds the same run's datasheet of all twelve cells.
 
