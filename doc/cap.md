@@ -136,9 +136,9 @@ the test gives.
 
 The figures below come from `signoff run signoff/primitives.toml` in
 `make check` on commit fe27e0f and again on 799a1a0, both ending in SIGNOFF
-PASS with the same figures. They are taken
-on the netlists extracted with R and C and no mismatch, and `doc/primitives.md`
-holds the same run's datasheet of all twelve cells.
+PASS with the same figures. They are taken on the netlists extracted with R
+and C and no mismatch, and `doc/primitives.md` holds the second run's
+datasheet of all twelve cells.
 
 | cell | typical | slow | fast | spread | area |
 |---|---|---|---|---|---|
