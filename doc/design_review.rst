@@ -870,7 +870,7 @@ the three corners with ``signoff sim`` and predicted five from their
 extracted netlists, ran the kit's DRC on six that hold ring-tied wiring,
 ran the layout check on all, planted the moved-unit fault on four arrays and
 the strap fault on the three cells, and checked 218 placements by script and
-one by hand.
+worked out the second moments of one placement in full.
 
 .. list-table::
    :header-rows: 1
