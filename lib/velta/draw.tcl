@@ -538,11 +538,7 @@ proc velta::draw::res_array {w l nets order ports body} {
 
 # MIM unit array. Each unit is a cap_cmim with its Metal5 bottom plate 0.6 um
 # beyond the MIM (MIM.c) and its TopMetal1 top plate over the Vmim field,
-# 0.2 um inside the MIM.
-
-# MIM unit array. Each unit is a cap_cmim with its Metal5 bottom plate 0.6 um
-# beyond the MIM (MIM.c) and its TopMetal1 top plate over the Vmim field,
-# 0.2 um inside the MIM.
+# 0.5 um inside the MIM, which keeps it away from the neighbours' plates.
 namespace eval velta::draw {
     variable mim_border 600
     variable mim_inset 500
