@@ -21,9 +21,9 @@ proc velta::mos_lines {rows nets model size} {
     return $lines
 }
 
-# Nets of one unit: gate drain source, a dummy's all on the body
-proc velta::unit_nets {table letter} {
-    dict set table D {b b b}
+# Nets of one unit from a table by letter, a dummy's all on the body
+proc velta::unit_nets {table letter {dummy {b b b}}} {
+    dict set table D $dummy
     if {![dict exists $table $letter]} {
         error "velta: unknown unit '$letter'"
     }
@@ -155,11 +155,7 @@ proc velta::netlist {family arguments} {
 
 # Plates of one MIM unit, top first: A on ta and ba, B on tb and bb, a dummy's both on the ring
 proc velta::cap_nets {letter} {
-    set table {A {ta ba} B {tb bb} D {sub sub}}
-    if {![dict exists $table $letter]} {
-        error "velta: unknown unit '$letter'"
-    }
-    return [dict get $table $letter]
+    return [unit_nets {A {ta ba} B {tb bb}} $letter {sub sub}]
 }
 
 proc velta::cap_ports {} {
