@@ -56,8 +56,11 @@ Review of the plan
      - The jitter stretch row cannot measure.
      - Every record gets its tone at an odd whole bin of its own length, and
        the post script fails when fin N/fs is not an odd whole number.
-     - Spectrum test with a non-coherent tone, which must fail. Not built
-       yet.
+     - Spectrum test with a non-coherent tone, which must fail
+       (``test_incoherent_or_low_tone_fails`` in
+       ``tests/cases/test_spectrum.py``, built in the sixth issue: bins 9.5,
+       8, 9.0011 and 8.9989 of 4096 fail, 9.0009 and 8.9991 pass). The
+       ``sndr`` post script takes k from the measured clock.
    * - M4
      - Both OTAs sat in the carrier path. OTA2 at 110 uA adds about 1.6 ns of
        excess delay and OTA1 about 1.4 ns, against 1.5 ns budgeted for both.
@@ -109,7 +112,10 @@ Review of the plan
        caps SNDR at 49 dB, and any offset over 0.28 mV fails 60 dB.
      - Blocks the ``sndr`` row.
      - Remove the mean and leave out bins 0 to 2.
-     - Spectrum test with 3 mV of DC. Not built yet.
+     - Spectrum test with 3 mV of DC (``test_dc_leaves_sndr_alone``: 3 mV
+       and 0.3 of full scale change SNDR by under 1e-6 dB), a test that the
+       mean is removed and one that a DC step's leakage into bins 1 and 2 is
+       left out. Built in the sixth issue.
    * - P1
      - With capacitance-only extraction the kit's device models see geometry
        only, so the A and B units extract identical and every systematic
@@ -161,7 +167,9 @@ worked each with a few lines of numpy, and each keeps a row
        tone is bin 5 of 2048 (312.5 kHz). With k = fin N/fs, the post script
        fails when k is not an odd whole number or when 3 k + 1 exceeds
        N/(2 OSR).
-     - ``velta:review:r2_1``
+     - The check is in ``model/spectrum.py`` with its tests. The row
+       ``velta:review:r2_1`` stays until the ``sndr`` and ``jitter`` benches
+       use the two tones.
    * - 2
      - The loop can hold carriers outside 12 to 20 MHz, and a carrier bench
        started from reset cannot see it.
@@ -286,15 +294,19 @@ unbuilt part amends its rule and keeps a row ``velta:review:r3_<n>``.
      - The tone rule accepts k = 1 and k = 3. At k = 3 the signal bins are
        2 to 4, and leaving out bin 2 loses 0.79 dB of the signal.
      - minor
-     - The post script also fails when k is under 5. Row ``r3_1``.
+     - The post script also fails when k is under 5
+       (``test_incoherent_or_low_tone_fails``, k = 3 and 1 fail and k = 5
+       passes). Closed in the sixth issue.
    * - R3-2
      - r2_1
      - For the 2048-point tone 3k + 1 is exactly 16, the band edge. A band
        that stops at bin 15 keeps two of the third harmonic's three bins and
        leaves 10 noise bins.
      - minor
-     - The band is bins 0 to N/(2 OSR) inclusive, with a test at that edge.
-       Row ``r3_2``.
+     - The band is bins 0 to N/(2 OSR) inclusive, with a test at that edge
+       (``test_band_edge_bin_is_in_band``: a tone at bin 16 of 2048 reads
+       54.77 dB, which counts bins 15 and 16, where a band ending at 15 would
+       read 61.76 dB). Closed in the sixth issue.
    * - R3-3
      - sndr
      - One 4096-point record scatters by 1.2 to 1.7 dB over start states
@@ -367,7 +379,10 @@ unbuilt part amends its rule and keeps a row ``velta:review:r3_<n>``.
      - minor
      - The noise PSD times the bin width is added to exactly the bins that
        the SNDR sums, with the same window scaling, and tested on a
-       synthetic record. Row ``r3_10``.
+       synthetic record. Closed in the sixth issue by
+       ``spectrum.device_noise`` and two tests: added white noise against
+       the same noise in a 2^18-point record (within 0.2 dB), and a 4096-point
+       record against the hand sum over its 27 bins of 31.25 kHz.
    * - R3-11
      - r2_4
      - Pn still comes from one 2048-point record. At a true loss of 0.9 dB
