@@ -27,7 +27,14 @@ build/gds/%.gds: cells/%.params $(LIB) lib/extblock.py
 build/spice/%.spice: cells/%.params $(LIB)
 	tclsh lib/netlist.tcl $< $@
 
-test: all
+# the CIC decimator as a d_cosim library; vlnggen can print an error and still exit 0
+build/cic/cic.so: sosdm/rtl/cic.v
+	@mkdir -p build/cic
+	@rm -rf build/cic/cic.so build/cic/cic_obj_dir
+	cd build/cic && ngspice vlnggen ../../sosdm/rtl/cic.v < /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cic/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+test: all build/cic/cic.so
 	tclsh tests/cases/all.tcl
 	$(MAGIC) tests/cases/draw.tcl > build/draw_test.log 2>&1 || { cat build/draw_test.log; exit 1; }
 	@grep '^magic:' build/draw_test.log
