@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 LIB := $(wildcard lib/velta/*.tcl) lib/build.tcl lib/netlist.tcl
 
-.PHONY: all gds spice test layout check datasheet clean
+.PHONY: all gds spice test layout check datasheet cic clean
 
 all: gds spice
 
@@ -33,6 +33,14 @@ build/cic/cic.so: sosdm/rtl/cic.v
 	@rm -rf build/cic/cic.so build/cic/cic_obj_dir
 	cd build/cic && ngspice vlnggen ../../sosdm/rtl/cic.v < /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cic/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+# the stand-alone CIC deck, run by hand
+cic: build/cic/cic.so
+	@rm -rf build/cic/run
+	@mkdir -p build/cic/run
+	sed 's|\$$ROOT|$(CURDIR)|g' sosdm/benches/cic.sp > build/cic/run/cic.sp
+	cd build/cic/run && OMP_NUM_THREADS=1 ngspice -b cic.sp > run.log 2>&1 || { cat run.log; exit 1; }
+	@echo "cic: sndr.vcd, supply.txt, noise.txt and run.log are in build/cic/run"
 
 test: all build/cic/cic.so
 	tclsh tests/cases/all.tcl
