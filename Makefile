@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 LIB := $(wildcard lib/velta/*.tcl) lib/build.tcl lib/netlist.tcl
 
-.PHONY: all gds spice test layout check datasheet clean
+.PHONY: all gds spice test layout check datasheet cic clean
 
 all: gds spice
 
@@ -27,7 +27,22 @@ build/gds/%.gds: cells/%.params $(LIB) lib/extblock.py
 build/spice/%.spice: cells/%.params $(LIB)
 	tclsh lib/netlist.tcl $< $@
 
-test: all
+# the CIC decimator as a d_cosim library; vlnggen can print an error and still exit 0
+build/cic/cic.so: sosdm/rtl/cic.v
+	@mkdir -p build/cic
+	@rm -rf build/cic/cic.so build/cic/cic_obj_dir
+	cd build/cic && ngspice vlnggen ../../sosdm/rtl/cic.v < /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cic/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+# the stand-alone CIC deck, run by hand
+cic: build/cic/cic.so
+	@rm -rf build/cic/run
+	@mkdir -p build/cic/run
+	sed 's|\$$ROOT|$(CURDIR)|g' sosdm/benches/cic.sp > build/cic/run/cic.sp
+	cd build/cic/run && OMP_NUM_THREADS=1 ngspice -b cic.sp > run.log 2>&1 || { cat run.log; exit 1; }
+	@echo "cic: sndr.vcd, supply.txt, noise.txt and run.log are in build/cic/run"
+
+test: all build/cic/cic.so
 	tclsh tests/cases/all.tcl
 	$(MAGIC) tests/cases/draw.tcl > build/draw_test.log 2>&1 || { cat build/draw_test.log; exit 1; }
 	@grep '^magic:' build/draw_test.log
