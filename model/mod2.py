@@ -50,12 +50,14 @@ def predicted_noise(points, k, osr):
 
 def write_source(path, bits, period, delay):
     """A d_source file that sets each bit `delay` after its clock's rising edge."""
+    if not 100e-12 < delay < period:
+        raise ValueError(f"the bit delay {delay:g} s must lie over 100 ps and under the clock period")
     with open(path, "w") as out:
         out.write(f"* MOD2 bitstream written by model/mod2.py, {len(bits)} bits, "
                   f"clock period {period:g} s, {delay:g} s after each rising edge\n")
         out.write("0 0s\n")
         for n, bit in enumerate(bits):
-            out.write(f"{n * period + delay:.6e} {bit}s\n")
+            out.write(f"{n * period + delay:.9e} {bit}s\n")
 
 
 def main(argv=None):
@@ -65,7 +67,8 @@ def main(argv=None):
     parser.add_argument("--bin", type=int, default=9, help="tone bin of the record")
     parser.add_argument("--dbfs", type=float, default=-6.0)
     parser.add_argument("--fs", type=float, default=128e6, help="clock frequency in Hz")
-    parser.add_argument("--delay", type=float, default=100e-12, help="clock to bit in s")
+    # ngspice 45's d_source stays silent when its first change lies at or under 100 ps
+    parser.add_argument("--delay", type=float, default=1e-9, help="clock to bit in s, over 100 ps")
     parser.add_argument("--source", help="write a d_source file here")
     parser.add_argument("--bits", help="write the bits here, one a line")
     args = parser.parse_args(argv)

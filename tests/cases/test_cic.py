@@ -1,8 +1,6 @@
 """The CIC decimator: its RTL through d_cosim against model/cic.py, and the VCD reader."""
 
 import math
-import os
-import re
 import shutil
 import subprocess
 import sys
@@ -10,6 +8,7 @@ import sys
 import numpy as np
 import pytest
 
+import cicdeck
 from benches import ROOT
 
 sys.path.insert(0, str(ROOT / "model"))
@@ -17,10 +16,8 @@ import cic  # noqa: E402
 import mod2  # noqa: E402
 import vcd  # noqa: E402
 
-DECK = ROOT / "sosdm" / "benches" / "cic.sp"
 RTL = ROOT / "sosdm" / "rtl" / "cic.v"
-STIMULUS = ROOT / "sosdm" / "benches" / "mod2_bitstream.src"
-LIBRARY = ROOT / "build" / "cic" / "cic.so"
+STIMULUS = cicdeck.STIMULUS
 FAULT = ROOT / "tests" / "faults" / "cic_short_word.patch"
 
 PERIOD = 7.8125e-9
@@ -39,30 +36,11 @@ KELVIN = 300.15
 
 @pytest.fixture(scope="module")
 def library():
-    result = subprocess.run(["make", "build/cic/cic.so"], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert LIBRARY.is_file(), result.stdout + result.stderr
-    return LIBRARY
+    return cicdeck.build_library()
 
 
 def run_deck(folder, library, stimulus=STIMULUS):
-    """Run a copy of the deck on the given library and d_source file; return what it wrote."""
-    folder.mkdir()
-    deck = DECK.read_text()
-    for name, path in (("$ROOT/build/cic/cic.so", library), ("$ROOT/sosdm/benches/mod2_bitstream.src", stimulus)):
-        assert deck.count(name) == 1, f"the deck names {name} {deck.count(name)} times, not once"
-        deck = deck.replace(name, str(path))
-    (folder / "cic.sp").write_text(deck.replace("$ROOT", str(ROOT)))
-
-    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-    result = subprocess.run(
-        ["ngspice", "-b", "cic.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=600,
-    )
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    assert result.returncode == 0, log
-    assert not re.search(r"^\s*(Error|Warning)", log, re.MULTILINE), log
-    return folder
+    return cicdeck.run_deck(folder, library, stimulus)
 
 
 def counted_bits(folder):
@@ -84,8 +62,7 @@ def source_bits(path):
     assert lines[0] == ["0", "0s"], f"{path}: the first change is {lines[0]}, not 0 0s"
     bits = []
     for n, (time, value) in enumerate(lines[1:]):
-        # seven digits, so a time of 30 us is rounded by up to 5 ps
-        assert abs(float(time) - (n * PERIOD + BIT_DELAY)) < 6e-12, f"{path}: bit {n} is set at {time}"
+        assert abs(float(time) - (n * PERIOD + BIT_DELAY)) < 1e-14, f"{path}: bit {n} is set at {time}"
         assert value in ("0s", "1s"), f"{path}: bit {n} is {value}"
         bits.append(int(value[0]))
     return bits

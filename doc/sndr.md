@@ -1,0 +1,105 @@
+# SNDR measurement and the CIC decimator
+
+The modulator's `sndr` row is read from its bitstream. The deck records the
+flip-flop output at every clock edge, runs it through a CIC decimator written
+in Verilog inside ngspice (`d_cosim` with Verilator), and writes the supply
+current and the input-referred noise of the first integrator beside it. A
+post script (`sosdm/benches/sndr.py`) turns these files into `sndr_db`,
+`fs_mhz`, `osr` and `ianalog_ua`. The spectrum itself is computed by
+`model/spectrum.py`, which the sizing and the jitter study use as well.
+
+## Spectrum
+
+The record is the bitstream as +1 and -1 after its settling cycles. We remove
+its mean, apply a periodic Hann window and take the one-sided power of each
+bin, scaled by N times the window's power. With that scaling a sine of
+amplitude A sums to A²/2 over its three bins, and white noise of variance s²
+gives 2 s²/N in every bin, so device noise of density S (V²/Hz) adds
+S fs/N / FS² to a bin, where FS is the full scale.
+
+The band is bins 0 to N/(2 OSR), both ends included. Bins 0 to 2 hold the
+mean and its window leakage and are left out. The signal is bins k - 1 to
+k + 1. Every harmonic of k whose lowest bin lies in the band counts as
+distortion over its three bins (cut at the band edge). All other band bins
+are noise.
+
+| figure | definition |
+|---|---|
+| `sndr_db` | signal over noise plus distortion plus the added device noise |
+| `snr_db` | signal over noise plus the added device noise |
+| `thd_db` | distortion over signal |
+| `bitstream_sndr_db` | `sndr_db` without the device noise, the loop's own figure |
+
+For the `sndr` bench's tone at bin 9 of 4096 (281.25 kHz at 128 MHz) the band
+ends at bin 32 (1 MHz). The SNDR sums 27 bins, 21 of noise and the harmonics
+at 17 to 19 and 26 to 28. The `jitter` bench's tone is bin 5 of 2048, whose
+third harmonic fills bins 14 to 16 up to the band edge.
+
+The analysis refuses a record it cannot measure:
+
+| refused | reason |
+|---|---|
+| k = fin N/fs more than 0.001 from an odd whole number | a leaking tone would read as noise |
+| k under 5 | bin 2 would cut the signal's bins |
+| 3k + 1 above N/(2 OSR) | the third harmonic would leave the band |
+| N/(2 OSR) not a whole number | the band edge would fall between bins |
+| a bitstream file with a line other than 0 or 1, or none | the file is not a clean bitstream |
+| added noise that does not cover bins 3 to N/(2 OSR) | part of the band would go without device noise |
+
+k is computed from the clock rate measured in the deck, not from the deck's
+own parameters, so a wrong clock or tone fails as well.
+
+## CIC decimator
+
+`sosdm/rtl/cic.v` is a third-order CIC (three integrators at fs, three combs
+at fs/64, differential delay 1).
+
+| parameter | value | reason |
+|---|---|---|
+| order | 3 | one more than the modulator's order, so that the shaped noise folded into the band by decimation stays under the in-band noise |
+| decimation R | 64 | the words come at 2 MHz, the Nyquist rate of the 1 MHz band, so the clock count per word is the OSR |
+| register width | 19 bits | 1 + 3 log2 64: the output spans 0 to 2^18 for a 0/1 input, and every register wraps |
+| reset | synchronous, active low | rst_n is low from time 0, so an asynchronous reset edge would never be seen |
+
+| port | direction | function |
+|---|---|---|
+| `clk` | input | the modulator's clock |
+| `rst_n` | input | low clears every register |
+| `din` | input | the bitstream, 1 for positive feedback |
+| `valid` | output | high for one clock with each new word |
+| `word[18:0]` | output | the decimated word, unsigned |
+
+The ngspice shim orders a model's ports as Verilator's generated header does,
+with one-byte ports ahead of wider ones, so `valid` is declared before `word`
+and the deck lists `cic_valid` first. `make build/cic/cic.so` builds the
+shared library with `ngspice vlnggen`. `model/cic.py` holds the same register
+updates in Python, and the post script requires every word of the run to
+equal it.
+
+## Files of the sndr bench
+
+The deck writes these into its run folder, which the post script finds in
+`$SIGNOFF_DIR`.
+
+| file | written by | contents |
+|---|---|---|
+| `sndr.vcd` | `eprvcd` | digital nodes `clk_d`, `rst_n_d`, `dout_d`, `cic_valid` and `cic18` to `cic0` |
+| `supply.txt` | `wrdata` | time and the current of the analog supply source |
+| `noise.txt` | `wrdata` | frequency and `inoise_spectrum` of the first integrator's noise analysis |
+
+The post script takes the bit just before each rising clock edge with
+`rst_n_d` high, drops the settling cycles (128 by default), and analyses the
+next N (4096 by default). It prints:
+
+| figure | how |
+|---|---|
+| `sndr_db` | the spectrum above, with the noise density added |
+| `fs_mhz` | (N - 1) over the time from the record's first to its last rising edge |
+| `osr` | clock edges between successive CIC words |
+| `ianalog_ua` | mean current from the supply from the record's first to its last rising edge, trapezoid rule |
+
+It fails, and prints no figure, when a file is missing or holds a line it
+cannot read, when a bit is neither 0 nor 1, when the record is shorter than
+the settling and record cycles, when a CIC word differs from the Python CIC,
+when the words are not evenly spaced, or when the supply file does not cover
+the record.
