@@ -21,7 +21,8 @@ their rows at three corners: `velta_pair_small`, `_medium`, `_large`,
 `velta_mirror_small`, `_medium`, `_large`, `velta_cap_small`, `_medium`,
 `_large` and `velta_res_small`, `_medium`, `_large`. `doc/primitives.md` is
 their datasheet. The layout check passes all of them. The modulator is not
-built yet. Everything that is not built or not met stands
+built yet, but the measurement of its `sndr` row is: the spectrum analysis,
+the CIC decimator inside ngspice and the bench's post script. Everything that is not built or not met stands
 in `signoff/pending`, which `make check` prints.
 
 ## Tools
@@ -202,12 +203,38 @@ plates on the guard ring) exactly when it lies on the grid's border.
 
     velta_cap_small: pass, centroids of ba/ta and bb/tb differ by 0 nm, 0 in x and 0 in y, 16 units in 4 rows, ring closed
 
+## The SNDR measurement
+
+`model/spectrum.py` computes SNDR, SNR and harmonic distortion of a bitstream
+over the band fs/(2 OSR). It removes the mean, applies a Hann window, leaves
+out bins 0 to 2, takes the tone as its three bins and counts every harmonic
+in band as distortion. It refuses a tone that is not at an odd whole bin of at
+least 5, a record whose band does not hold the third harmonic, and a file
+that is not one 0 or 1 a line:
+
+    python3 model/spectrum.py bits.txt --fin 281250 --fs 128e6 --osr 64 --points 4096
+
+The decimator is a third-order CIC with R = 64 and 19-bit registers
+(`sosdm/rtl/cic.v`). It runs inside ngspice through `d_cosim`, built by
+`ngspice vlnggen` into `build/cic/cic.so`. The stand-alone deck
+`sosdm/benches/cic.sp` feeds it a fixed bitstream of the ideal second-order
+modulator in `model/mod2.py`, and `make cic` runs it in `build/cic/run`. The
+post script of the coming `sndr` bench reads what such a deck writes and
+prints `sndr_db`, `fs_mhz`, `osr` and `ianalog_ua`:
+
+    make cic
+    SIGNOFF_DIR=build/cic/run SIGNOFF_VDD=1.2 python3 sosdm/benches/sndr.py --fin 281250
+
+`doc/sndr.md` describes the method, the files and the hand checks.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `lib/` | Tcl package `velta`, the Magic build script, the netlister and the EXTBlock step |
 | `cells/` | parameter records of the acceptance cells, and their benches |
+| `model/` | spectrum analysis, the ideal second-order modulator, the Python CIC and the VCD reader |
+| `sosdm/` | the modulator's RTL (the CIC) and benches |
 | `signoff/` | sign-off configurations, the locked specification, the open list |
 | `check/` | the layout check |
 | `tests/` | `cases/` tests, `faults/` planted bugs and the build steps that damage a built GDS |

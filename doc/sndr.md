@@ -103,3 +103,33 @@ cannot read, when a bit is neither 0 nor 1, when the record is shorter than
 the settling and record cycles, when a CIC word differs from the Python CIC,
 when the words are not evenly spaced, or when the supply file does not cover
 the record.
+
+## Hand checks
+
+Each figure that the post script prints is compared with a hand value in the
+tests (`tests/cases/test_spectrum.py`, `test_cic.py`, `test_sndr_post.py`).
+
+| check | hand value | measured |
+|---|---|---|
+| sine of -6 dBFS with white noise, 2^18 points at OSR 4 | SNR from s² 2/N over 32670 noise bins | within 0.2 dB |
+| the same with 3 mV or 0.3 of full scale of DC | unchanged SNDR | within 1e-6 dB |
+| a tone at bin 16 of 2048, the band edge | 54.77 dB (bins 15 and 16 counted) | within 0.01 dB |
+| MOD2 at -20 dBFS, bin 37 of 16384, mean of four phases | 59.09 dB from its linear model | 58.35 dB |
+| stand-alone deck: SNDR with 560 kOhm of input noise at 1.2 V and at 1.08 V | from the record's own spectrum plus 4 k T R over 27 bins | within 0.01 dB |
+| stand-alone deck: supply current | 100 uA times the share of zeros | within 0.1 % |
+| stand-alone deck: clock and OSR | 128 MHz and 64 | exactly |
+| CIC words through `d_cosim` | `model/cic.py` on the same bits | equal, 66 of 66 |
+
+A one-bit MOD2 at -6 dBFS reads about 3 dB under its linear model (70.11 dB
+on the committed fixture, against 72.83 dB), because the quantiser's
+effective gain falls at large inputs, so the model is compared at -20 dBFS.
+`make cic` on commit d868ea0 gave `sndr_db = 67.101`, `bitstream_sndr_db =
+70.109`, `fs_mhz = 128.000000`, `osr = 64` and `ianalog_ua = 50.012` from the
+fixture, where a third of the noise power comes from the 560 kOhm resistor
+(4 k T R alone gives 70.11 dB).
+
+A planted bug (`tests/faults/cic_short_word.patch`, every register one bit
+short) is built into a copy and must make the words differ. The MOD2 fixture
+at -6 dBFS never reaches a word of 2^18, so the short registers give the
+same 66 words on it. The fault test therefore feeds runs of ones, zeros and
+alternating bits, whose words are 2^18, 0 and 2^17.
