@@ -125,7 +125,7 @@ on the committed fixture, against 72.83 dB), because the quantiser's
 effective gain falls at large inputs, so the model is compared at -20 dBFS.
 `make cic` on commit d868ea0 gave `sndr_db = 67.101`, `bitstream_sndr_db =
 70.109`, `fs_mhz = 128.000000`, `osr = 64` and `ianalog_ua = 50.012` from the
-fixture, where a third of the noise power comes from the 560 kOhm resistor
+fixture. The 560 kOhm resistor adds about as much noise as the bitstream holds
 (4 k T R alone gives 70.11 dB).
 
 A planted bug (`tests/faults/cic_short_word.patch`, every register one bit
