@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-# how far fin N/fs may lie from a whole bin before the tone counts as leaking
-BIN_TOLERANCE = 1e-3
+# how far fin N/fs may lie from a whole bin; 1e-4 leaks 94 dB under the tone, 1e-3 only 74 dB
+BIN_TOLERANCE = 1e-4
 LOWEST_BIN = 5
 
 

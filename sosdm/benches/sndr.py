@@ -18,6 +18,14 @@ import vcd  # noqa: E402
 FULL_SCALE_PER_VOLT = 0.8 / 1.2
 BUS = [f"cic{bit}" for bit in range(cic.WIDTH - 1, -1, -1)]
 
+# the bitstream's tone must lie this close to the level applied, in dB
+LEVEL_TOLERANCE = 0.5
+
+# input noise over the band, in V rms, under which no first integrator lies
+NOISE_FLOOR = 1e-6
+
+FORMATS = {"fs_mhz": ".6f", "osr": "d"}
+
 
 class BenchError(Exception):
     pass
@@ -78,6 +86,12 @@ def record(folder):
         word_times, words = vcd.words(waves, "cic_valid", BUS)
     except ValueError as error:
         raise BenchError(str(error)) from None
+    for name in ("rst_n_d", "dout_d"):
+        same = sorted(set(edges) & set(waves[name].times))
+        if same:
+            raise BenchError(
+                f"{path}: {name} changes at the same time as a rising edge of clk_d ({same[0]:.6g} s), "
+                f"where the CIC takes the new value and this script the old one")
     running = [n for n, level in enumerate(values["rst_n_d"]) if level == "1"]
     if not running or running != list(range(running[0], len(edges))):
         raise BenchError(f"{path}: rst_n_d is not high from one clock edge to the end")
@@ -105,9 +119,59 @@ def decimation(edges, word_times, words, bits):
     return counts.pop()
 
 
+def measure(folder, vdd, fin, dbfs, points, settle):
+    """Figures of one run; writes the analysed bits to bitstream.txt beside the deck's files."""
+    edges, bits, word_times, words = record(folder)
+    osr = decimation(edges, word_times, words, bits)
+    if len(bits) < settle + points:
+        raise BenchError(
+            f"{len(bits)} clock edges after reset release, fewer than the {settle} settling "
+            f"and {points} record cycles")
+    taken = slice(settle, settle + points)
+    record_edges = edges[taken]
+    np.savetxt(folder / "bitstream.txt", bits[taken], fmt="%d")
+    record_bits = 2.0 * bits[taken] - 1
+    fs = (points - 1) / (record_edges[-1] - record_edges[0])
+    k = spectrum.tone_bin(fin, fs, points)
+    quantisation = spectrum.analyse(record_bits, k, osr)
+    if abs(quantisation["signal_dbfs"] - dbfs) > LEVEL_TOLERANCE:
+        raise BenchError(
+            f"the bitstream's tone is at {quantisation['signal_dbfs']:.2f} dBFS, "
+            f"not within {LEVEL_TOLERANCE} dB of the {dbfs} dBFS applied")
+
+    # input noise referred through the loop's measured gain at the tone
+    noise = columns(folder / "noise.txt", ["frequency", "inoise_spectrum"])
+    edge = spectrum.band_edge(points, osr)
+    input_volts = FULL_SCALE_PER_VOLT * vdd * 10 ** (dbfs / 20)
+    gain = 10 ** (quantisation["signal_dbfs"] / 20) / input_volts
+    input_noise = spectrum.device_noise(noise[:, 0], noise[:, 1], fs, points, 1.0, edge)
+    _, harmonics, noise_bins = spectrum.bins(points, k, osr)
+    summed = harmonics + noise_bins
+    if np.min(input_noise[summed]) <= 0 or math.sqrt(input_noise[summed].sum()) < NOISE_FLOOR:
+        raise BenchError(
+            f"{folder / 'noise.txt'}: {math.sqrt(input_noise[summed].sum()) * 1e6:.3g} uV rms over the band, "
+            f"under {NOISE_FLOOR * 1e6:g} uV or zero somewhere, as no first integrator gives "
+            "(a squared density from set sqrnoise reads like this)")
+    figures = spectrum.analyse(record_bits, k, osr, input_noise * gain ** 2)
+
+    current = mean_current(folder / "supply.txt", record_edges[0], record_edges[-1])
+    return {
+        "sndr_db": figures["sndr_db"],
+        "snr_db": figures["snr_db"],
+        "thd_db": figures["thd_db"],
+        "bitstream_sndr_db": quantisation["sndr_db"],
+        "signal_dbfs": quantisation["signal_dbfs"],
+        "inoise_uv": math.sqrt(input_noise[summed].sum()) * 1e6,
+        "fs_mhz": fs / 1e6,
+        "osr": osr,
+        "ianalog_ua": current * 1e6,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fin", type=float, required=True, help="the deck's tone frequency in Hz")
+    parser.add_argument("--dbfs", type=float, required=True, help="the deck's tone level in dBFS of the corner's full scale")
     parser.add_argument("--points", type=int, default=4096, help="record length in clock cycles")
     parser.add_argument("--settle", type=int, default=128, help="cycles after reset release before the record")
     args = parser.parse_args(argv)
@@ -118,37 +182,13 @@ def main(argv=None):
             vdd = float(environment("SIGNOFF_VDD"))
         except ValueError:
             raise BenchError(f"SIGNOFF_VDD is '{os.environ['SIGNOFF_VDD']}', not a number") from None
-        full_scale = FULL_SCALE_PER_VOLT * vdd
-
-        edges, bits, word_times, words = record(folder)
-        osr = decimation(edges, word_times, words, bits)
-        if len(bits) < args.settle + args.points:
-            raise BenchError(
-                f"{len(bits)} clock edges after reset release, fewer than the {args.settle} settling "
-                f"and {args.points} record cycles")
-        taken = slice(args.settle, args.settle + args.points)
-        record_edges, record_bits = edges[taken], 2.0 * bits[taken] - 1
-        fs = (args.points - 1) / (record_edges[-1] - record_edges[0])
-        k = spectrum.tone_bin(args.fin, fs, args.points)
-
-        noise = columns(folder / "noise.txt", ["frequency", "inoise_spectrum"])
-        added = spectrum.device_noise(noise[:, 0], noise[:, 1], fs, args.points, full_scale,
-                                      spectrum.band_edge(args.points, osr))
-        quantisation = spectrum.analyse(record_bits, k, osr)
-        figures = spectrum.analyse(record_bits, k, osr, added)
-
-        current = mean_current(folder / "supply.txt", record_edges[0], record_edges[-1])
+        figures = measure(folder, vdd, args.fin, args.dbfs, args.points, args.settle)
     except (BenchError, spectrum.SpectrumError) as error:
         print(f"sndr: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"sndr_db = {figures['sndr_db']:.3f}")
-    print(f"snr_db = {figures['snr_db']:.3f}")
-    print(f"thd_db = {figures['thd_db']:.3f}")
-    print(f"bitstream_sndr_db = {quantisation['sndr_db']:.3f}")
-    print(f"fs_mhz = {fs / 1e6:.6f}")
-    print(f"osr = {osr}")
-    print(f"ianalog_ua = {current * 1e6:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:{FORMATS.get(name, '.3f')}}")
     return 0
 
 

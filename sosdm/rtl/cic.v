@@ -1,8 +1,8 @@
 // Third-order CIC decimator (Hogenauer) for the modulator's bitstream, R = 64
-// and differential delay 1. It is third order because the modulator is second
-// order, and a CIC of one order more keeps the shaped noise that folds into the
-// band low. R = 64 gives a word at 2 MHz, the Nyquist rate of the 1 MHz band, so
-// the clock count per word is the OSR. The registers are 1 + 3 log2(64) = 19 bits
+// and differential delay 1. It is third order, one more than the modulator, so
+// that the sinc^3 nulls at multiples of 2 MHz remove the shaped noise that would
+// fold onto the low band. R = 64 gives a word at 2 MHz, the Nyquist rate of the
+// 1 MHz band, so the clock count per word is the OSR. The registers are 1 + 3 log2(64) = 19 bits
 // wide and wrap around, which stays exact because a 0/1 input only gives words
 // from 0 to 2^18.
 

@@ -91,15 +91,16 @@ def test_band_edge_bin_is_in_band():
     assert figures["sndr_db"] == pytest.approx(10 * math.log10(0.125 / (0.5e-6 * 5 / 6)), abs=0.01)
 
 
-@pytest.mark.parametrize("k", [9.0, 9.0009, 8.9991, 5.0])
+@pytest.mark.parametrize("k", [9.0, 9.00009, 8.99991, 5.0])
 def test_coherent_tone_is_taken(k):
     assert spectrum.tone_bin(k * FS / 4096, FS, 4096) == round(k)
 
 
 @pytest.mark.parametrize("k, words", [
     (9.5, "not coherent"),
-    (9.0011, "not coherent"),
-    (8.9989, "not coherent"),
+    (9.00011, "not coherent"),
+    (8.99989, "not coherent"),
+    (9.0007, "not coherent"),
     (8.0, "not coherent"),
     (3.0, "under bin 5"),
     (1.0, "under bin 5"),
@@ -124,6 +125,13 @@ def test_band_that_cannot_hold_the_tone_fails(points, k, osr, words):
 def test_third_harmonic_at_the_band_edge_is_taken():
     assert spectrum.bins(4096, 9, 64)[1] == [17, 18, 19, 26, 27, 28]
     assert spectrum.bins(2048, 5, 64)[1] == [9, 10, 11, 14, 15, 16]
+
+
+# the fifth harmonic of bin 13 of 8192 starts at the band edge, bin 64
+def test_harmonic_is_cut_at_the_band_edge():
+    signal, harmonics, noise = spectrum.bins(8192, 13, 64)
+    assert harmonics == [25, 26, 27, 38, 39, 40, 51, 52, 53, 64]
+    assert noise[-1] == 63
 
 
 @pytest.mark.parametrize("record", [[], [0.0, math.nan] * 2048, np.zeros((2, 2048))])

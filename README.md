@@ -223,7 +223,7 @@ post script of the coming `sndr` bench reads what such a deck writes and
 prints `sndr_db`, `fs_mhz`, `osr` and `ianalog_ua`:
 
     make cic
-    SIGNOFF_DIR=build/cic/run SIGNOFF_VDD=1.2 python3 sosdm/benches/sndr.py --fin 281250
+    SIGNOFF_DIR=build/cic/run SIGNOFF_VDD=1.2 python3 sosdm/benches/sndr.py --fin 281250 --dbfs -6
 
 `doc/sndr.md` describes the method, the files and the hand checks.
 
