@@ -8,9 +8,10 @@ mirror, MIM and rppd primitives. The plan went through a design review before
 any design work, and a second review of the plan was filed later as an issue.
 This page lists the findings of both with the test or run that covers each.
 
-The first issue built the repository, the sign-off wiring and the pair
-family, and the second the mirror and res families with the layout check, so
-most covers below are still named but not built. Each finding whose cover is
+The issues so far built the repository and its sign-off wiring, the four
+primitive families with the layout check, and the SNDR measurement (spectrum
+analysis, CIC decimator and the ``sndr`` post script), so most covers of the
+modulator below are still named but not built. Each finding whose cover is
 not built holds a row ``velta:review:<id>`` in ``signoff/pending`` until the
 cover exists.
 
@@ -956,3 +957,104 @@ the small cell and of a 13 x 13 grid; the layout check on all variants; the
 moved-unit fault on 13 x 13, 7 x 9 and the small cell; and point symmetry on
 all 218 placements. Not run by the reviewer: ``make check``, any
 ``signoff run``, the ring-gap fault and the mismatch spread.
+
+Review of the SNDR measurement
+------------------------------
+
+The spectrum analysis, the CIC decimator with its Python model and VCD
+reader, the stand-alone deck and the ``sndr`` post script went to a reviewer
+who had no part in them, with the specification. The reviewer ran the post
+script on copies of the stand-alone deck's files, numpy probes of the window,
+the noise scaling and off-bin tones on the ideal MOD2, two ngspice probes of
+clock and data on one time stamp through ``d_cosim``, and mutations of the
+three test files. Nothing was found that blocks a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 42 10 30
+
+   * - id
+     - part
+     - failing case
+     - severity
+     - outcome
+   * - V1
+     - spectrum
+     - A tone 0.001 bin off its bin passed the coherence check and leaks
+       74 dB under the tone. On the ideal MOD2 with the fixture's input
+       noise one record fell from 67.10 to 65.93 dB, and the
+       ``sample_rate`` limits allow 0.0007 bin.
+     - risks a row
+     - The tolerance is 1e-4 bin (94 dB of leakage), with tests at 1.1e-4
+       and 7e-4 that fail and 0.9e-4 that passes. The measured clock of the
+       deck is exact to the VCD's 1 fs.
+   * - V2
+     - post script
+     - A noise file of zeros, or of squared densities as ``set sqrnoise``
+       writes, gave ``sndr_db`` equal to the bitstream's and passed.
+     - risks a row
+     - The post script fails on a density of zero anywhere in the band and
+       on under 1 uV rms over it, and prints ``inoise_uv``. Tests ``noise
+       zero``, ``noise one zero`` and ``noise squared``.
+   * - V3
+     - post script
+     - The noise was scaled by the nominal full scale, and the tone's level
+       was never read, so a bench at -12 or -4 dBFS passed as the -6 dBFS
+       figure.
+     - risks a row
+     - The script takes ``--dbfs``, fails when the bitstream's tone lies
+       more than 0.5 dB from it (tests at 0.49 and 0.51 dB each side), and
+       refers the noise through the loop's measured gain at the tone (test
+       with a gain 0.4 dB high). It prints ``signal_dbfs``.
+   * - V4
+     - post script
+     - With clock and data on one VCD time stamp, ``d_cosim`` takes the new
+       value and the script the old one, and the failure blamed the CIC.
+     - minor
+     - The script fails with the race named when ``dout_d`` or ``rst_n_d``
+       changes at a rising clock edge's time stamp (two tests).
+   * - V5
+     - tests
+     - A record started one bit early passed every post-script test
+       (0.0004 dB apart).
+     - minor
+     - The script writes the analysed bits to ``bitstream.txt``, and a test
+       requires them to equal stimulus bits 128 to 4223.
+   * - V6
+     - tests
+     - Harmonic bins not cut at the band edge passed every spectrum test.
+     - minor
+     - Test with bin 13 of 8192, whose fifth harmonic keeps only bin 64.
+   * - V7
+     - tests
+     - The check that reset stays released was untested.
+     - minor
+     - Test with a one-period reset pulse at edge 2000.
+   * - V8
+     - note
+     - The CIC words of an ideal MOD2 read 75.2 dB over their band where the
+       bitstream reads 70.4 dB, because of the sinc³ droop and folding at the
+       band edge. The note claimed that the folded noise stays low.
+     - minor
+     - The note and the RTL's comment now say what the third order does,
+       and that the SNDR comes from the bitstream.
+   * - V9
+     - note
+     - ``fs_mhz`` and ``osr`` measure the bench's clock and the RTL's counter.
+     - minor
+     - Said in the note.
+   * - V10
+     - note
+     - A tone just above the band edge leaks into the last bins (bin 33.5
+       at -40 dBFS limits the SNDR to 51.0 dB).
+     - minor
+     - Said in the note. It errs on the safe side.
+
+Sound in the reviewer's cases: the window and noise scaling (A²/2 over three
+bins, 2 s²/N a bin within 0.3 %); the in-band sum of the linear MOD2 within
+0.05 dB of its prediction; a 1/f density against the exact window-weighted
+sum within 0.04 dB; every bin rule under mutation; 19 bits for the CIC; the
+VCD sampling; the clock-rate and supply-current windows; and the failures on
+missing files and settings. Not checked by the reviewer: the real ``sndr``
+deck, including how its noise analysis refers the noise to the differential
+input, the short-word fault's rebuild, ``make check`` and ``signoff``.
