@@ -138,21 +138,24 @@ tests (`tests/cases/test_spectrum.py`, `test_cic.py`, `test_sndr_post.py`).
 | sine of -6 dBFS with white noise, 2^18 points at OSR 4 | SNR from s² 2/N over 32670 noise bins | within 0.2 dB |
 | the same with 3 mV or 0.3 of full scale of DC | unchanged SNDR | within 1e-6 dB |
 | a tone at bin 16 of 2048, the band edge | 54.77 dB (bins 15 and 16 counted) | within 0.01 dB |
-| MOD2 at -20 dBFS, bin 37 of 16384, mean of four phases | 59.09 dB from its linear model | 58.35 dB |
+| MOD2 at -20 dBFS, bin 37 of 16384, mean of four phases (the case of `test_mod2_bitstream_lies_near_its_linear_prediction`) | 59.09 dB from its linear model | 58.35 dB |
 | stand-alone deck: SNDR with 560 kOhm of input noise at 1.2 V and at 1.08 V, and with a loop gain 0.4 dB high | from the record's own spectrum plus 4 k T R over 27 bins, referred through the input amplitude | within 0.01 dB |
 | stand-alone deck: analysed bits | the stimulus bits 128 to 4223 | equal |
 | stand-alone deck: supply current | 100 uA times the share of zeros | within 0.1 % |
 | stand-alone deck: clock and OSR | 128 MHz and 64 | exactly |
 | CIC words through `d_cosim` | `model/cic.py` on the same bits | equal, 66 of 66 |
 
-A one-bit MOD2 at -6 dBFS reads about 3 dB under its linear model (70.11 dB
-on the committed fixture, against 72.83 dB), because the quantiser's
-effective gain falls at large inputs, so the model is compared at -20 dBFS.
-`make cic` and the post script with `--fin 281250 --dbfs -6` gave
-`sndr_db = 67.100`, `bitstream_sndr_db = 70.109`, `signal_dbfs = -5.999`,
-`inoise_uv = 88.500`, `fs_mhz = 128.000000`, `osr = 64` and `ianalog_ua =
-50.012` from the fixture. The 560 kOhm resistor adds about as much noise as the bitstream holds
-(4 k T R alone gives 70.11 dB).
+A one-bit MOD2 at -6 dBFS reads about 3 dB under its linear model, because
+the quantiser's effective gain falls at large inputs, so the model is
+compared at -20 dBFS. On the committed fixture `python3 model/mod2.py`
+prints 70.11 dB, against 72.83 dB from the linear model.
+
+`make cic` and the post script with `--fin 281250 --dbfs -6` on commit
+054b1e9 gave `sndr_db = 67.100`, `bitstream_sndr_db = 70.109`,
+`signal_dbfs = -5.999`, `inoise_uv = 88.500`, `fs_mhz = 128.000000`,
+`osr = 64` and `ianalog_ua = 50.012` from the fixture. The 560 kOhm resistor
+adds about as much noise as the bitstream holds (4 k T R alone gives
+70.11 dB).
 
 A planted bug (`tests/faults/cic_short_word.patch`, every register one bit
 short) is built into a copy and must make the words differ. The MOD2 fixture
