@@ -147,9 +147,10 @@ def measure(folder, vdd, fin, dbfs, points, settle):
     input_noise = spectrum.device_noise(noise[:, 0], noise[:, 1], fs, points, 1.0, edge)
     _, harmonics, noise_bins = spectrum.bins(points, k, osr)
     summed = harmonics + noise_bins
-    if np.min(input_noise[summed]) <= 0 or math.sqrt(input_noise[summed].sum()) < NOISE_FLOOR:
+    band_noise = math.sqrt(input_noise[summed].sum())
+    if np.min(input_noise[summed]) <= 0 or band_noise < NOISE_FLOOR:
         raise BenchError(
-            f"{folder / 'noise.txt'}: {math.sqrt(input_noise[summed].sum()) * 1e6:.3g} uV rms over the band, "
+            f"{folder / 'noise.txt'}: {band_noise * 1e6:.3g} uV rms over the band, "
             f"under {NOISE_FLOOR * 1e6:g} uV or zero somewhere, as no first integrator gives "
             "(a squared density from set sqrnoise reads like this)")
     figures = spectrum.analyse(record_bits, k, osr, input_noise * gain ** 2)
@@ -161,7 +162,7 @@ def measure(folder, vdd, fin, dbfs, points, settle):
         "thd_db": figures["thd_db"],
         "bitstream_sndr_db": quantisation["sndr_db"],
         "signal_dbfs": quantisation["signal_dbfs"],
-        "inoise_uv": math.sqrt(input_noise[summed].sum()) * 1e6,
+        "inoise_uv": band_noise * 1e6,
         "fs_mhz": fs / 1e6,
         "osr": osr,
         "ianalog_ua": current * 1e6,
