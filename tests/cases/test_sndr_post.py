@@ -145,17 +145,24 @@ def damaged(run, tmp_path, name, change):
     return folder
 
 
+def identifier(text, wire):
+    return re.search(rf"^\$var wire 1 (\S+) {wire} \$end$", text, re.MULTILINE)[1]
+
+
 def first_change(text, wire, value):
-    """Replace the value of the first change of `wire` after the dump's start with `value`."""
-    code = re.search(rf"^\$var wire 1 (\S+) {wire} \$end$", text, re.MULTILINE)[1]
+    """Replace the value of the first change of `wire` after the dump's start with `value`,
+    or with its opposite when `value` is None."""
+    code = identifier(text, wire)
     body = text.index("$end", text.index("$dumpvars"))
     match = re.compile(rf"^[01xz]{re.escape(code)}$", re.MULTILINE).search(text, body)
+    if value is None:
+        value = "1" if match[0][0] == "0" else "0"
     return text[:match.start()] + value + code + text[match.end():]
 
 
 def clock_edge_stamps(text):
     """The time stamps, as written, of clk_d's rising edges."""
-    code = re.search(r"^\$var wire 1 (\S+) clk_d \$end$", text, re.MULTILINE)[1]
+    code = identifier(text, "clk_d")
     stamps, stamp = [], "#0"
     for line in text.split("\n"):
         if line.startswith("#"):
@@ -171,18 +178,18 @@ def insert_after(text, stamp, change):
 
 def at_clock_edge(text, edge, wire, value):
     """A change of `wire` at the time stamp of clk_d's rising edge number `edge`."""
-    code = re.search(rf"^\$var wire 1 (\S+) {wire} \$end$", text, re.MULTILINE)[1]
+    code = identifier(text, wire)
     return insert_after(text, clock_edge_stamps(text)[edge], value + code)
 
 
 def reset_pulse(text, edge):
     """rst_n_d low for one clock period, from half a period after edge number `edge`."""
-    code = re.search(r"^\$var wire 1 (\S+) rst_n_d \$end$", text, re.MULTILINE)[1]
+    code = identifier(text, "rst_n_d")
     stamps = [int(stamp[1:]) for stamp in clock_edge_stamps(text)]
     low = (stamps[edge] + stamps[edge + 1]) // 2
     high = (stamps[edge + 1] + stamps[edge + 2]) // 2
+    later = re.compile(r"^#(\d+)$", re.MULTILINE)
     for time, value in ((low, "0"), (high, "1")):
-        later = re.compile(r"^#(\d+)$", re.MULTILINE)
         match = next(match for match in later.finditer(text) if int(match[1]) > time)
         text = text[:match.start()] + f"#{time}\n{value}{code}\n" + text[match.start():]
     return text
@@ -233,13 +240,8 @@ def test_damaged_run_fails(run, tmp_path, case):
 
 
 def test_changed_word_fails(run, tmp_path):
-    def flip(text):
-        code = re.search(r"^\$var wire 1 (\S+) cic5 \$end$", text, re.MULTILINE)[1]
-        body = text.index("$end", text.index("$dumpvars"))
-        match = re.compile(rf"^([01]){re.escape(code)}$", re.MULTILINE).search(text, body)
-        return text[:match.start()] + ("1" if match[1] == "0" else "0") + text[match.start() + 1:]
-
-    code, figures, errors = post(damaged(run, tmp_path, "sndr.vcd", flip))
+    folder = damaged(run, tmp_path, "sndr.vcd", lambda text: first_change(text, "cic5", None))
+    code, figures, errors = post(folder)
     assert code != 0 and figures == {}
     assert "the Python CIC gives" in errors
 
