@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 LIB := $(wildcard lib/velta/*.tcl) lib/build.tcl lib/netlist.tcl
 
-.PHONY: all gds spice test layout check datasheet cic clean
+.PHONY: all gds spice test layout check datasheet cic loop clean
 
 all: gds spice
 
@@ -42,7 +42,16 @@ cic: build/cic/cic.so
 	cd build/cic/run && OMP_NUM_THREADS=1 ngspice -b cic.sp > run.log 2>&1 || { cat run.log; exit 1; }
 	@echo "cic: sndr.vcd, supply.txt, noise.txt and run.log are in build/cic/run"
 
-test: all build/cic/cic.so
+# the loop model's kernel; model/sosdm.py builds the same file on first use
+build/model/sosdm_kernel.so: model/sosdm_kernel.c
+	@mkdir -p build/model
+	cc -O2 -shared -fPIC -o $@ $< -lm
+
+# the loop sweep and doc/loop.md, run by hand; about 40 minutes on 8 cores
+loop: build/model/sosdm_kernel.so
+	$(PYTHON) model/loop_sweep.py
+
+test: all build/cic/cic.so build/model/sosdm_kernel.so
 	tclsh tests/cases/all.tcl
 	$(MAGIC) tests/cases/draw.tcl > build/draw_test.log 2>&1 || { cat build/draw_test.log; exit 1; }
 	@grep '^magic:' build/draw_test.log
