@@ -35,7 +35,7 @@ STRUCTURES = (
     + [dict(hysteresis=h, clocked=c, feedforward_pole=p) for p in (2e-9, 5e-9) for c in (0, 1) for h in (0, 0.5)]
     + [dict(hysteresis=h, clocked=c, comparator_pole=p) for p in (1e-9, 2e-9) for c in (0, 1) for h in (0, 0.5)]
 )
-FZ = [2e6, 2.5e6, 3e6, 3.5e6, 4e6, 4.5e6, 5e6, 5.5e6, 6e6, 6.5e6, 7e6]
+FZ = [2e6, 2.5e6, 3e6, 3.5e6, 4e6, 4.5e6, 5e6, 5.5e6, 6e6, 6.5e6, 7e6, 7.5e6, 8e6, 9e6]
 FR = [0.45e6, 0.6e6]
 RC = [x * 0.5e-9 for x in range(0, 21)]
 
@@ -43,7 +43,6 @@ SCREEN_SEEDS = 4
 SCREEN_LENGTH = 800
 SCREEN_SQNR_RUNS = 8
 FULL_SQNR_RUNS = 40
-FINALISTS = 40
 
 
 def structure_name(structure):
@@ -59,12 +58,7 @@ def structure_name(structure):
     return ", ".join(parts)
 
 
-def make_loop(point):
-    settings = dict(point)
-    if settings.get("clocked") == 1:
-        # with two flip-flops the clocked stage is the delay element (review case A2)
-        settings["delay_element"] = "clocked"
-    return sosdm.Loop(**settings)
+make_loop = loops.build
 
 
 def points():
@@ -224,20 +218,44 @@ def _evaluate(args):
     return evaluate(*args)
 
 
+def choose(rows):
+    """The loop rule: the best worst-corner SQNR among points that meet the carrier window, catch
+    the halved-delay fault and stay stable; without one, the stable point that catches the
+    fault with its carrier nearest the window, the SQNR second."""
+    admitted = [r for r in rows if r["admitted"]]
+    if admitted:
+        return max(admitted, key=lambda r: r["sqnr_worst"]), True
+    candidates = [r for r in rows if r["fault_caught"] and r["stable"]] or rows
+    return min(candidates, key=lambda r: (round(r["carrier_distance"], -4), -r["sqnr_worst"])), False
+
+
+def same_point(first, second):
+    keys = set(first) | set(second)
+    return all(abs(float(first.get(k, 0)) - float(second.get(k, 0))) < 1e-15 for k in keys)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=os.cpu_count())
-    parser.add_argument("--stage", choices=["screen", "full", "doc", "all"], default="all")
+    parser.add_argument("--stage", choices=["screen", "full", "report", "doc", "all"], default="all")
     parser.add_argument("--length", type=int, default=None, help="carrier measurement length in cycles")
+    parser.add_argument("--fresh", action="store_true", help="screen every point again")
     args = parser.parse_args(argv)
     RESULTS.mkdir(parents=True, exist_ok=True)
     screened = RESULTS / "screen.json"
     full = RESULTS / "full.json"
+    reported = RESULTS / "report.json"
 
     if args.stage in ("screen", "all"):
-        rows = run_pool(screen, list(points()), args.workers)
+        # points already in screen.json from a run of the same model are kept
+        done = json.loads(screened.read_text()) if screened.exists() and not args.fresh else []
+        known = {key(row["point"]) for row in done}
+        todo = [point for point in points() if key(point) not in known]
+        rows = done + run_pool(screen, todo, args.workers)
+        wanted = {key(point) for point in points()}
+        rows = [row for row in rows if key(row["point"]) in wanted]
         screened.write_text(json.dumps(rows))
-        print(f"screened {len(rows)} points")
+        print(f"screened {len(todo)} new points, {len(rows)} in all")
 
     if args.stage in ("full", "all"):
         rows = json.loads(screened.read_text())
@@ -246,30 +264,233 @@ def main(argv=None):
         print(f"full evaluation of {len(chosen)} points at {length} cycles")
         results = run_pool(_evaluate, [(row["point"], length) for row in chosen], args.workers)
         full.write_text(json.dumps(results))
+        best, met = choose(results)
+        print(f"rule's choice: {best['point']} ({'meets' if met else 'nearest to'} the carrier condition)")
+
+    if args.stage in ("report", "all"):
+        point = loops.POINTS["chosen"]
+        reported.write_text(json.dumps(report(point, args.workers)))
 
     if args.stage in ("doc", "all"):
-        print("doc/loop.md is written by model/loop_doc.py")
+        text = document(json.loads(screened.read_text()), json.loads(full.read_text()),
+                        json.loads(reported.read_text()))
+        (ROOT / "doc" / "loop.md").write_text(text)
+        print("wrote doc/loop.md")
     return 0
 
 
+def key(point):
+    return json.dumps(point, sort_keys=True)
+
+
 def finalists(rows):
-    """For each structure, the screened points with the carrier inside by best least SQNR, and
-    the points nearest the window; the best overall SQNR point too."""
+    """Every screened point with its carriers inside the window, the two points of each structure
+    nearest the window, and the best SQNR of each structure."""
     picked = {}
     by_structure = {}
     for row in rows:
-        key = structure_name(row["point"])
-        by_structure.setdefault(key, []).append(row)
-    for key, group in by_structure.items():
+        by_structure.setdefault(structure_name(row["point"]), []).append(row)
+    for group in by_structure.values():
         inside = [r for r in group if r["carrier_distance"] == 0]
-        inside.sort(key=lambda r: -min(r["sqnr_least"]))
-        near = sorted(group, key=lambda r: (r["carrier_distance"], -min(r["sqnr_least"])))
-        for row in inside[:FINALISTS // 8] + near[:2]:
-            picked[json.dumps(row["point"], sort_keys=True)] = row
-    best = max(rows, key=lambda r: min(r["sqnr_least"]))
-    picked[json.dumps(best["point"], sort_keys=True)] = best
+        near = sorted(group, key=lambda r: (r["carrier_distance"], -min(r["sqnr_least"])))[:2]
+        best = max(group, key=lambda r: min(r["sqnr_least"]))
+        for row in inside + near + [best]:
+            picked[key(row["point"])] = row
     return list(picked.values())
 
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# doc/loop.md
+
+
+def mhz(value):
+    return f"{value / 1e6:.2f}"
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode:
+        raise SystemExit("loop_sweep: git could not name the commit")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "model"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return result.stdout.strip() + (" with model/ changed" if dirty else "")
+
+
+def point_text(point):
+    parts = [f"fz {point['fz'] / 1e6:g} MHz", f"fr {point['fr'] / 1e6:g} MHz",
+             f"RC delay {point.get('rc_delay', 0) * 1e9:g} ns"]
+    return ", ".join(parts)
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def document(screened, results, chosen_report):
+    best, met = choose(results)
+    point = chosen_report["point"]
+    if not same_point(best["point"], point):
+        raise SystemExit(f"loop_sweep: the rule picks {best['point']}, but model/loops.py names {point}")
+    loop = make_loop(point)
+    corners = chosen_report["corners"]
+    out = []
+    out.append("# Loop sizing\n")
+    out.append(f"Written by `model/loop_sweep.py` (`make loop`) from its run on commit {commit()}. "
+               "Edit the generator, not this page.\n")
+
+    out.append("## The chosen loop\n")
+    verdict = ("It meets the carrier condition, catches the halved-delay fault and stays stable at 0.7 of "
+               "full scale at the three corners." if met else
+               "No point of the sweep meets the carrier condition with the fault caught and stable "
+               "operation, so this is the point whose carrier comes nearest the window.")
+    out.append(f"The loop is {structure_name(point)}, {point_text(point)}. {verdict} Its worst-corner "
+               f"SQNR at -6 dBFS (5th percentile of {FULL_SQNR_RUNS} records) is "
+               f"{min(corners[n]['sqnr_p5'] for n in MAIN):.1f} dB against the 60.4 dB that the `sndr` row "
+               "needs from the bitstream at slow.\n")
+    rows = []
+    for name in sosdm.CORNERS:
+        e = corners[name]
+        rows.append([name, mhz(e["carrier"]), f"{mhz(e['carrier_low'])} to {mhz(e['carrier_high'])}",
+                     mhz(e["halved"]), f"{mhz(e['halved_low'])} to {mhz(e['halved_high'])}",
+                     f"{e['sqnr_p5']:.1f}", f"{e['sqnr_mean']:.1f}", "yes" if e["stable"] else "no"])
+    out.append(f"Carrier figures are the `carrier` bench's (reset, 0 and +-0.5 mV, input noise, "
+               f"{sosdm.SETTLE} cycles settled, {chosen_report['length']} measured), over 20 noise seeds "
+               "and both comparator states at reset release. The figure column is the one farthest from "
+               "16 MHz, the range column spans all 40.\n")
+    out.append(table(["corner", "carrier figure, MHz", "range, MHz", "halved copy, MHz", "halved range, MHz",
+                      "SQNR 5th percentile, dB", "SQNR mean, dB", "stable at 0.7"], rows) + "\n")
+
+    out.append("## Component values\n")
+    parts = chosen_report["components"]
+    out.append("Values are per side of the differential circuit. C1 and C2 keep each integrator within "
+               "0.5 V differential at 0.7 of full scale, at the largest peak of the three corners.\n")
+    rows = [
+        ["Rin", f"{parts['rin'] / 1e3:.1f} kOhm", "input resistor, sets the noise"],
+        ["Rdac", f"{parts['rdac'] / 1e3:.1f} kOhm", "1.5 Rin, full scale 0.8 V at 1.2 V"],
+        ["C1", f"{parts['c1'] * 1e12:.3f} pF", "INT1"],
+        ["R2", f"{parts['r2'] / 1e3:.1f} kOhm", "INT1 to INT2"],
+        ["C2", f"{parts['c2'] * 1e12:.3f} pF", "INT2"],
+        ["Rr", f"{parts['rr'] / 1e6:.3f} MOhm", f"resonator, fr {point['fr'] / 1e6:g} MHz"],
+        ["Rsum1", f"{parts['rsum1'] / 1e3:.1f} kOhm", "INT1 to the comparator"],
+        ["Rsum2", f"{parts['rsum2'] / 1e3:.1f} kOhm", f"INT2 to the comparator, zero at {point['fz'] / 1e6:g} MHz"],
+    ]
+    if parts["rdelay"]:
+        rows.append(["Rdelay", f"{parts['rdelay'] / 1e3:.2f} kOhm",
+                     f"RC element, {point.get('rc_delay', 0) * 1e9:g} ns to half swing"])
+        rows.append(["Cdelay", f"{parts['cdelay'] * 1e15:.0f} fF", "RC element"])
+    rows.append(["flip-flops", str(parts["flip_flops"]), f"clock edges: {parts['clocked_edge']}"])
+    if point.get("hysteresis"):
+        rows.append(["hysteresis", f"{point['hysteresis']:g} of INT1's change in one clock",
+                     f"{point['hysteresis'] * 0.8 * 1e3 / (parts['rin'] * parts['c1'] * loop.fs) * parts['rsum2'] / (parts['rsum1'] + parts['rsum2']):.2f} mV at the comparator, typical"])
+    out.append(table(["part", "value", "note"], rows) + "\n")
+    out.append(f"OTA1's offset reaches the input multiplied by 1 + Rin/Rdac + Rin/Rr = "
+               f"{chosen_report['offset_gain']:.3f}. The model's transistor delays at typical are: OTA1 pole "
+               f"{loop.ota_pole * 1e9:g} ns, comparator {loop.comparator_delay * 1e9:g} ns, crossing detector "
+               f"{loop.detector_delay * 1e9:g} ns, clock to DAC {loop.clock_to_dac * 1e9:g} ns. The circuit "
+               "issues must hold these or run the sizing again with their measured values.\n")
+    first = chosen_report["first_order"]
+    out.append(f"The first-order relations at typical give d_t = {first['d_t'] * 1e9:.2f} ns, "
+               f"C = {first['amplitude']:.3f} of full scale at the comparator (for tau = tau1), "
+               f"f0 = {mhz(first['f0'])} MHz and G_u = {first['gain']:.2f}. f0 takes the RC element as "
+               "settled; the sampled loop's carrier is set by the orbits below.\n")
+
+    out.append("## Orbits\n")
+    out.append("An orbit of half period N clocks exists when its lag L(N), from the comparator's toggle "
+               "to the next DAC edge, lies in the window [d, d + Ts) that the delays after the comparator "
+               "allow. `held` is the set of N that the sampled model keeps for 600 cycles from an exact "
+               "start in either polarity, without noise. The last column is the range of bench figures "
+               "started on each admissible orbit (20 seeds, both polarities).\n")
+    rows = []
+    for name in sosdm.CORNERS:
+        e = corners[name]
+        lag_text = ", ".join(f"{n}: {value * 1e9:.2f} in [{low * 1e9:.2f}, {high * 1e9:.2f})"
+                             for n, value, low, high, ok in e["lags"] if ok)
+        orbit_text = ", ".join(f"N {n}: {mhz(v[0])} to {mhz(v[1])}" for n, v in e["orbit_carriers"].items())
+        admitted = [n for n, *_, ok in e["lags"] if ok]
+        rows.append([name, str(admitted), str(e["held"]), lag_text, orbit_text])
+    out.append(table(["corner", "admissible N", "held N", "L(N) in its window, ns", "figure from each orbit, MHz"],
+                     rows) + "\n")
+
+    out.append("## Carrier measurement length\n")
+    out.append("The scatter is the largest spread of the bench figure over 20 noise seeds at any of the "
+               "three corners and either comparator state. The bench uses the shortest length under "
+               "0.5 MHz.\n")
+    rows = [[n, f"{spread / 1e6:.3f}"] for n, spread in zip(chosen_report["lengths"], chosen_report["spread"])]
+    out.append(table(["cycles measured", "scatter, MHz"], rows) + "\n")
+    out.append(f"Chosen: {chosen_report['length']} cycles after {sosdm.SETTLE} settled, "
+               f"{sosdm.SETTLE + chosen_report['length']} a run.\n")
+
+    out.append("## Margin\n")
+    out.append("Mean carriers over the same length from 300 states that the loop reaches in use (reset, "
+               "a DC input within 1 % of full scale and noise, 64 to 1087 cycles), and from reset over DC "
+               "inputs of 1e-5 to 1e-2 of full scale in both signs, all with input noise. They are a design "
+               "margin, not a row.\n")
+    rows = [[name, f"{mhz(corners[name]['starts'][0])} to {mhz(corners[name]['starts'][1])}",
+             f"{mhz(corners[name]['inputs'][0])} to {mhz(corners[name]['inputs'][1])}"] for name in sosdm.CORNERS]
+    out.append(table(["corner", "from reached states, MHz", "over DC inputs, MHz"], rows) + "\n")
+
+    out.append("## Trade between SQNR and the carrier window\n")
+    out.append(f"The sweep screened {len(screened)} points ({len(STRUCTURES)} structures, fz "
+               f"{FZ[0] / 1e6:g} to {FZ[-1] / 1e6:g} MHz, fr {', '.join(f'{f / 1e6:g}' for f in FR)} MHz, RC "
+               f"delay 0 to {RC[-1] * 1e9:g} ns) with {SCREEN_SEEDS} seeds, {SCREEN_LENGTH} cycles and "
+               f"{SCREEN_SQNR_RUNS} SQNR records a corner, and evaluated {len(results)} of them in full. "
+               "Each row is the best point of one structure by the rule, or its point nearest the window. "
+               "Carrier figures are listed typical, slow, fast; the halved copy's figure is the one nearest "
+               "the window at the corner where it lies outside, or its farthest where none does.\n")
+    rows = []
+    by_structure = {}
+    for row in results:
+        by_structure.setdefault(structure_name(row["point"]), []).append(row)
+    for key in [structure_name(s) for s in STRUCTURES]:
+        group = by_structure.get(key)
+        if not group:
+            rows.append([key, "no point evaluated", "", "", "", "", ""])
+            continue
+        row, ok = choose(group)
+        figures = " / ".join(mhz(row["corners"][n]["carrier"]) for n in MAIN)
+        fault = halved_text(row)
+        rows.append([key, point_text(row["point"]), f"{row['sqnr_worst']:.1f}", figures, fault,
+                     "meets" if ok else f"{row['carrier_distance'] / 1e6:.2f} MHz out" if row["carrier_distance"]
+                     else "carrier in, fault or stability not", "yes" if row["stable"] else "no"])
+    out.append(table(["structure", "point", "worst SQNR, dB", "carrier, MHz", "halved copy, MHz", "rule",
+                      "stable"], rows) + "\n")
+    stable = [r for r in results if r["stable"]]
+    if stable:
+        top = max(stable, key=lambda r: r["sqnr_worst"])
+        out.append(f"Without the carrier condition the best stable point evaluated in full is "
+                   f"{structure_name(top['point'])}, {point_text(top['point'])}, at {top['sqnr_worst']:.1f} dB "
+                   f"worst-corner SQNR; its carriers read "
+                   f"{' / '.join(mhz(top['corners'][n]['carrier']) for n in MAIN)} MHz.\n")
+
+    out.append("## Linear check\n")
+    out.append(f"The model's in-band noise at -20 dBFS at typical (16 records, carrier "
+               f"{mhz(chosen_report['noise_carrier'])} MHz) is "
+               f"{10 * math.log10(chosen_report['noise_measured']):.1f} dB, against "
+               f"{10 * math.log10(chosen_report['noise_predicted']):.1f} dB from Eq. (13) with the NTF of "
+               "Eqs. (16) and (18).\n")
+
+    out.append("## Corner factors\n")
+    out.append("Every passive time constant is multiplied by the RC factor, every transistor delay and "
+               "pole by the transistor factor, and the hysteresis width, referred to the corner's own full "
+               "scale, by the hysteresis factor (an overdrive at a constant-gm current, 1/(mu R), times "
+               "1.2 V/vdda). The input noise goes as sqrt(k T R) from 60 nV/sqrt(Hz) at typical.\n")
+    rows = [[c.name, f"{c.rc:g}", f"{c.transistor:g}", f"{c.hysteresis:g}", f"{c.vdd:g}", f"{c.temp:g}",
+             f"{c.full_scale:.3f}", f"{c.noise_density * 1e9:.1f}"] for c in sosdm.CORNERS.values()]
+    out.append(table(["corner", "RC", "transistor", "hysteresis", "vdda, V", "temperature, C", "full scale, V",
+                      "noise, nV/sqrt(Hz)"], rows) + "\n")
+    return "\n".join(out)
+
+
+def halved_text(row):
+    outside = [n for n in MAIN if row["corners"][n]["halved_outside"]]
+    if outside:
+        name = outside[0]
+        e = row["corners"][name]
+        nearest = e["halved_low"] if e["halved_low"] > sosdm.WINDOW[1] else e["halved_high"]
+        return f"{mhz(nearest)} at {name}"
+    return f"{mhz(max((row['corners'][n]['halved'] for n in MAIN), key=lambda v: abs(v - sosdm.CENTRE)))}, not caught"

@@ -4,12 +4,20 @@ import sosdm
 
 CARRIER_LENGTH = 1000
 
-LOOPS = {
-    "first_sweep": sosdm.Loop(fz=6e6, fr=0.6e6, rc_delay=5e-9),
+POINTS = {
+    "first_sweep": dict(fz=6e6, fr=0.6e6, rc_delay=5e-9),
 }
 
 
+def build(point):
+    settings = dict(point)
+    if settings.get("clocked") == 1:
+        # with two flip-flops the clocked stage is the delay element (review case A2)
+        settings["delay_element"] = "clocked"
+    return sosdm.Loop(**settings)
+
+
 def named(name):
-    if name not in LOOPS:
-        raise sosdm.ModelError(f"no loop '{name}'; the named loops are {', '.join(LOOPS)}")
-    return LOOPS[name]
+    if name not in POINTS:
+        raise sosdm.ModelError(f"no loop '{name}'; the named loops are {', '.join(POINTS)}")
+    return build(POINTS[name])

@@ -133,6 +133,30 @@ def held_orbits(loop, corner, span=range(2, 9), cycles=600, tail=300):
     return held
 
 
+def sustained(bits, repeats=10):
+    """Half periods that repeat at least `repeats` times in a row: orbits the loop sits in."""
+    periods = sosdm.half_periods(bits)
+    found = set()
+    run = 1
+    for i in range(1, len(periods)):
+        run = run + 1 if periods[i] == periods[i - 1] else 1
+        if run >= repeats:
+            found.add(int(periods[i]))
+    return found
+
+
+def sampled_orbits(loop, corner, count=300, cycles=1200, seed=7):
+    """Orbits that the sampled model sits in from `count` states reached in use, at zero input with
+    input noise, with how many runs showed each."""
+    starts = sosdm.reached_starts(loop, corner, count, seed)
+    runs = sosdm.simulate(loop, corner, cycles, starts, seeds=np.arange(count) + 70000, noise=True)
+    counts = {}
+    for bits in runs.bits:
+        for n in sustained(bits):
+            counts[n] = counts.get(n, 0) + 1
+    return dict(sorted(counts.items()))
+
+
 def element_delay(loop, n):
     """The RC element's delay on an orbit of half period n: its input is a square wave, not a settled step."""
     if loop.rc_delay == 0:
@@ -289,34 +313,28 @@ def main(argv=None):
     parser.add_argument("--loop", default="chosen", help="a named loop of model/loops.py")
     args = parser.parse_args(argv)
     import loops
-    loop = loops.named(args.loop)
+    try:
+        loop = loops.named(args.loop)
+    except ModelError as error:
+        print(f"sizing: error: {error}", file=sys.stderr)
+        return 1
+    status = 0
     for name in sosdm.CORNERS:
-        rows = admissible(loop, sosdm.CORNERS[name])
+        corner = sosdm.CORNERS[name]
+        rows = admissible(loop, corner)
         orbits = [n for n, *_, ok in rows if ok]
-        print(f"{name}: admissible N = {orbits}")
+        held = held_orbits(loop, corner)
+        seen = sampled_orbits(loop, corner)
+        agree = held == orbits and set(seen) <= set(orbits)
+        status |= not agree
+        print(f"{name}: admissible N = {orbits}, held from exact starts {held}, "
+              f"sustained from 300 reached states {seen}{'' if agree else '  DISAGREE'}")
         for n, value, low, high, ok in rows:
-            print(f"  N = {n}: lag {value * 1e9:6.2f} ns, window {low * 1e9:5.2f} to {high * 1e9:5.2f} ns"
-                  f"{'  admissible' if ok else ''}")
-    return 0
+            if math.isfinite(value):
+                print(f"  N = {n}: lag {value * 1e9:6.2f} ns, window {low * 1e9:5.2f} to {high * 1e9:5.2f} ns"
+                      f"{'  admissible' if ok else ''}")
+    return status
 
 
 if __name__ == "__main__":
     sys.exit(main())
-
-
-def orbit_carriers(loop, corner, n, length, seeds=20, settle=sosdm.SETTLE):
-    """Bench figures (farthest of 0 and +-0.5 mV) from the exact orbit of half period n in either
-    polarity, with input noise: array [polarity, seed]."""
-    state = orbit_state(loop, corner, n)
-    inputs = sosdm.CARRIER_INPUTS
-    starts, dc, seed = [], [], []
-    for polarity in (1, -1):
-        for s in range(1, seeds + 1):
-            for i, value in enumerate(inputs):
-                starts.append(polarity * state)
-                dc.append(value)
-                seed.append(1000 * (i + 1) + s)
-    runs = sosdm.simulate(loop, corner, settle + length, np.array(starts), dc=np.array(dc),
-                          seeds=np.array(seed), noise=True)
-    values = sosdm.carrier(runs.bits[:, settle:], loop.fs).reshape(2, seeds, len(inputs))
-    return sosdm.farthest(values)

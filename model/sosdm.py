@@ -122,6 +122,7 @@ class Loop:
     clock_to_dac: float = 0.2e-9
     fs: float = FS
     delay_element: str = "rc"
+    corner: str = "typical"
 
     def __post_init__(self):
         for name in ("rc_delay", "hysteresis", "feedforward_pole", "comparator_pole", "ota_pole",
@@ -141,6 +142,8 @@ class Loop:
             raise ModelError("the delay element is the RC element, which has no delay")
         if self.delay_element == "clocked" and self.clocked != 1:
             raise ModelError("a clocked delay element needs clocked = 1, whose halved copy is the falling edge")
+        if self.corner != "typical":
+            return
         carrier = first_order_carrier(self)
         if self.fz >= carrier:
             raise ModelError(f"fz {self.fz / 1e6:.3g} MHz is not under the first-order carrier "
@@ -155,10 +158,13 @@ class Loop:
         return replace(self, clocked=0.5)
 
     def at(self, corner):
-        """Time constants of this loop at a corner."""
+        """Time constants of this loop at a corner; the design checks against the carrier are
+        made on the typical loop only."""
+        if self.corner != "typical":
+            raise ModelError(f"this loop is already scaled to the {self.corner} corner")
         c = corner
         return replace(
-            self,
+            self, corner=c.name,
             fz=self.fz / c.rc, fr=self.fr / c.rc, rc_delay=self.rc_delay * c.rc, tau1=self.tau1 * c.rc,
             feedforward_pole=self.feedforward_pole * c.rc,
             hysteresis=self.hysteresis * c.hysteresis * c.rc,
