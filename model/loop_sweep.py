@@ -43,12 +43,14 @@ SCREEN_SEEDS = 4
 SCREEN_LENGTH = 800
 SCREEN_SQNR_RUNS = 8
 FULL_SQNR_RUNS = 40
+# carrier measurement lengths tried, in cycles after the 200 settled
+LENGTHS = [128, 256, 512, 768, 1000, 1500, 2000, 3000]
 
 
 def structure_name(structure):
     parts = []
     clocked = structure.get("clocked", 0)
-    parts.append({0: "one flip-flop", 0.5: "falling-edge stage", 1: "two flip-flops"}[clocked])
+    parts.append({0: "one flip-flop", 0.5: "falling-edge flip-flop first", 1: "two flip-flops"}[clocked])
     if structure.get("hysteresis"):
         parts.append(f"hysteresis {structure['hysteresis']:g}")
     if structure.get("feedforward_pole"):
@@ -97,15 +99,24 @@ def screen(point):
     return row
 
 
-def evaluate(point, length):
-    """Every figure of the loop rule at the three corners, and the carrier at the crossings."""
+def evaluate(point):
+    """Every figure of the loop rule at the three corners. The carrier is measured at the shortest
+    length whose figure scatters by under 0.5 MHz over the seeds, or at the longest tried when
+    none does, and such a loop is not admitted."""
     loop = make_loop(point)
-    row = dict(point=point, corners={})
-    for name in sosdm.CORNERS:
+    figures = {name: sosdm.farthest(sosdm.carrier_runs(loop, sosdm.CORNERS[name], None, windows=LENGTHS))
+               for name in MAIN}
+    spreads = np.max([sosdm.spread(figures[name]) for name in MAIN], axis=0)
+    length = sosdm.shortest(LENGTHS, spreads)
+    at = LENGTHS.index(length) if length else len(LENGTHS) - 1
+    row = dict(point=point, corners={}, length=length, spreads=[float(x) for x in spreads])
+    for name in MAIN:
         corner = sosdm.CORNERS[name]
-        figure = sosdm.farthest(sosdm.carrier_runs(loop, corner, length))
-        halved = sosdm.farthest(sosdm.carrier_runs(loop.halved(), corner, length))
-        entry = dict(
+        figure = figures[name][at]
+        halved = sosdm.farthest(sosdm.carrier_runs(loop.halved(), corner, LENGTHS[at]))
+        values = sosdm.sqnr(loop, corner, FULL_SQNR_RUNS)
+        ok, least, slowest, ratio = sosdm.stability(loop, corner)
+        row["corners"][name] = dict(
             carrier=sosdm.farthest(figure.ravel()).item(),
             carrier_low=float(figure.min()), carrier_high=float(figure.max()),
             carrier_inside=bool(np.all(sosdm.inside(figure))),
@@ -113,24 +124,18 @@ def evaluate(point, length):
             halved_low=float(halved.min()), halved_high=float(halved.max()),
             halved_outside=bool(not np.any(sosdm.inside(halved))),
             admissible=[n for n, *_, ok in sizing.admissible(loop, corner) if ok],
+            sqnr_p5=sosdm.percentile5(values), sqnr_mean=float(values.mean()),
+            stable=bool(ok), stable_sndr=least, stable_carrier=slowest, stable_ratio=ratio,
         )
-        if name in MAIN:
-            values = sosdm.sqnr(loop, corner, FULL_SQNR_RUNS)
-            ok, least, slowest, ratio = sosdm.stability(loop, corner)
-            entry.update(sqnr_p5=sosdm.percentile5(values), sqnr_mean=float(values.mean()),
-                         stable=bool(ok), stable_sndr=least, stable_carrier=slowest, stable_ratio=ratio)
-        row["corners"][name] = entry
-    main = [row["corners"][name] for name in MAIN]
-    row["carrier_ok"] = all(e["carrier_inside"] for e in main)
+    main = list(row["corners"].values())
+    row["settles"] = length is not None
+    row["carrier_ok"] = row["settles"] and all(e["carrier_inside"] for e in main)
     row["fault_caught"] = any(e["halved_outside"] for e in main)
     row["stable"] = all(e["stable"] for e in main)
     row["sqnr_worst"] = min(e["sqnr_p5"] for e in main)
     row["carrier_distance"] = max(distance([e["carrier_low"], e["carrier_high"]]) for e in main)
     row["admitted"] = row["carrier_ok"] and row["fault_caught"] and row["stable"]
     return row
-
-
-LENGTHS = [128, 256, 512, 768, 1000, 1500, 2000, 3000]
 
 
 def report_corner(args):
@@ -180,8 +185,11 @@ def margin(loop, corner, length, count=300, seed=7, dc_points=13):
 
 def report(point, workers):
     loop = make_loop(point)
-    best, spread = sosdm.scatter_length(loop, MAIN, LENGTHS)
-    length = best or LENGTHS[-1]
+    figures = {name: sosdm.farthest(sosdm.carrier_runs(loop, sosdm.CORNERS[name], None, windows=LENGTHS))
+               for name in MAIN}
+    spread = np.max([sosdm.spread(figures[name]) for name in MAIN], axis=0)
+    length = sosdm.shortest(LENGTHS, spread) or LENGTHS[-1]
+    longest = {name: [float(figures[name][-1].min()), float(figures[name][-1].max())] for name in MAIN}
     with multiprocessing.Pool(workers) as pool:
         corners = dict(pool.map(report_corner, [(name, point, length) for name in sosdm.CORNERS]))
     typical = loop.at(sosdm.CORNERS["typical"])
@@ -201,6 +209,7 @@ def report(point, workers):
     d_t = sizing.total_delay(sizing.loop_delay(typical), 1 / loop.fs)
     return dict(
         point=point, length=length, lengths=LENGTHS, spread=[float(x) for x in spread], corners=corners,
+        longest=longest,
         noise_measured=measured, noise_predicted=predicted, noise_carrier=fc,
         components=asdict(parts), offset_gain=sizing.offset_gain(parts),
         peaks={name: float(value) for name, value in zip(names, peak)},
@@ -212,10 +221,6 @@ def report(point, workers):
 def run_pool(function, items, workers):
     with multiprocessing.Pool(workers) as pool:
         return pool.map(function, items, chunksize=4)
-
-
-def _evaluate(args):
-    return evaluate(*args)
 
 
 def choose(rows):
@@ -238,7 +243,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("--stage", choices=["screen", "full", "report", "doc", "all"], default="all")
-    parser.add_argument("--length", type=int, default=None, help="carrier measurement length in cycles")
     parser.add_argument("--fresh", action="store_true", help="screen every point again")
     args = parser.parse_args(argv)
     RESULTS.mkdir(parents=True, exist_ok=True)
@@ -247,29 +251,28 @@ def main(argv=None):
     reported = RESULTS / "report.json"
 
     if args.stage in ("screen", "all"):
-        # points already in screen.json from a run of the same model are kept
-        done = json.loads(screened.read_text()) if screened.exists() and not args.fresh else []
+        # points already in screen.json are kept unless --fresh
+        done = json.loads(screened.read_text())["rows"] if screened.exists() and not args.fresh else []
         known = {key(row["point"]) for row in done}
         todo = [point for point in points() if key(point) not in known]
         rows = done + run_pool(screen, todo, args.workers)
         wanted = {key(point) for point in points()}
         rows = [row for row in rows if key(row["point"]) in wanted]
-        screened.write_text(json.dumps(rows))
+        screened.write_text(json.dumps(dict(commit=commit(), rows=rows)))
         print(f"screened {len(todo)} new points, {len(rows)} in all")
 
     if args.stage in ("full", "all"):
-        rows = json.loads(screened.read_text())
-        length = args.length or loops.CARRIER_LENGTH
+        rows = json.loads(screened.read_text())["rows"]
         chosen = finalists(rows)
-        print(f"full evaluation of {len(chosen)} points at {length} cycles")
-        results = run_pool(_evaluate, [(row["point"], length) for row in chosen], args.workers)
-        full.write_text(json.dumps(results))
+        print(f"full evaluation of {len(chosen)} points")
+        results = run_pool(evaluate, [row["point"] for row in chosen], args.workers)
+        full.write_text(json.dumps(dict(commit=commit(), rows=results)))
         best, met = choose(results)
         print(f"rule's choice: {best['point']} ({'meets' if met else 'nearest to'} the carrier condition)")
 
     if args.stage in ("report", "all"):
         point = loops.POINTS["chosen"]
-        reported.write_text(json.dumps(report(point, args.workers)))
+        reported.write_text(json.dumps(dict(report(point, args.workers), commit=commit())))
 
     if args.stage in ("doc", "all"):
         text = document(json.loads(screened.read_text()), json.loads(full.read_text()),
@@ -297,10 +300,6 @@ def finalists(rows):
         for row in inside + near + [best]:
             picked[key(row["point"])] = row
     return list(picked.values())
-
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 # doc/loop.md
@@ -331,7 +330,8 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def document(screened, results, chosen_report):
+def document(screened, evaluated, chosen_report):
+    results = evaluated["rows"]
     best, met = choose(results)
     point = chosen_report["point"]
     if not same_point(best["point"], point):
@@ -340,7 +340,11 @@ def document(screened, results, chosen_report):
     corners = chosen_report["corners"]
     out = []
     out.append("# Loop sizing\n")
-    out.append(f"Written by `model/loop_sweep.py` (`make loop`) from its run on commit {commit()}. "
+    runs = {screened["commit"], evaluated["commit"], chosen_report["commit"]}
+    source = (f"its run on commit {runs.pop()}" if len(runs) == 1 else
+              f"its screen on {screened['commit']}, full evaluation on {evaluated['commit']} and report on "
+              f"{chosen_report['commit']}")
+    out.append(f"Written by `model/loop_sweep.py` (`make loop`) from {source}. "
                "Edit the generator, not this page.\n")
 
     out.append("## The chosen loop\n")
@@ -348,7 +352,7 @@ def document(screened, results, chosen_report):
                "full scale at the three corners." if met else
                "No point of the sweep meets the carrier condition with the fault caught and stable "
                "operation, so this is the point whose carrier comes nearest the window.")
-    out.append(f"The loop is {structure_name(point)}, {point_text(point)}. {verdict} Its worst-corner "
+    out.append(f"The chosen structure is: {structure_name(point)}; at {point_text(point)}. {verdict} Its worst-corner "
                f"SQNR at -6 dBFS (5th percentile of {FULL_SQNR_RUNS} records) is "
                f"{min(corners[n]['sqnr_p5'] for n in MAIN):.1f} dB against the 60.4 dB that the `sndr` row "
                "needs from the bitstream at slow.\n")
@@ -423,7 +427,9 @@ def document(screened, results, chosen_report):
     rows = [[n, f"{spread / 1e6:.3f}"] for n, spread in zip(chosen_report["lengths"], chosen_report["spread"])]
     out.append(table(["cycles measured", "scatter, MHz"], rows) + "\n")
     out.append(f"Chosen: {chosen_report['length']} cycles after {sosdm.SETTLE} settled, "
-               f"{sosdm.SETTLE + chosen_report['length']} a run.\n")
+               f"{sosdm.SETTLE + chosen_report['length']} a run. Measured over {LENGTHS[-1]} cycles instead, the "
+               "figures span " + ", ".join(f"{mhz(low)} to {mhz(high)} MHz at {name}" for name, (low, high)
+                                          in chosen_report["longest"].items()) + ".\n")
 
     out.append("## Margin\n")
     out.append("Mean carriers over the same length from 300 states that the loop reaches in use (reset, "
@@ -435,7 +441,7 @@ def document(screened, results, chosen_report):
     out.append(table(["corner", "from reached states, MHz", "over DC inputs, MHz"], rows) + "\n")
 
     out.append("## Trade between SQNR and the carrier window\n")
-    out.append(f"The sweep screened {len(screened)} points ({len(STRUCTURES)} structures, fz "
+    out.append(f"The sweep screened {len(screened['rows'])} points ({len(STRUCTURES)} structures, fz "
                f"{FZ[0] / 1e6:g} to {FZ[-1] / 1e6:g} MHz, fr {', '.join(f'{f / 1e6:g}' for f in FR)} MHz, RC "
                f"delay 0 to {RC[-1] * 1e9:g} ns) with {SCREEN_SEEDS} seeds, {SCREEN_LENGTH} cycles and "
                f"{SCREEN_SQNR_RUNS} SQNR records a corner, and evaluated {len(results)} of them in full. "
@@ -449,16 +455,17 @@ def document(screened, results, chosen_report):
     for key in [structure_name(s) for s in STRUCTURES]:
         group = by_structure.get(key)
         if not group:
-            rows.append([key, "no point evaluated", "", "", "", "", ""])
+            rows.append([key, "no point evaluated", "", "", "", "", "", ""])
             continue
         row, ok = choose(group)
         figures = " / ".join(mhz(row["corners"][n]["carrier"]) for n in MAIN)
         fault = halved_text(row)
-        rows.append([key, point_text(row["point"]), f"{row['sqnr_worst']:.1f}", figures, fault,
+        rows.append([key, point_text(row["point"]), f"{row['sqnr_worst']:.1f}", figures,
+                     str(row["length"]) if row["length"] else f"none (spread {min(row['spreads']) / 1e6:.2f} MHz)", fault,
                      "meets" if ok else f"{row['carrier_distance'] / 1e6:.2f} MHz out" if row["carrier_distance"]
                      else "carrier in, fault or stability not", "yes" if row["stable"] else "no"])
-    out.append(table(["structure", "point", "worst SQNR, dB", "carrier, MHz", "halved copy, MHz", "rule",
-                      "stable"], rows) + "\n")
+    out.append(table(["structure", "point", "worst SQNR, dB", "carrier, MHz", "bench length", "halved copy, MHz",
+                      "rule", "stable"], rows) + "\n")
     stable = [r for r in results if r["stable"]]
     if stable:
         top = max(stable, key=lambda r: r["sqnr_worst"])
@@ -475,7 +482,9 @@ def document(screened, results, chosen_report):
                "Eqs. (16) and (18).\n")
 
     out.append("## Corner factors\n")
-    out.append("Every passive time constant is multiplied by the RC factor, every transistor delay and "
+    out.append("The crossings' RC and transistor factors were measured by `model/corner_probe.py` (an rppd "
+               "and cap_cmim RC and an inverter chain at each case). Every passive time constant is "
+               "multiplied by the RC factor, every transistor delay and "
                "pole by the transistor factor, and the hysteresis width, referred to the corner's own full "
                "scale, by the hysteresis factor (an overdrive at a constant-gm current, 1/(mu R), times "
                "1.2 V/vdda). The input noise goes as sqrt(k T R) from 60 nV/sqrt(Hz) at typical.\n")
@@ -494,3 +503,7 @@ def halved_text(row):
         nearest = e["halved_low"] if e["halved_low"] > sosdm.WINDOW[1] else e["halved_high"]
         return f"{mhz(nearest)} at {name}"
     return f"{mhz(max((row['corners'][n]['halved'] for n in MAIN), key=lambda v: abs(v - sosdm.CENTRE)))}, not caught"
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,11 +1,10 @@
-"""Named loops of the sizing, and the carrier bench's measurement length."""
+"""Named loops of the sizing."""
 
 import sosdm
 
-CARRIER_LENGTH = 1000
-
 POINTS = {
     "first_sweep": dict(fz=6e6, fr=0.6e6, rc_delay=5e-9),
+    "chosen": dict(hysteresis=0, clocked=0.5, fz=2.5e6, fr=0.6e6, rc_delay=4.5e-9),
 }
 
 

@@ -157,6 +157,24 @@ def sampled_orbits(loop, corner, count=300, cycles=1200, seed=7):
     return dict(sorted(counts.items()))
 
 
+def orbit_carriers(loop, corner, n, length, seeds=20, settle=sosdm.SETTLE):
+    """Bench figures (farthest of 0 and +-0.5 mV) from the exact orbit of half period n in either
+    polarity, with input noise: array [polarity, seed]."""
+    state = orbit_state(loop, corner, n)
+    inputs = sosdm.CARRIER_INPUTS
+    starts, dc, seed = [], [], []
+    for polarity in (1, -1):
+        for s in range(1, seeds + 1):
+            for i, value in enumerate(inputs):
+                starts.append(polarity * state)
+                dc.append(value)
+                seed.append(1000 * (i + 1) + s)
+    runs = sosdm.simulate(loop, corner, settle + length, np.array(starts), dc=np.array(dc),
+                          seeds=np.array(seed), noise=True)
+    values = sosdm.carrier(runs.bits[:, settle:], loop.fs).reshape(2, seeds, len(inputs))
+    return sosdm.farthest(values)
+
+
 def element_delay(loop, n):
     """The RC element's delay on an orbit of half period n: its input is a square wave, not a settled step."""
     if loop.rc_delay == 0:

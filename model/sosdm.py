@@ -84,9 +84,13 @@ CORNERS = {
     "fast_hot": _corner("fast_hot", 0.830, 0.998, 1.08, 125, 234),
     "slow_bcs": _corner("slow_bcs", 0.830, 1.55, 1.08, 125, 234),
     "fast_wcs": _corner("fast_wcs", 1.194, 0.70, 1.32, -40, 286),
+    # slow and fast with the factors that the probe measured there
+    "slow_probe": _corner("slow_probe", 1.230, 1.608, 1.08, 125, 286),
+    "fast_probe": _corner("fast_probe", 0.806, 0.653, 1.32, -40, 234),
 }
 MAIN_CORNERS = ("typical", "slow", "fast")
 CROSSINGS = ("slow_cold", "fast_hot", "slow_bcs", "fast_wcs")
+PROBED = ("slow_probe", "fast_probe")
 
 
 def corner(name):
@@ -140,8 +144,8 @@ class Loop:
             raise ModelError(f"delay_element '{self.delay_element}' is neither 'rc' nor 'clocked'")
         if self.delay_element == "rc" and self.rc_delay == 0:
             raise ModelError("the delay element is the RC element, which has no delay")
-        if self.delay_element == "clocked" and self.clocked != 1:
-            raise ModelError("a clocked delay element needs clocked = 1, whose halved copy is the falling edge")
+        if self.delay_element == "clocked" and self.clocked == 0:
+            raise ModelError("a clocked delay element needs a clocked stage (clocked 0.5 or 1)")
         if self.corner != "typical":
             return
         carrier = first_order_carrier(self)
@@ -155,6 +159,8 @@ class Loop:
         """The halved-delay fault: half the RC element, or the opposite edge for a clocked stage."""
         if self.delay_element == "rc":
             return replace(self, rc_delay=self.rc_delay / 2)
+        if self.clocked != 1:
+            raise ModelError("a half-clock stage has no opposite edge that halves it")
         return replace(self, clocked=0.5)
 
     def at(self, corner):
@@ -479,18 +485,28 @@ def inside(values):
     return (values >= WINDOW[0]) & (values <= WINDOW[1])
 
 
+def spread(figures):
+    """Largest spread over the seeds of bench figures [length, state, seed], for each length."""
+    figures = np.asarray(figures, dtype=float)
+    return (figures.max(axis=2) - figures.min(axis=2)).max(axis=1)
+
+
+def shortest(candidates, spreads, limit=0.5e6):
+    """The first candidate length whose spread lies under `limit`, or None."""
+    for length, value in zip(candidates, spreads):
+        if value < limit:
+            return length
+    return None
+
+
 def scatter_length(loop, corners, candidates, seeds=20, limit=0.5e6):
     """Shortest measurement length whose bench figure scatters by under `limit` over the seeds
     at every corner and comparator state, with the scatter of each candidate."""
-    spread = np.zeros(len(candidates))
+    worst = np.zeros(len(candidates))
     for name in corners:
         values = carrier_runs(loop, corner(name), None, seeds=seeds, windows=candidates)
-        figure = farthest(values)
-        spread = np.maximum(spread, (figure.max(axis=2) - figure.min(axis=2)).max(axis=1))
-    for length, value in zip(candidates, spread):
-        if value < limit:
-            return length, spread
-    return None, spread
+        worst = np.maximum(worst, spread(farthest(values)))
+    return shortest(candidates, worst, limit), worst
 
 
 SQNR_POINTS = 4096

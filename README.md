@@ -21,8 +21,9 @@ their rows at three corners: `velta_pair_small`, `_medium`, `_large`,
 `velta_mirror_small`, `_medium`, `_large`, `velta_cap_small`, `_medium`,
 `_large` and `velta_res_small`, `_medium`, `_large`. `doc/primitives.md` is
 their datasheet. The layout check passes all of them. The modulator is not
-built yet, but the measurement of its `sndr` row is: the spectrum analysis,
-the CIC decimator inside ngspice and the bench's post script. Everything that is not built or not met stands
+built yet, but the measurement of its `sndr` row is (the spectrum analysis,
+the CIC decimator inside ngspice and the bench's post script), and so is the
+sizing of its loop (`doc/loop.md`). Everything that is not built or not met stands
 in `signoff/pending`, which `make check` prints.
 
 ## Tools
@@ -227,13 +228,42 @@ prints `sndr_db`, `fs_mhz`, `osr` and `ianalog_ua`:
 
 `doc/sndr.md` describes the method, the files and the hand checks.
 
+## The loop model
+
+The loop is sized in a sampled behavioural model before any transistor.
+`model/sosdm.py` steps the loop filter (INT1 with the resonator from INT2, the
+OTA1 pole, INT2, the resistive sum and any pole before the comparator)
+exactly between DAC edges, times each comparator toggle inside a step, and
+passes it through the comparator delay, the RC delay element with its
+crossing detector and the flip-flops to an NRZ DAC that switches a fixed time
+after each clock edge. The stepping is a small C kernel (`model/sosdm_kernel.c`),
+which the model compiles with `cc -O2` into `build/model` on first use.
+Signals are in units of the corner's own full scale, and each corner scales
+the passive time constants, the transistor delays, the hysteresis and the
+input noise by its own factors.
+
+`model/sizing.py` holds the first-order relations of the jitter paper
+(Eqs. (8) to (12)), the lag L(N) of every zero-input orbit of half period N
+clocks and the window of lags that lets it close, the linear noise model of
+Eqs. (13) to (18), and the component values. Run on its own, it prints the
+admissible N of the chosen loop at every corner and crossing, beside the
+orbits that the sampled model holds:
+
+    python3 model/sizing.py
+
+`make loop` runs the sweep of every loop structure (`model/loop_sweep.py`,
+about 40 minutes on 8 cores) and writes `doc/loop.md`: the chosen loop, its
+component values, its orbits, the `carrier` bench's measurement length and
+the trade between SQNR and the carrier window. `doc/attempts.md` records the
+rows that the chosen loop misses.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `lib/` | Tcl package `velta`, the Magic build script, the netlister and the EXTBlock step |
 | `cells/` | parameter records of the acceptance cells, and their benches |
-| `model/` | spectrum analysis, the ideal second-order modulator, the Python CIC and the VCD reader |
+| `model/` | spectrum analysis, the ideal second-order modulator, the Python CIC and the VCD reader, the loop model, its sizing and sweep, and the corner probe |
 | `sosdm/` | the modulator's RTL (the CIC) and benches |
 | `signoff/` | sign-off configurations, the locked specification, the open list |
 | `check/` | the layout check |
