@@ -9,9 +9,10 @@ any design work, and a second review of the plan was filed later as an issue.
 This page lists the findings of both with the test or run that covers each.
 
 The issues so far built the repository and its sign-off wiring, the four
-primitive families with the layout check, and the SNDR measurement (spectrum
-analysis, CIC decimator and the ``sndr`` post script), so most covers of the
-modulator below are still named but not built. Each finding whose cover is
+primitive families with the layout check, the SNDR measurement (spectrum
+analysis, CIC decimator and the ``sndr`` post script) and the loop sizing
+(the sampled loop model and its sweep), so most covers of the modulator below
+are still named but not built. Each finding whose cover is
 not built holds a row ``velta:review:<id>`` in ``signoff/pending`` until the
 cover exists.
 
@@ -39,7 +40,10 @@ Review of the plan
        N = 4 everywhere. The RC delay element is the largest analog delay, so
        halving it gives 32 MHz.
      - Sizing test from reset at every corner and crossing, ``carrier``
-       bench, fault ``halved_delay``. Not built yet.
+       bench, fault ``halved_delay``. The sizing part is built: the sweep
+       requires the halved copy outside the window at one corner, and
+       ``test_halved_copy_of_the_chosen_loop_leaves_the_window_at_fast``
+       checks the chosen loop. The bench and the fault are not built yet.
    * - M2
      - About 63 dB of SQNR is needed for 60 dB of SNDR. The best ideal
        second-order loop found reaches 61.3 dB at typical and 59.6 dB at
@@ -48,8 +52,9 @@ Review of the plan
      - Optimise fz, fr and the delay split for the worst corner and record
        every attempt with its figures in ``doc/sndr_attempts.md``. Nothing
        else is weakened.
-     - Sizing sweep output kept as attempt one, ``sndr`` bench. Not built
-       yet.
+     - Sizing sweep output kept as attempt one, ``sndr`` bench. Attempt one
+       is in ``doc/attempts.md`` (53.0 dB at slow against 60.4 dB). The
+       ``sndr`` bench is not built yet.
    * - M3
      - The jitter bench placed its tone at bin 13 of 4096, which is bin 6.5
        of its 2048-point record. The leaked tone counts as noise and the loss
@@ -71,7 +76,9 @@ Review of the plan
        only OTA1 is in the carrier path. OTA1's delay with its real load and
        feedback factor goes into the sizing model.
      - OTA bench printing its excess delay at the three corners, sizing
-       model. Not built yet.
+       model. The sizing model holds OTA1 as a pole of 0.5 ns at typical
+       in the carrier path, scaled with the transistors. The OTA bench is
+       not built yet.
    * - M5
      - OTA1's offset reaches the input multiplied by 1 + Rin/Rdac + Rin/Rr,
        about 1.7. With the kit's NMOS mismatch of 3.9 mV um the planned shares
@@ -180,7 +187,15 @@ worked each with a few lines of numpy, and each keeps a row
        within 12 to 20 MHz from every admissible orbit. The ``carrier``
        bench starts from reset and from the states of the orbits N = 3
        and N = 5.
-     - ``velta:review:r2_2``
+     - Built in the sizing issue. ``python3 model/sizing.py`` prints L(N),
+       its window and the admissible N at the three corners and four
+       crossings, with the orbits that the sampled model holds from exact
+       starts (equal to the admissible set at all seven) and those it sits
+       in from 300 reached states. ``doc/loop.md`` gives the bench figure
+       from every admissible orbit. The chosen loop admits N = 3 to 5 at
+       typical and fast, and from the N = 3 orbit the figure reads up to
+       21.38 MHz, so the second branch fails. That is a listed miss,
+       ``velta:sizing:orbits``.
    * - 3
      - The transient bitstream holds no device noise, so ``sndr_db`` leaves
        out the planned 71 dB of noise at slow.
@@ -315,8 +330,12 @@ unbuilt part amends its rule and keeps a row ``velta:review:r3_<n>``.
        corners with a probability of about 0.2 to 0.26.
      - risks a row
      - The sizing script reports the spread over starts and phases, and the
-       loop is sized so that its 5th percentile is above 60 dB. Row
-       ``r3_3``.
+       loop is sized so that its 5th percentile is above 60 dB. Built in
+       the sizing issue: every SQNR of the sweep is the 5th percentile of
+       40 records from reset with random tone phases and start offsets
+       (``sosdm.tone_runs``). No loop that meets the carrier condition
+       reaches 60 dB, so the ``sndr`` row has its attempt one in
+       ``doc/attempts.md``.
    * - R3-4
      - r2_2
      - No RC delay from 0.5 to 15 ns and no fz from 0 to 6 MHz gives the
@@ -327,7 +346,13 @@ unbuilt part amends its rule and keeps a row ``velta:review:r3_<n>``.
      - risks a row
      - The loop structure is decided in the sizing issue before component
        values: a clocked delay with a lower fz (and the SQNR checked again),
-       or the admissibility rule of R3-5. Row ``r3_4``.
+       or the admissibility rule of R3-5. Decided in the sizing issue: of
+       19,360 analytic points (fz 2 to 7 MHz, RC delay 0 to 10 ns,
+       hysteresis, one, a falling-edge or two flip-flops, a feedforward and
+       a comparator pole) none admits {4, 5} alone at the three corners,
+       which confirms the case. The chosen loop (``doc/loop.md``) meets the
+       rule's carrier figure with N = 3 admissible, and its orbits are a
+       listed miss (R3-6).
    * - R3-5
      - r2_2
      - Started exactly on a 21.3 MHz orbit the model holds it for 1200
@@ -346,8 +371,12 @@ unbuilt part amends its rule and keeps a row ``velta:review:r3_<n>``.
        only: N = 6 at slow (10.7 MHz) and N = 2 at fast (32 MHz). N = 5 lies
        inside the window.
      - risks a row
-     - At each corner, every admissible N outside 4 and 5 is checked. Row
-       ``r3_6``.
+     - At each corner, every admissible N outside 4 and 5 is checked.
+       Built in the sizing issue (``sizing.orbit_carriers``, the Orbits
+       table of ``doc/loop.md``). For the chosen loop the N = 3 orbit holds
+       at 21.38 MHz for some seeds at typical, fast, and three crossings;
+       listed as ``velta:sizing:orbits``. Note that R3-5's bench rule would
+       print no figure for this loop at typical and fast.
    * - R3-7
      - carrier
      - At fast, 19 of 41 small DC inputs (1e-5 to 1e-2 of full scale) read
@@ -1058,3 +1087,137 @@ VCD sampling; the clock-rate and supply-current windows; and the failures on
 missing files and settings. Not checked by the reviewer: the real ``sndr``
 deck, including how its noise analysis refers the noise to the differential
 input, the short-word fault's rebuild, ``make check`` and ``signoff``.
+
+
+Review of the loop-structure amendment
+--------------------------------------
+
+After the second review showed that the loop holds several carrier orbits,
+the plan's loop-sizing rule, the carrier figure and the jitter bench's method
+were amended, and the amendment went to one reviewer who had no part in it.
+The reviewer reran a sampled-loop probe with input noise and a lag scan at
+the three corners and the two passive-against-transistor crossings; nothing
+was run in ngspice. The findings and their covers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - A1
+     - Without noise the carrier figure (reset, 0 and +-0.5 mV) passed fz
+       6 MHz with 5.5 ns of RC at 16.96, 13.76 and 18.18 MHz, while with
+       60 nV/sqrt(Hz) of input noise it read 20.2 to 26.8 MHz at fast for
+       20 of 60 seeds.
+     - risks a row
+     - The bench adds fixed-seed ``trrandom`` noise at INT1's level, and the
+       sizing requires the window for 20 seeds and both comparator states.
+     - The sizing part is built: ``sosdm.carrier_runs`` runs 20 seeds, both
+       states and the three inputs with the corner's own noise, and the
+       sweep admits only loops inside the window for all 40 figures at
+       each corner. The bench is not built yet (row ``velta:review:a1``).
+   * - A2
+     - With a second flip-flop and an RC delay element, halving the RC
+       keeps N = 4, so the fault is not caught.
+     - blocks a named fault for that structure
+     - The halved copy halves whichever part gives the delay (the opposite
+       clock edge for a clocked stage), and the sizing checks it.
+     - ``Loop.halved`` halves the RC element, or moves a two-flip-flop
+       stage to the falling edge, and refuses a half-clock stage, which has
+       no opposite edge that halves it
+       (``test_halved_copy_halves_the_delay_element``). The chosen loop has
+       a falling-edge flip-flop first, so its delay element is the RC
+       element, and its halved copy reads 20.50 to 20.88 MHz at fast
+       (``test_halved_copy_of_the_chosen_loop_leaves_the_window_at_fast``).
+       The fault itself is not built yet (row ``velta:review:a2``).
+   * - A3
+     - Three runs of 1200 cycles cost 23.4 CPU minutes a corner, and the
+       faults re-run them, so CI would need 47 minutes on 8 cores before
+       the primitives and extraction.
+     - risks the 60-minute CI rule
+     - One run per input, ``minutes`` on ``carrier``, the length from the
+       figure's scatter, and the fault re-runs counted in
+       ``doc/bench_cost.md``.
+     - The sizing sets the length: 512 cycles after 200 settled for the
+       chosen loop (``doc/loop.md``). The costs are not measured yet (row
+       ``velta:review:a3``).
+   * - A4
+     - Pj over the 2048-point record's bins against Pn over the 4096-point
+       record's read 0.68 dB for a true 0.85 dB, and a fixed 23 ps rise and
+       fall skew added 48 % to Pj.
+     - minor (stretch row)
+     - Pj from Eq. (23) on the clean 4096-point record's own steps and
+       bins, each edge shift measured against its own direction's mean.
+     - Jitter post-script test with a planted skew. Not built yet (row
+       ``velta:review:a4``).
+   * - A5
+     - The probe held the first integrator's gain fixed over corners and
+       scaled a comparator pole with RC, so the hysteresis and that pole
+       were judged at the wrong corner (14.21 against 13.25 MHz at slow).
+     - minor
+     - The model scales the integrator gains with RC, the hysteresis with
+       its own corner and a comparator pole with the transistors.
+     - Built in the sizing issue: ``Loop.at`` and the tests
+       ``test_corner_scales_time_constants``,
+       ``test_int1_slope_follows_the_rc_factor`` and
+       ``test_hysteresis_width_follows_the_corner_factor``. The hysteresis
+       factor is an estimate (an overdrive at a constant-gm current,
+       1/(mu R), referred to the corner's full scale) until the comparator
+       is measured.
+
+
+Review of the extraction-cost amendment
+---------------------------------------
+
+A probe of the primitives' extracted netlists showed that resistance
+extraction can make a transient about 1,000 times slower, and the plan's
+benches were amended. One reviewer who had no part in it worked by reading
+and arithmetic. None of these covers can be built before the modulator's
+blocks, so each holds a row ``velta:review:e<n>``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - id
+     - failing case
+     - severity
+     - fix and cover
+   * - E1
+     - 290 + 70 + 70 + 25 CPU minutes need at least 57 minutes on 8 cores
+       before DRC, LVS, extraction and the primitives.
+     - blocks the 60-minute CI rule
+     - KLU in every bench, each fault on its own row copy at its one
+       corner, and the packed wall time measured on the extracted ``c``
+       run in ``doc/bench_cost.md``. Not built yet.
+   * - E2
+     - OTA1's inputs sit at a virtual ground while the comparator's pair
+       source swings at every carrier edge, the probe's 1,000-times case.
+     - wrong cost decision
+     - INT1 and the comparator measured with ``rc`` and ``c`` before
+       assembly, and 1 us of the assembled loop timed. Not built yet.
+   * - E3
+     - With ``c`` extraction, 10 Ohm more in one source strap of OTA1's
+       pair gives 0.51 mV at the input, the whole mean budget, unseen.
+     - risks the offset row
+     - The systematic offset of INT1 and the comparator from a DC
+       operating point on their ``rc`` netlists at three corners, as own
+       rows. Not built yet.
+   * - E4
+     - The offset budget has no margin, metal is about 37 % more
+       resistive at 125 C, and a typical ``rc`` difference goes stale.
+     - risks the offset row
+     - The ``rc`` difference scaled per corner must fit the ``c`` margin;
+       the record names its GDS hash. Not built yet.
+   * - E5
+     - Substituting ``c`` for a body-mesh artefact drops every other
+       resistance too.
+     - risks the offset and carrier rows
+     - A 'tool:' row naming the body net, with the ``rc`` netlist with only
+       that net merged as the stand-in, and ``abstol=1e-10`` in every
+       bench. Not built yet.
+

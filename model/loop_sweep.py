@@ -336,6 +336,9 @@ def document(screened, evaluated, chosen_report):
     point = chosen_report["point"]
     if not same_point(best["point"], point):
         raise SystemExit(f"loop_sweep: the rule picks {best['point']}, but model/loops.py names {point}")
+    if chosen_report["length"] != loops.CARRIER_LENGTH:
+        raise SystemExit(f"loop_sweep: the report measures {chosen_report['length']} cycles, but "
+                         f"model/loops.py gives the bench {loops.CARRIER_LENGTH}")
     loop = make_loop(point)
     corners = chosen_report["corners"]
     out = []

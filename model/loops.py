@@ -2,6 +2,9 @@
 
 import sosdm
 
+# the carrier bench's measurement length for the chosen loop, from the sweep's report
+CARRIER_LENGTH = 512
+
 POINTS = {
     "first_sweep": dict(fz=6e6, fr=0.6e6, rc_delay=5e-9),
     "chosen": dict(hysteresis=0, clocked=0.5, fz=2.5e6, fr=0.6e6, rc_delay=4.5e-9),

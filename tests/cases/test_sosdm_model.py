@@ -201,7 +201,7 @@ def test_hysteresis_width_follows_the_corner_factor(name):
     (dict(tau1=0), "tau1 and fs must be positive"),
     (dict(clock_to_dac=8e-9), "within one clock"),
     (dict(delay_element="lc"), "delay_element 'lc'"),
-    (dict(delay_element="clocked", clocked=0), "needs clocked = 1"),
+    (dict(delay_element="clocked", clocked=0), "needs a clocked stage"),
 ])
 def test_bad_loop_fails(settings, message):
     with pytest.raises(ModelError, match=message):
@@ -314,3 +314,14 @@ def test_noise_runs_repeat_by_seed():
     assert np.array_equal(first.bits, again.bits)
     assert np.array_equal(first.final, again.final)
     assert not np.array_equal(first.bits, other.bits)
+
+
+def test_halved_copy_halves_the_delay_element():
+    rc = sosdm.Loop(rc_delay=4e-9)
+    assert rc.halved().rc_delay == pytest.approx(2e-9)
+    assert rc.halved().clocked == 0
+    clocked = sosdm.Loop(rc_delay=1e-9, clocked=1, delay_element="clocked")
+    assert clocked.halved().clocked == 0.5
+    assert clocked.halved().rc_delay == pytest.approx(1e-9)
+    with pytest.raises(ModelError, match="no opposite edge"):
+        sosdm.Loop(rc_delay=1e-9, clocked=0.5, delay_element="clocked").halved()
