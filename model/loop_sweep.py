@@ -14,7 +14,7 @@ import math  # noqa: E402
 import multiprocessing  # noqa: E402
 import subprocess  # noqa: E402
 import sys  # noqa: E402
-from dataclasses import asdict  # noqa: E402
+from dataclasses import asdict, replace  # noqa: E402
 from pathlib import Path  # noqa: E402
 
 import numpy as np  # noqa: E402
@@ -32,8 +32,10 @@ MAIN = sosdm.MAIN_CORNERS
 # structures: hysteresis, clocked delay, feedforward pole, comparator pole
 STRUCTURES = (
     [dict(hysteresis=h, clocked=c) for c in (0, 0.5, 1) for h in (0, 0.25, 0.5, 1.0)]
-    + [dict(hysteresis=h, clocked=c, feedforward_pole=p) for p in (2e-9, 5e-9) for c in (0, 1) for h in (0, 0.5)]
-    + [dict(hysteresis=h, clocked=c, comparator_pole=p) for p in (1e-9, 2e-9) for c in (0, 1) for h in (0, 0.5)]
+    + [dict(hysteresis=h, clocked=c, feedforward_pole=p) for p in (2e-9, 5e-9) for c in (0, 0.5, 1)
+       for h in (0, 0.5)]
+    + [dict(hysteresis=h, clocked=c, comparator_pole=p) for p in (1e-9, 2e-9) for c in (0, 0.5, 1)
+       for h in (0, 0.5)]
 )
 FZ = [2e6, 2.5e6, 3e6, 3.5e6, 4e6, 4.5e6, 5e6, 5.5e6, 6e6, 6.5e6, 7e6, 7.5e6, 8e6, 9e6]
 FR = [0.45e6, 0.6e6]
@@ -183,6 +185,49 @@ def margin(loop, corner, length, count=300, seed=7, dc_points=13):
     return from_starts, sosdm.carrier(resets.bits[:, sosdm.SETTLE:], loop.fs)
 
 
+VARIANTS = [
+    ("transistor delays x0.8", dict(scale=0.8)),
+    ("transistor delays x1.25", dict(scale=1.25)),
+    ("comparator pole x2.5 (0.5 ns)", dict(comparator_pole=2.5)),
+    ("clock high 45 %", dict(duty=0.45)),
+    ("clock high 55 %", dict(duty=0.55)),
+]
+
+
+def variant(loop, change):
+    """The loop with one of VARIANTS applied."""
+    if "scale" in change:
+        k = change["scale"]
+        return replace(loop, ota_pole=loop.ota_pole * k, comparator_delay=loop.comparator_delay * k,
+                       detector_delay=loop.detector_delay * k, clock_to_dac=loop.clock_to_dac * k,
+                       comparator_pole=loop.comparator_pole * k)
+    if "comparator_pole" in change:
+        return replace(loop, comparator_pole=loop.comparator_pole * change["comparator_pole"])
+    return replace(loop, **change)
+
+
+def _sensitivity(args):
+    label, change, name, point, length = args
+    loop = variant(make_loop(point), change)
+    corner = sosdm.CORNERS[name]
+    figure = sosdm.farthest(sosdm.carrier_runs(loop, corner, length))
+    halved = sosdm.farthest(sosdm.carrier_runs(loop.halved(), corner, length))
+    return label, name, [float(figure.min()), float(figure.max()), float(halved.min()), float(halved.max())]
+
+
+def sensitivity(point, length, workers):
+    """Carrier and halved-copy ranges of a loop with its timing moved, at the three corners."""
+    loop = make_loop(point)
+    jobs = [(label, change, name, point, length) for label, change in VARIANTS
+            if "duty" not in change or loop.clocked == 0.5 for name in MAIN]
+    with multiprocessing.Pool(workers) as pool:
+        results = pool.map(_sensitivity, jobs)
+    table = {}
+    for label, name, values in results:
+        table.setdefault(label, {})[name] = values
+    return table
+
+
 def report(point, workers):
     loop = make_loop(point)
     figures = {name: sosdm.farthest(sosdm.carrier_runs(loop, sosdm.CORNERS[name], None, windows=LENGTHS))
@@ -199,15 +244,19 @@ def report(point, workers):
     measured = float(np.mean([spectrum.power_spectrum(r)[harmonics + noise].sum() for r in records]))
     fc = float(sosdm.carrier(records, loop.fs).mean())
     predicted = sizing.predicted_noise(typical, fc, sosdm.SQNR_POINTS, sosdm.SQNR_BIN, 64)
+    # peaks referred to the nominal full scale, so that each corner's own full scale counts
     peaks = []
     for name in MAIN:
-        _, peak = sosdm.tone_runs(loop, sosdm.CORNERS[name], sosdm.STABLE_LEVEL, 8, 3)
-        peaks.append(peak.max(axis=0))
+        corner = sosdm.CORNERS[name]
+        _, peak = sosdm.tone_runs(loop, corner, sosdm.STABLE_LEVEL, 8, 3)
+        peaks.append(peak.max(axis=0) * corner.full_scale / sosdm.FULL_SCALE)
     peak = np.max(peaks, axis=0)
     names = sosdm.loop_filter(loop).names
     parts = sizing.components(loop, float(peak[names.index("int1")]), float(peak[names.index("int2")]))
-    d_t = sizing.total_delay(sizing.loop_delay(typical), 1 / loop.fs)
+    # the OTA1 pole counts as delay here, as in sosdm.first_order_carrier
+    d_t = 1 / (4 * sosdm.first_order_carrier(typical)) - loop.hysteresis / loop.fs / 2
     return dict(
+        sensitivity=sensitivity(point, length, workers),
         point=point, length=length, lengths=LENGTHS, spread=[float(x) for x in spread], corners=corners,
         longest=longest,
         noise_measured=measured, noise_predicted=predicted, noise_carrier=fc,
@@ -372,10 +421,31 @@ def document(screened, evaluated, chosen_report):
     out.append(table(["corner", "carrier figure, MHz", "range, MHz", "halved copy, MHz", "halved range, MHz",
                       "SQNR 5th percentile, dB", "SQNR mean, dB", "stable at 0.7"], rows) + "\n")
 
+    if loop.delay_element == "rc":
+        out.append(f"The `halved_delay` fault halves the RC element's resistor (Rdelay to "
+                   f"{chosen_report['components']['rdelay'] / 2e3:.2f} kOhm) and leaves the flip-flops as they are"
+                   + (". Moving the falling-edge flip-flop to the rising edge would double the clocked delay, "
+                      "not halve it." if loop.clocked == 0.5 else ".") + "\n")
+    else:
+        out.append("The `halved_delay` fault moves the first flip-flop to the falling edge, which halves the "
+                   "clocked delay.\n")
+    rows = []
+    for label, by_corner in chosen_report["sensitivity"].items():
+        cells = []
+        for name in MAIN:
+            low, high, halved_low, halved_high = by_corner[name]
+            cells.append(f"{mhz(low)} to {mhz(high)}; {mhz(halved_low)} to {mhz(halved_high)}")
+        rows.append([label] + cells)
+    out.append("Timing margin: the same figures with the loop's timing moved, each cell the carrier range "
+               "and then the halved copy's range over 20 seeds and both states, in MHz.\n")
+    out.append(table(["change"] + list(MAIN), rows) + "\n")
+
     out.append("## Component values\n")
     parts = chosen_report["components"]
     out.append("Values are per side of the differential circuit. C1 and C2 keep each integrator within "
-               "0.5 V differential at 0.7 of full scale, at the largest peak of the three corners.\n")
+               "0.5 V differential at 0.7 of each corner's own full scale, at the largest peak of the three "
+               "corners. The summing resistors into about 20 fF of comparator input make the model's "
+               f"comparator pole of {loop.comparator_pole * 1e9:g} ns, and OTA1 drives Rsum1 beside R2.\n")
     rows = [
         ["Rin", f"{parts['rin'] / 1e3:.1f} kOhm", "input resistor, sets the noise"],
         ["Rdac", f"{parts['rdac'] / 1e3:.1f} kOhm", "1.5 Rin, full scale 0.8 V at 1.2 V"],
@@ -422,11 +492,14 @@ def document(screened, evaluated, chosen_report):
         rows.append([name, str(admitted), str(e["held"]), lag_text, orbit_text])
     out.append(table(["corner", "admissible N", "held N", "L(N) in its window, ns", "figure from each orbit, MHz"],
                      rows) + "\n")
+    out.append("The bench starts from reset, so an orbit outside the window that the loop can hold is not "
+               "seen by the `carrier` row, but a part that has been in use can sit in it.\n")
 
     out.append("## Carrier measurement length\n")
     out.append("The scatter is the largest spread of the bench figure over 20 noise seeds at any of the "
                "three corners and either comparator state. The bench uses the shortest length under "
-               "0.5 MHz.\n")
+               "0.5 MHz. Note that one DAC edge moves the figure by fs/(2 length), 0.125 MHz at 512 "
+               "cycles, and that a loop which moves between two orbits scatters more over longer runs.\n")
     rows = [[n, f"{spread / 1e6:.3f}"] for n, spread in zip(chosen_report["lengths"], chosen_report["spread"])]
     out.append(table(["cycles measured", "scatter, MHz"], rows) + "\n")
     out.append(f"Chosen: {chosen_report['length']} cycles after {sosdm.SETTLE} settled, "
@@ -485,7 +558,8 @@ def document(screened, evaluated, chosen_report):
                "Eqs. (16) and (18).\n")
 
     out.append("## Corner factors\n")
-    out.append("The crossings' RC and transistor factors were measured by `model/corner_probe.py` (an rppd "
+    out.append("The three corners take the factors that the loop rule gives (RC 1.21 and 0.81, transistors "
+               "1.55 and 0.70). The crossings' RC and transistor factors were measured by `model/corner_probe.py` (an rppd "
                "and cap_cmim RC and an inverter chain at each case). Every passive time constant is "
                "multiplied by the RC factor, every transistor delay and "
                "pole by the transistor factor, and the hysteresis width, referred to the corner's own full "

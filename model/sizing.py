@@ -187,7 +187,7 @@ def window(loop, n):
     """Lags that let the orbit of half period n close: [d, d + Ts) after the comparator toggles."""
     ts = 1 / loop.fs
     low = (loop.comparator_delay + element_delay(loop, n) + loop.detector_delay + loop.clock_to_dac
-           + loop.clocked * ts)
+           + sosdm.clocked_delay(loop) * ts)
     return low, low + ts
 
 
@@ -213,7 +213,7 @@ def loop_delay(loop):
     """d of Eq. (18): from the instant at which the flip-flop in effect samples the comparator input
     to the DAC edge, with the RC element taken as settled."""
     return (loop.comparator_delay + loop.rc_delay + loop.detector_delay + loop.clock_to_dac
-            + loop.clocked / loop.fs)
+            + sosdm.clocked_delay(loop) / loop.fs)
 
 
 def loop_gain(loop, frequencies, gain):
@@ -284,7 +284,7 @@ class Components:
 
 
 RIN = 40e3
-RSUM_TOTAL = 200e3
+RSUM_TOTAL = 40e3
 CDELAY = 200e-15
 SHEET = 260.0
 MIM_DENSITY = 1.5e-3  # F/m2, 1.5 fF/um2

@@ -31,6 +31,8 @@ FULL_SCALE = 0.8
 NOMINAL_VDD = 1.2
 NOISE_DENSITY = 60e-9
 SUBSTEPS = 32
+# Rsum1 parallel Rsum2 (about 10 kohm) into about 20 fF of comparator input
+SUM_POLE = 0.2e-9
 WINDOW = (12e6, 20e6)
 CENTRE = 16e6
 
@@ -109,7 +111,10 @@ class Loop:
     follows 1/RC, so the fraction moves by their product. rc_delay is
     the RC element's 50 % delay, RC ln 2. clocked is the extra clocked delay
     in clocks: 0 for one flip-flop, 0.5 for a first flip-flop on the falling
-    edge, 1 for two on the rising edge.
+    edge, 1 for two on the rising edge. duty is the clock's high time in
+    clocks, which places the falling edge. comparator_pole is the pole at the
+    comparator input, at least the summing resistors into the comparator's
+    input capacitance.
     """
 
     fz: float = 6e6
@@ -118,13 +123,14 @@ class Loop:
     hysteresis: float = 0.0
     clocked: float = 0.0
     feedforward_pole: float = 0.0
-    comparator_pole: float = 0.0
+    comparator_pole: float = SUM_POLE
     tau1: float = 40e-9
     ota_pole: float = 0.5e-9
     comparator_delay: float = 0.8e-9
     detector_delay: float = 0.2e-9
     clock_to_dac: float = 0.2e-9
     fs: float = FS
+    duty: float = 0.5
     delay_element: str = "rc"
     corner: str = "typical"
 
@@ -138,6 +144,8 @@ class Loop:
             raise ModelError("tau1 and fs must be positive")
         if self.clocked not in (0, 0.5, 1):
             raise ModelError(f"clocked = {self.clocked}: the extra clocked delay is 0, 0.5 or 1 clock")
+        if not 0.25 <= self.duty <= 0.75:
+            raise ModelError(f"duty = {self.duty}: the clock's high time must lie within 0.25 to 0.75 of a clock")
         if self.clock_to_dac >= 1 / self.fs:
             raise ModelError("the DAC edge must come within one clock of its clock edge")
         if self.delay_element not in ("rc", "clocked"):
@@ -180,6 +188,11 @@ class Loop:
         )
 
 
+def clocked_delay(loop):
+    """The clocked stage's delay in clocks: a falling-edge flip-flop samples 1 - duty before the next rising edge."""
+    return 1 - loop.duty if loop.clocked == 0.5 else loop.clocked
+
+
 def excess_delay(loop):
     """Transistor delay from the comparator input to the DAC, with the OTA1 and comparator poles."""
     return loop.ota_pole + loop.comparator_pole + loop.comparator_delay + loop.detector_delay + loop.clock_to_dac
@@ -188,7 +201,7 @@ def excess_delay(loop):
 def first_order_carrier(loop):
     """f0 = 1/(4 d_t) of the sampled loop, d_t = d + Ts/2, with the hysteresis term."""
     ts = 1 / loop.fs
-    d_t = loop.rc_delay + excess_delay(loop) + loop.clocked * ts + ts / 2
+    d_t = loop.rc_delay + excess_delay(loop) + clocked_delay(loop) * ts + ts / 2
     return 1 / (4 * d_t + 2 * loop.hysteresis * ts)
 
 
@@ -386,7 +399,7 @@ def simulate(loop, corner, cycles, starts, dc=0.0, amplitude=0.0, tone_bin=9, po
         np.ascontiguousarray(by).ctypes.data_as(ctypes.POINTER(ctypes.c_double)),
         np.ascontiguousarray(filt.cvec).ctypes.data_as(ctypes.POINTER(ctypes.c_double)),
         hysteresis, scaled.comparator_delay / ts, scaled.rc_delay / math.log(2) / ts,
-        scaled.detector_delay / ts, scaled.clock_to_dac / ts, scaled.clocked,
+        scaled.detector_delay / ts, scaled.clock_to_dac / ts, clocked_delay(scaled),
         amplitude, tone_bin / points, sigma,
     )
     keep = [ad, bx, by, filt.cvec]

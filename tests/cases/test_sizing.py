@@ -90,7 +90,7 @@ def test_admissible_half_periods_by_hand(name):
     rows = sizing.admissible(loop, corner)
     assert [n for n, *_ in rows] == list(range(2, 9))
     assert [n for n, *_, ok in rows if ok] == by_hand
-    assert by_hand == {"typical": [2, 3, 4, 5], "slow": [3, 4, 5, 6]}[name]
+    assert by_hand == {"typical": [2, 3, 4, 5, 6], "slow": [3, 4, 5, 6]}[name]
 
 
 # linear model
@@ -99,7 +99,7 @@ def test_admissible_half_periods_by_hand(name):
 def first_order_loop(clocked):
     """fz = fr = 0 and no poles, with d = (2 + clocked) Ts exactly."""
     transistor = 0.8e-9 + 0.2e-9 + 0.2e-9
-    return sosdm.Loop(fz=0, fr=0, ota_pole=0, rc_delay=2 * TS - transistor, clocked=clocked)
+    return sosdm.Loop(fz=0, fr=0, ota_pole=0, comparator_pole=0, rc_delay=2 * TS - transistor, clocked=clocked)
 
 
 def hand_loop_gain(loop, frequency, gain):

@@ -36,7 +36,7 @@ def forced_pattern(n, periods):
 @pytest.mark.parametrize("rc_delay, comparator_delay", [(1e-12, 30e-9), (3e-9, 27e-9)])
 @pytest.mark.parametrize("clocked", [0, 1])
 def test_first_order_carrier_is_a_quarter_of_the_total_delay(rc_delay, comparator_delay, clocked):
-    loop = sosdm.Loop(fz=0, fr=0, rc_delay=rc_delay, ota_pole=0, comparator_delay=comparator_delay,
+    loop = sosdm.Loop(fz=0, fr=0, rc_delay=rc_delay, ota_pole=0, comparator_pole=0, comparator_delay=comparator_delay,
                       detector_delay=0.02e-9, clock_to_dac=0.02e-9, clocked=clocked, fs=FAST_CLOCK)
     ts = 1 / loop.fs
 
@@ -53,7 +53,7 @@ def test_first_order_carrier_is_a_quarter_of_the_total_delay(rc_delay, comparato
 
 
 def test_rc_dominated_loop_runs_on_an_admissible_orbit():
-    loop = sosdm.Loop(fz=0, fr=0, rc_delay=30e-9, ota_pole=0, comparator_delay=0.02e-9,
+    loop = sosdm.Loop(fz=0, fr=0, rc_delay=30e-9, ota_pole=0, comparator_pole=0, comparator_delay=0.02e-9,
                       detector_delay=0.02e-9, clock_to_dac=0.02e-9, fs=FAST_CLOCK)
     size = size_of(loop)
     runs = sosdm.simulate(loop, TYPICAL, 3000, sosdm.reset_start(size, 1))
@@ -182,7 +182,7 @@ def trip_width(loop, corner):
 
 @pytest.mark.parametrize("name", ["slow", "fast"])
 def test_hysteresis_width_follows_the_corner_factor(name):
-    loop = sosdm.Loop(fz=0, fr=0, ota_pole=0, hysteresis=0.5)
+    loop = sosdm.Loop(fz=0, fr=0, ota_pole=0, comparator_pole=0, hysteresis=0.5)
     corner = sosdm.corner(name)
     typical = trip_width(loop, TYPICAL)
     assert typical == pytest.approx(loop.hysteresis / (loop.tau1 * loop.fs), rel=1e-6)
