@@ -1221,3 +1221,101 @@ blocks, so each holds a row ``velta:review:e<n>``.
        that net merged as the stand-in, and ``abstol=1e-10`` in every
        bench. Not built yet.
 
+
+
+Review of the loop sizing
+-------------------------
+
+The loop model, its sizing, the sweep and the chosen loop went to a reviewer
+who had no part in them, with the specification. The reviewer rebuilt
+small cases by hand and in a C harness (comparator toggles, the RC element's
+crossing and cancellation, flip-flop sampling for each clocked stage, the
+noise scaling), reran the chosen loop over 200 seeds and moved its timing.
+Nothing in the kernel, the orbit lags or the rule as coded was found wrong;
+the findings concern what the model leaves out and how much margin the
+chosen loop has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 40
+
+   * - id
+     - failing case
+     - severity
+     - outcome
+   * - R9-1
+     - The model had no pole at the comparator input, but Rsum1 parallel
+       Rsum2 (49.9 kOhm with 200 kOhm in all) into 10 to 20 fF of comparator
+       input makes one of 0.5 to 1 ns. With 0.5 ns the loop then chosen read
+       10.62 to 13.62 MHz at slow and its halved copy 19.50 to 20.62 MHz at
+       fast, so both conditions failed. The sweep never tried a comparator
+       pole with the falling-edge stage.
+     - risks a row
+     - __R9_1__
+   * - R9-2
+     - Little timing margin: transistor delays 1.3 times the model's lost
+       both the carrier at slow and the fault at fast, and so did moving the
+       falling edge by 0.05 clock (a 55 % clock). The fault was caught at
+       fast only, by 0.38 MHz.
+     - risks a row
+     - __R9_2__
+   * - R9-3
+     - The bench-length criterion does not converge: the loop then chosen
+       scattered by 0.38 MHz at 512 cycles and 1.64 MHz at 3000, and at 512
+       cycles one DAC edge is 0.125 MHz, so seeds 81 to 100 gave exactly
+       0.50 MHz and no length.
+     - minor
+     - The rule is kept as written (20 seeds, under 0.5 MHz), and
+       ``doc/loop.md`` states the resolution of one edge and that a loop
+       moving between two orbits scatters more over longer runs. The
+       figures at the longest length are printed beside it.
+   * - R9-4
+     - C1 and C2 were sized at the nominal full scale, so both integrators
+       swung 0.550 V at fast against the stated 0.5 V.
+     - minor
+     - Fixed: the peaks are referred to each corner's own full scale.
+   * - R9-5
+     - The first-order figures used two values of d_t, with and without the
+       OTA1 pole (13.51 and 14.01 ns).
+     - minor
+     - Fixed: one d_t, with the OTA1 pole counted as delay.
+   * - R9-6
+     - With an RC element and a falling-edge flip-flop, the fault patch was
+       ambiguous; moving the flip-flop to the rising edge reads 10.62 to
+       11.25 MHz.
+     - minor
+     - ``doc/loop.md`` names the part that the fault halves (the RC
+       element's resistor) and says why the falling edge is not it.
+   * - R9-7
+     - The main corners use 1.21, 1.55, 0.81 and 0.70 without a source,
+       while the probe measured 1.230, 1.608, 0.806 and 0.653; and OTA1's
+       pole and the comparator delay scale with inverter speed, while a
+       constant-gm bias makes them track RC more closely.
+     - minor
+     - The factors are the loop rule's, as ``doc/loop.md`` now says, and
+       the chosen loop is also run at the probe's slow and fast factors
+       (rows ``slow_probe`` and ``fast_probe``). The transistor factors
+       stay until the OTA and comparator benches measure their own (row
+       ``velta:review:m4``).
+   * - R9-8
+     - N = 3 (21.3 MHz) is held at typical, fast and three crossings, and
+       20 and 32 of 300 reached states sit in it at typical and fast.
+     - minor
+     - ``doc/loop.md`` says that a part in use can sit in such an orbit;
+       listed as ``velta:sizing:orbits``.
+   * - R9-9
+     - ``doc/loop.md`` came from trees with uncommitted changes.
+     - minor
+     - __R9_9__
+
+Sound in the reviewer's cases: comparator toggle timing and the hysteresis
+thresholds by hand; the first DAC edge for each clocked stage over five RC
+values (15 cases); the RC element and detector against a C harness to 1 ps;
+the noise scaling (variance ratio 0.94 +- 0.07); the corner scaling; L(N)
+against the lag simulated on each held orbit; the carrier rule as coded,
+with the then chosen loop inside at every corner over 200 seeds at 512, 768
+and 1000 cycles; the component ratios, Rdelay and the offset gain by hand;
+five screened points near the window that the screen left out, all rejected
+in full. Not checked by the reviewer: ``spectrum.py`` and the stability
+thresholds beyond reading, the linear-noise figures, a rerun of the sweep,
+the crossings' halved figures, and ``tests/cases/test_loop_choice.py``.

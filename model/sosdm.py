@@ -558,27 +558,28 @@ STABLE_LEVEL = 0.7
 SLOW_MODE = 4e6
 
 
-def stability(loop, corner, runs=4, seed=13):
-    """Whether the loop still converts at 0.7 of full scale without falling into a slow mode.
+def stable(level_errors, sndrs, peak_ratio, dc_error, slowest):
+    """The stability verdict from its figures: each tone within 0.5 dB of its level at an SNDR of
+    at least 40 dB, INT1 and INT2 under three times their -6 dBFS peaks, the DC runs within 0.05
+    of their input and with a carrier over 4 MHz."""
+    return bool(max(level_errors) <= 0.5 and min(sndrs) >= 40 and peak_ratio < 3 and dc_error <= 0.05
+                and slowest > SLOW_MODE)
 
-    A sine of 0.7 at bin 9 must read its level within 0.5 dB at an SNDR of at
-    least 40 dB in every record, with INT1 and INT2 under three times their
-    peaks at -6 dBFS. DC inputs of +-0.7 from reset must keep a carrier over
-    4 MHz and a bit mean within 0.05 of the input; the resonator leaves a
-    finite DC gain, so the mean is not exact. Returns (ok, least SNDR, least
-    DC carrier in Hz, largest peak ratio).
-    """
+
+def stability(loop, corner, runs=4, seed=13):
+    """Whether the loop still converts at 0.7 of full scale without falling into a slow mode:
+    a sine of 0.7 at bin 9 from reset, and DC inputs of +-0.7 from reset. The resonator leaves
+    a finite DC gain, so the DC mean is not exact. Returns (ok, least SNDR, least DC carrier in
+    Hz, largest peak ratio)."""
     import spectrum
     level = STABLE_LEVEL
     _, reference = tone_runs(loop, corner, 0.5, runs, seed)
     records, peaks = tone_runs(loop, corner, level, runs, seed)
-    ok = True
-    least = math.inf
+    errors, sndrs = [], []
     for record in records:
         figures = spectrum.analyse(record, SQNR_BIN, 64)
-        least = min(least, figures["sndr_db"])
-        if abs(figures["signal_dbfs"] - 20 * math.log10(level)) > 0.5 or figures["sndr_db"] < 40:
-            ok = False
+        errors.append(abs(figures["signal_dbfs"] - 20 * math.log10(level)))
+        sndrs.append(figures["sndr_db"])
     names = loop_filter(loop.at(corner)).names
     columns = [names.index("int1"), names.index("int2")]
     ratio = float((peaks[:, columns].max(axis=0) / reference[:, columns].max(axis=0)).max())
@@ -589,5 +590,4 @@ def stability(loop, corner, runs=4, seed=13):
     tail = resets.bits[:, SQNR_SETTLE:]
     error = float(np.abs(tail.mean(axis=1) - dc).max())
     slowest = float(carrier(tail, loop.fs).min())
-    ok = ok and ratio < 3 and error <= 0.05 and slowest > SLOW_MODE
-    return ok, least, slowest, ratio
+    return stable(errors, sndrs, ratio, error, slowest), float(min(sndrs)), slowest, ratio

@@ -197,3 +197,18 @@ def test_components_set_the_filter_zero():
     loop = sosdm.Loop()
     figures = realised(loop, sizing.components(loop, *PEAKS))
     assert figures["fz"] == pytest.approx(loop.fz, rel=1e-6)
+
+
+def test_sustained_needs_ten_equal_half_periods_in_a_row():
+    def pattern(periods):
+        levels = []
+        level = 1
+        for n in periods:
+            levels += [level] * n
+            level = -level
+        return np.array(levels, dtype=np.int8)
+
+    # the first and last runs of a record are cut, so they do not count
+    assert sizing.sustained(pattern([2] + [4] * 10 + [3] * 3 + [2])) == {4}
+    assert sizing.sustained(pattern([2] + [4] * 9 + [3] * 3 + [2])) == set()
+    assert sizing.sustained(pattern([2] + [5] * 11 + [3] * 11 + [2])) == {3, 5}

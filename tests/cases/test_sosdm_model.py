@@ -325,3 +325,11 @@ def test_halved_copy_halves_the_delay_element():
     assert clocked.halved().rc_delay == pytest.approx(1e-9)
     with pytest.raises(ModelError, match="no opposite edge"):
         sosdm.Loop(rc_delay=1e-9, clocked=0.5, delay_element="clocked").halved()
+
+
+def test_stable_verdict_just_past_each_limit():
+    good = dict(level_errors=[0.1, 0.5], sndrs=[40.0, 55.0], peak_ratio=2.99, dc_error=0.05, slowest=4.01e6)
+    assert sosdm.stable(**good)
+    for name, value in [("level_errors", [0.1, 0.51]), ("sndrs", [55.0, 39.9]), ("peak_ratio", 3.0),
+                        ("dc_error", 0.051), ("slowest", 4e6)]:
+        assert not sosdm.stable(**dict(good, **{name: value})), name
