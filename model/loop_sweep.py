@@ -294,6 +294,8 @@ def main(argv=None):
     parser.add_argument("--stage", choices=["screen", "full", "report", "doc", "all"], default="all")
     parser.add_argument("--fresh", action="store_true", help="screen every point again")
     args = parser.parse_args(argv)
+    # the commit is taken before the stages run, so that it names the code they ran
+    source = commit()
     RESULTS.mkdir(parents=True, exist_ok=True)
     screened = RESULTS / "screen.json"
     full = RESULTS / "full.json"
@@ -307,7 +309,7 @@ def main(argv=None):
         rows = done + run_pool(screen, todo, args.workers)
         wanted = {key(point) for point in points()}
         rows = [row for row in rows if key(row["point"]) in wanted]
-        screened.write_text(json.dumps(dict(commit=commit(), rows=rows)))
+        screened.write_text(json.dumps(dict(commit=source, rows=rows)))
         print(f"screened {len(todo)} new points, {len(rows)} in all")
 
     if args.stage in ("full", "all"):
@@ -315,13 +317,13 @@ def main(argv=None):
         chosen = finalists(rows)
         print(f"full evaluation of {len(chosen)} points")
         results = run_pool(evaluate, [row["point"] for row in chosen], args.workers)
-        full.write_text(json.dumps(dict(commit=commit(), rows=results)))
+        full.write_text(json.dumps(dict(commit=source, rows=results)))
         best, met = choose(results)
         print(f"rule's choice: {best['point']} ({'meets' if met else 'nearest to'} the carrier condition)")
 
     if args.stage in ("report", "all"):
         point = loops.POINTS["chosen"]
-        reported.write_text(json.dumps(dict(report(point, args.workers), commit=commit())))
+        reported.write_text(json.dumps(dict(report(point, args.workers), commit=source)))
 
     if args.stage in ("doc", "all"):
         text = document(json.loads(screened.read_text()), json.loads(full.read_text()),
