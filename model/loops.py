@@ -3,11 +3,11 @@
 import sosdm
 
 # the carrier bench's measurement length for the chosen loop, from the sweep's report
-CARRIER_LENGTH = 512
+CARRIER_LENGTH = 3000
 
 POINTS = {
     "first_sweep": dict(fz=6e6, fr=0.6e6, rc_delay=5e-9),
-    "chosen": dict(hysteresis=0, clocked=0.5, fz=2.5e6, fr=0.6e6, rc_delay=4.5e-9),
+    "chosen": dict(hysteresis=0, clocked=0, fz=2e6, fr=0.6e6, rc_delay=9.5e-9),
 }
 
 

@@ -25,7 +25,7 @@ def bench_figures(loop, corner):
 
 def test_chosen_loop_is_a_loop_of_the_rule():
     loop = loops.named("chosen")
-    assert loop.clocked == 0.5
+    assert loop.clocked == 0
     assert loop.delay_element == "rc"
     assert loop.halved().rc_delay == pytest.approx(loop.rc_delay / 2)
 
