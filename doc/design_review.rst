@@ -53,7 +53,7 @@ Review of the plan
        every attempt with its figures in ``doc/sndr_attempts.md``. Nothing
        else is weakened.
      - Sizing sweep output kept as attempt one, ``sndr`` bench. Attempt one
-       is in ``doc/attempts.md`` (53.0 dB at slow against 60.4 dB). The
+       is in ``doc/attempts.md`` (52.8 dB at slow against 60.4 dB). The
        ``sndr`` bench is not built yet.
    * - M3
      - The jitter bench placed its tone at bin 13 of 4096, which is bin 6.5
@@ -193,9 +193,9 @@ worked each with a few lines of numpy, and each keeps a row
        starts (equal to the admissible set at all seven) and those it sits
        in from 300 reached states. ``doc/loop.md`` gives the bench figure
        from every admissible orbit. The chosen loop admits N = 3 to 5 at
-       typical and fast, and from the N = 3 orbit the figure reads up to
-       21.38 MHz, so the second branch fails. That is a listed miss,
-       ``velta:sizing:orbits``.
+       typical and N = 2 to 4 at fast, and from the N = 3 orbit the figure
+       reads up to 21.33 MHz, so the second branch fails. That is a listed
+       miss, ``velta:sizing:orbits``.
    * - 3
      - The transient bitstream holds no device noise, so ``sndr_db`` leaves
        out the planned 71 dB of noise at slow.
@@ -334,8 +334,8 @@ unbuilt part amends its rule and keeps a row ``velta:review:r3_<n>``.
        the sizing issue: every SQNR of the sweep is the 5th percentile of
        40 records from reset with random tone phases and start offsets
        (``sosdm.tone_runs``). No loop that meets the carrier condition
-       reaches 60 dB, so the ``sndr`` row has its attempt one in
-       ``doc/attempts.md``.
+       reaches 60 dB (the best reads 52.8 dB), so the ``sndr`` row has its
+       attempt one in ``doc/attempts.md``.
    * - R3-4
      - r2_2
      - No RC delay from 0.5 to 15 ns and no fz from 0 to 6 MHz gives the
@@ -374,9 +374,10 @@ unbuilt part amends its rule and keeps a row ``velta:review:r3_<n>``.
      - At each corner, every admissible N outside 4 and 5 is checked.
        Built in the sizing issue (``sizing.orbit_carriers``, the Orbits
        table of ``doc/loop.md``). For the chosen loop the N = 3 orbit holds
-       at 21.38 MHz for some seeds at typical, fast, and three crossings;
+       at 21.33 MHz for some seeds at typical, fast and three crossings,
        listed as ``velta:sizing:orbits``. Note that R3-5's bench rule would
-       print no figure for this loop at typical and fast.
+       print no figure for this loop at any corner, since N = 3 is
+       admissible at all three.
    * - R3-7
      - carrier
      - At fast, 19 of 41 small DC inputs (1e-5 to 1e-2 of full scale) read
@@ -1130,8 +1131,8 @@ was run in ngspice. The findings and their covers:
        stage to the falling edge, and refuses a half-clock stage, which has
        no opposite edge that halves it
        (``test_halved_copy_halves_the_delay_element``). The chosen loop has
-       a falling-edge flip-flop first, so its delay element is the RC
-       element, and its halved copy reads 20.50 to 20.88 MHz at fast
+       one flip-flop, so its delay element is the RC element, and its
+       halved copy reads 30.34 to 32.00 MHz at typical and 32.00 MHz at fast
        (``test_halved_copy_of_the_chosen_loop_leaves_the_window_at_fast``).
        The fault itself is not built yet (row ``velta:review:a2``).
    * - A3
@@ -1142,8 +1143,9 @@ was run in ngspice. The findings and their covers:
      - One run per input, ``minutes`` on ``carrier``, the length from the
        figure's scatter, and the fault re-runs counted in
        ``doc/bench_cost.md``.
-     - The sizing sets the length: 512 cycles after 200 settled for the
-       chosen loop (``doc/loop.md``). The costs are not measured yet (row
+     - The sizing sets the length: 3000 cycles after 200 settled for the
+       chosen loop (``doc/loop.md``), three times the plan's 1000, so this
+       case weighs more. The costs are not measured yet (row
        ``velta:review:a3``).
    * - A4
      - Pj over the 2048-point record's bins against Pn over the 4096-point
@@ -1251,14 +1253,28 @@ chosen loop has.
        fast, so both conditions failed. The sweep never tried a comparator
        pole with the falling-edge stage.
      - risks a row
-     - __R9_1__
+     - Fixed in the model: every loop now has a comparator-input pole of
+       0.2 ns, the summing resistors (40 kOhm in all, about 10 kOhm in
+       parallel) into about 20 fF, scaled with the transistors; the
+       structures with a 1 or 2 ns pole now include the falling-edge stage;
+       the whole sweep was run again on 233b31e. The rule then chose
+       another loop (one flip-flop, fz 2 MHz, RC delay 9.5 ns). With a
+       0.5 ns pole it reads 10.67 MHz at slow (the timing-margin table of
+       ``doc/loop.md``), listed as ``velta:sizing:margin``.
    * - R9-2
      - Little timing margin: transistor delays 1.3 times the model's lost
        both the carrier at slow and the fault at fast, and so did moving the
        falling edge by 0.05 clock (a 55 % clock). The fault was caught at
        fast only, by 0.38 MHz.
      - risks a row
-     - __R9_2__
+     - ``doc/loop.md`` gives a timing-margin table: transistor delays times
+       0.8 and 1.25, a 0.5 ns comparator pole and, for a falling-edge stage,
+       a 45 and 55 % clock. The rule is kept as written, so the margin does
+       not enter the choice. The chosen loop catches the fault with wide
+       margin (30.34 MHz at typical, 32.00 MHz at fast) but its carrier
+       leaves the window at slow for delays 1.25 times the model's and at
+       fast for 0.8 times, listed as ``velta:sizing:margin``. The circuit
+       issues must measure the transistor delays and run the sizing again.
    * - R9-3
      - The bench-length criterion does not converge: the loop then chosen
        scattered by 0.38 MHz at 512 cycles and 1.64 MHz at 3000, and at 512
@@ -1306,7 +1322,11 @@ chosen loop has.
    * - R9-9
      - ``doc/loop.md`` came from trees with uncommitted changes.
      - minor
-     - __R9_9__
+     - Fixed: ``make loop`` runs with ``--fresh``, the sweep takes its
+       commit before it runs, and ``doc/loop.md`` names the commit of each
+       stage (screen and full evaluation on 233b31e, the report on
+       c65552b, whose change from 233b31e is the chosen point in
+       ``model/loops.py`` and a test).
 
 Sound in the reviewer's cases: comparator toggle timing and the hysteresis
 thresholds by hand; the first DAC edge for each clocked stage over five RC

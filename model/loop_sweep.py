@@ -540,8 +540,7 @@ def document(screened, evaluated, chosen_report):
         fault = halved_text(row)
         rows.append([key, point_text(row["point"]), f"{row['sqnr_worst']:.1f}", figures,
                      str(row["length"]) if row["length"] else f"none (spread {min(row['spreads']) / 1e6:.2f} MHz)", fault,
-                     "meets" if ok else f"{row['carrier_distance'] / 1e6:.2f} MHz out" if row["carrier_distance"]
-                     else "carrier in, fault or stability not", "yes" if row["stable"] else "no"])
+                     verdict_text(row, ok), "yes" if row["stable"] else "no"])
     out.append(table(["structure", "point", "worst SQNR, dB", "carrier, MHz", "bench length", "halved copy, MHz",
                       "rule", "stable"], rows) + "\n")
     stable = [r for r in results if r["stable"]]
@@ -572,6 +571,16 @@ def document(screened, evaluated, chosen_report):
     out.append(table(["corner", "RC", "transistor", "hysteresis", "vdda, V", "temperature, C", "full scale, V",
                       "noise, nV/sqrt(Hz)"], rows) + "\n")
     return "\n".join(out)
+
+
+def verdict_text(row, ok):
+    if ok:
+        return "meets"
+    if row["carrier_distance"]:
+        return f"{row['carrier_distance'] / 1e6:.2f} MHz out"
+    if not row["settles"]:
+        return "inside, but the figure does not settle"
+    return "fault not caught" if not row["fault_caught"] else "not stable"
 
 
 def halved_text(row):

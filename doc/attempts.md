@@ -8,14 +8,14 @@ its figures.
 ## sndr, attempt one: the loop sizing
 
 The first attempt is the loop that the sizing rule chose before any circuit
-exists (`doc/loop.md`, written by `model/loop_sweep.py`). It is a second-order
-loop with a falling-edge flip-flop ahead of the sampling flip-flop, a filter
-zero at 2.5 MHz, the resonance at 0.6 MHz and an RC delay element of 4.5 ns.
-The rule asks for the best worst-corner SQNR among loops whose carrier figure
-stays within 12 to 20 MHz for every seed and comparator state, whose
-halved-delay copy leaves the window at one corner, and which stay stable at
-0.7 of full scale. This loop was the best of 37 points of the sweep that
-meet all three.
+exists (`doc/loop.md`, written by `model/loop_sweep.py`). It is a
+second-order loop with one flip-flop, a filter zero at 2 MHz, the resonance
+at 0.6 MHz and an RC delay element of 9.5 ns. The rule asks for the best
+worst-corner SQNR among loops whose carrier figure stays within 12 to 20 MHz
+for every seed and comparator state, at a bench length whose figure settles,
+whose halved-delay copy leaves the window at one corner, and which stay
+stable at 0.7 of full scale. This loop was the best of the 37 points of the
+sweep that meet all of these.
 
 The `sndr` row needs 60 dB with device noise, which is about 60.4 dB from the
 bitstream at slow and 60.2 dB at typical. The chosen loop's bitstream SQNR at
@@ -24,26 +24,48 @@ and start offsets, reads:
 
 | corner | 5th percentile, dB | mean, dB | short of the need at the 5th percentile, dB |
 |---|---|---|---|
-| typical | 54.4 | 56.7 | 5.8 |
-| slow | 53.0 | 55.5 | 7.4 |
-| fast | 56.8 | 58.4 | 3.4 |
+| typical | 54.4 | 56.8 | 5.8 |
+| slow | 52.8 | 54.6 | 7.6 |
+| fast | 55.5 | 57.7 | 4.7 |
 
-The worst crossing is fast transistors with `wcs` passives at 51.5 dB.
+The worst crossing is slow and cold at 51.9 dB, and the slow corner with the
+probe's measured factors reads 51.6 dB.
 
 Without the carrier condition, the best stable point that the sweep evaluated
-in full reaches 63.5 dB at its worst corner (one flip-flop, fz 9 MHz, RC
-delay 1 ns), but its carrier sits at 32 MHz at every corner. Between the two,
-the points that hold the carrier inside the window at the three corners but
-whose figure never settles to a 0.5 MHz scatter reach up to 57.6 dB (a
-falling-edge flip-flop first, fz 7.5 MHz, RC delay 0.5 ns). The SQNR is
-therefore set by the carrier condition, as the architecture foresaw: the
-in-band loop gain grows with fz, and a high fz compresses the orbit lags so
-that orbits of N = 2 and 3 (32 and 21.3 MHz) open at one corner or another.
+in full reaches 63.3 dB at its worst corner (one flip-flop, fz 9 MHz, RC
+delay 1 ns), but its carrier sits near 32 MHz at every corner. The SQNR is
+set by the carrier condition, as the architecture foresaw: the in-band loop
+gain grows with fz, and a high fz compresses the orbit lags so that orbits
+of N = 2 and 3 (32 and 21.3 MHz) open at one corner or another. Every point
+that meets the rule lies at fz 2 to 2.5 MHz, between 46.4 and 52.8 dB.
 
-These figures come from the sweep of commit 7674db2 with its report. The
-row stays in `signoff/pending`. Candidates for the second attempt are the
-ones that shrink the corner spread of the loop's time constants, which is
-what closes the window at high fz: an RC held within a few percent of typical
-by a trimmed capacitor bank (the architecture's probe passed fz 6 to 7 MHz at
-60.2 dB this way), and shorter or better-tracking transistor delays once the
-comparator and OTA1 are measured.
+These figures come from the sweep of commit 233b31e with its report on
+c65552b. The row stays in `signoff/pending`. Candidates for the second
+attempt are the ones that shrink the corner spread of the loop's time
+constants, which is what closes the window at high fz: an RC held within a
+few percent of typical by a trimmed capacitor bank (the architecture's probe
+passed fz 6 to 7 MHz at 60.2 dB this way), and shorter or better-tracking
+transistor delays once the comparator and OTA1 are measured.
+
+## carrier: met by the rule in the model, with listed misses
+
+The chosen loop meets the carrier condition at the three corners in the
+model (15.98, 12.84 and 16.36 MHz at its farthest), so the row has no
+attempt yet. Three weaknesses of the same loop are listed in
+`signoff/pending` instead:
+
+- At slow and cold the figure reads 11.48 MHz (`velta:sizing:crossings`).
+- Its timing margin is small. With the probe's measured fast factors the
+  figure reads 20.89 MHz, with the transistor delays 1.25 times the model's
+  or a comparator pole of 0.5 ns it reads 10.67 MHz at slow, and with them
+  0.8 times it reads 21.03 MHz at fast (`velta:sizing:margin`).
+- It holds the N = 3 orbit (21.33 MHz) at typical, fast and three
+  crossings, and a part that has been in use can sit in it
+  (`velta:sizing:orbits`).
+
+Its figure also needs 3000 measured cycles to settle to the 0.5 MHz scatter,
+where the plan budgeted 1000. The points next in SQNR settle at 768 cycles
+(one flip-flop with a 2 ns feedforward pole at 52.1 dB, a falling-edge
+flip-flop first at 51.9 dB), which is within the 5th percentile's own
+scatter of about 0.7 dB, so the `carrier` bench's cost may decide between
+them.
