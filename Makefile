@@ -47,7 +47,7 @@ build/model/sosdm_kernel.so: model/sosdm_kernel.c
 	@mkdir -p build/model
 	cc -O2 -shared -fPIC -o $@ $< -lm
 
-# the loop sweep and doc/loop.md, outside CI; about 30 minutes on 8 cores
+# the loop sweep and doc/loop.md, outside CI; about 40 minutes on 8 cores
 loop: build/model/sosdm_kernel.so
 	$(PYTHON) model/loop_sweep.py --fresh
 

@@ -286,8 +286,6 @@ class Components:
 RIN = 40e3
 RSUM_TOTAL = 40e3
 CDELAY = 200e-15
-SHEET = 260.0
-MIM_DENSITY = 1.5e-3  # F/m2, 1.5 fF/um2
 
 
 def components(loop, int1_peak, int2_peak, swing=0.5):

@@ -11,7 +11,6 @@ edges fall a fixed time after each clock edge.
 """
 
 import ctypes
-import functools
 import math
 import os
 import subprocess

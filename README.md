@@ -252,7 +252,7 @@ orbits that the sampled model holds:
     python3 model/sizing.py
 
 `make loop` runs the sweep of every loop structure (`model/loop_sweep.py`,
-about 30 minutes on 8 cores) and writes `doc/loop.md`: the chosen loop, its
+about 40 minutes on 8 cores) and writes `doc/loop.md`: the chosen loop, its
 component values, its orbits, the `carrier` bench's measurement length and
 the trade between SQNR and the carrier window. `doc/attempts.md` records the
 rows that the chosen loop misses.
