@@ -117,7 +117,7 @@ def evaluate(point):
         figure = figures[name][at]
         halved = sosdm.farthest(sosdm.carrier_runs(loop.halved(), corner, LENGTHS[at]))
         values = sosdm.sqnr(loop, corner, FULL_SQNR_RUNS)
-        ok, least, slowest, ratio = sosdm.stability(loop, corner)
+        steady, least, slowest, ratio = sosdm.stability(loop, corner)
         row["corners"][name] = dict(
             carrier=sosdm.farthest(figure.ravel()).item(),
             carrier_low=float(figure.min()), carrier_high=float(figure.max()),
@@ -127,7 +127,7 @@ def evaluate(point):
             halved_outside=bool(not np.any(sosdm.inside(halved))),
             admissible=[n for n, *_, ok in sizing.admissible(loop, corner) if ok],
             sqnr_p5=sosdm.percentile5(values), sqnr_mean=float(values.mean()),
-            stable=bool(ok), stable_sndr=least, stable_carrier=slowest, stable_ratio=ratio,
+            stable=bool(steady), stable_sndr=least, stable_carrier=slowest, stable_ratio=ratio,
         )
     main = list(row["corners"].values())
     row["settles"] = length is not None
@@ -155,7 +155,7 @@ def report_corner(args):
             orbits[n] = [float(values.min()), float(values.max())]
     starts, inputs = margin(loop, corner, length)
     values = sosdm.sqnr(loop, corner, FULL_SQNR_RUNS)
-    ok, least, slowest, ratio = sosdm.stability(loop, corner)
+    steady, least, slowest, ratio = sosdm.stability(loop, corner)
     return name, dict(
         carrier=sosdm.farthest(figure.ravel()).item(), carrier_low=float(figure.min()),
         carrier_high=float(figure.max()),
@@ -165,7 +165,7 @@ def report_corner(args):
         held=sizing.held_orbits(loop, corner), orbit_carriers=orbits,
         starts=[float(starts.min()), float(starts.max())], inputs=[float(inputs.min()), float(inputs.max())],
         sqnr_p5=sosdm.percentile5(values), sqnr_mean=float(values.mean()), sqnr_least=float(values.min()),
-        stable=bool(ok), stable_sndr=least, stable_carrier=slowest, stable_ratio=ratio,
+        stable=bool(steady), stable_sndr=least, stable_carrier=slowest, stable_ratio=ratio,
     )
 
 
