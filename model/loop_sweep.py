@@ -106,28 +106,15 @@ def evaluate(point):
     length whose figure scatters by under 0.5 MHz over the seeds, or at the longest tried when
     none does, and such a loop is not admitted."""
     loop = make_loop(point)
-    figures = {name: sosdm.farthest(sosdm.carrier_runs(loop, sosdm.CORNERS[name], None, windows=LENGTHS))
-               for name in MAIN}
-    spreads = np.max([sosdm.spread(figures[name]) for name in MAIN], axis=0)
-    length = sosdm.shortest(LENGTHS, spreads)
+    length, spreads, figures = sosdm.scatter_length(loop, MAIN, LENGTHS)
     at = LENGTHS.index(length) if length else len(LENGTHS) - 1
     row = dict(point=point, corners={}, length=length, spreads=[float(x) for x in spreads])
     for name in MAIN:
         corner = sosdm.CORNERS[name]
-        figure = figures[name][at]
-        halved = sosdm.farthest(sosdm.carrier_runs(loop.halved(), corner, LENGTHS[at]))
-        values = sosdm.sqnr(loop, corner, FULL_SQNR_RUNS)
-        steady, least, slowest, ratio = sosdm.stability(loop, corner)
         row["corners"][name] = dict(
-            carrier=sosdm.farthest(figure.ravel()).item(),
-            carrier_low=float(figure.min()), carrier_high=float(figure.max()),
-            carrier_inside=bool(np.all(sosdm.inside(figure))),
-            halved=sosdm.farthest(halved.ravel()).item(),
-            halved_low=float(halved.min()), halved_high=float(halved.max()),
-            halved_outside=bool(not np.any(sosdm.inside(halved))),
+            carrier_figures(loop, corner, LENGTHS[at], figures[name][at]),
             admissible=[n for n, *_, ok in sizing.admissible(loop, corner) if ok],
-            sqnr_p5=sosdm.percentile5(values), sqnr_mean=float(values.mean()),
-            stable=bool(steady), stable_sndr=least, stable_carrier=slowest, stable_ratio=ratio,
+            **converting(loop, corner),
         )
     main = list(row["corners"].values())
     row["settles"] = length is not None
@@ -140,13 +127,36 @@ def evaluate(point):
     return row
 
 
+def carrier_figures(loop, corner, length, figure=None):
+    """Bench figures [state, seed] of a loop, or the ones given, and of its halved copy at one
+    corner, with their ranges."""
+    if figure is None:
+        figure = sosdm.farthest(sosdm.carrier_runs(loop, corner, length))
+    halved = sosdm.farthest(sosdm.carrier_runs(loop.halved(), corner, length))
+    return dict(
+        carrier=sosdm.farthest(figure.ravel()).item(),
+        carrier_low=float(figure.min()), carrier_high=float(figure.max()),
+        carrier_inside=bool(np.all(sosdm.inside(figure))),
+        halved=sosdm.farthest(halved.ravel()).item(),
+        halved_low=float(halved.min()), halved_high=float(halved.max()),
+        halved_outside=bool(not np.any(sosdm.inside(halved))),
+    )
+
+
+def converting(loop, corner):
+    """SQNR over FULL_SQNR_RUNS records and the stability figures at one corner."""
+    values = sosdm.sqnr(loop, corner, FULL_SQNR_RUNS)
+    steady, least, slowest, ratio = sosdm.stability(loop, corner)
+    return dict(sqnr_p5=sosdm.percentile5(values), sqnr_mean=float(values.mean()),
+                sqnr_least=float(values.min()),
+                stable=bool(steady), stable_sndr=least, stable_carrier=slowest, stable_ratio=ratio)
+
+
 def report_corner(args):
     """Figures of the chosen loop at one corner."""
     name, point, length = args
     loop = make_loop(point)
     corner = sosdm.CORNERS[name]
-    figure = sosdm.farthest(sosdm.carrier_runs(loop, corner, length))
-    halved = sosdm.farthest(sosdm.carrier_runs(loop.halved(), corner, length))
     rows = sizing.admissible(loop, corner)
     orbits = {}
     for n, _, _, _, ok in rows:
@@ -154,18 +164,12 @@ def report_corner(args):
             values = sizing.orbit_carriers(loop, corner, n, length)
             orbits[n] = [float(values.min()), float(values.max())]
     starts, inputs = margin(loop, corner, length)
-    values = sosdm.sqnr(loop, corner, FULL_SQNR_RUNS)
-    steady, least, slowest, ratio = sosdm.stability(loop, corner)
     return name, dict(
-        carrier=sosdm.farthest(figure.ravel()).item(), carrier_low=float(figure.min()),
-        carrier_high=float(figure.max()),
-        halved=sosdm.farthest(halved.ravel()).item(), halved_low=float(halved.min()),
-        halved_high=float(halved.max()),
+        carrier_figures(loop, corner, length),
         lags=[[n, value, low, high, bool(admitted)] for n, value, low, high, admitted in rows],
         held=sizing.held_orbits(loop, corner), orbit_carriers=orbits,
         starts=[float(starts.min()), float(starts.max())], inputs=[float(inputs.min()), float(inputs.max())],
-        sqnr_p5=sosdm.percentile5(values), sqnr_mean=float(values.mean()), sqnr_least=float(values.min()),
-        stable=bool(steady), stable_sndr=least, stable_carrier=slowest, stable_ratio=ratio,
+        **converting(loop, corner),
     )
 
 
@@ -208,11 +212,8 @@ def variant(loop, change):
 
 def _sensitivity(args):
     label, change, name, point, length = args
-    loop = variant(make_loop(point), change)
-    corner = sosdm.CORNERS[name]
-    figure = sosdm.farthest(sosdm.carrier_runs(loop, corner, length))
-    halved = sosdm.farthest(sosdm.carrier_runs(loop.halved(), corner, length))
-    return label, name, [float(figure.min()), float(figure.max()), float(halved.min()), float(halved.max())]
+    entry = carrier_figures(variant(make_loop(point), change), sosdm.CORNERS[name], length)
+    return label, name, [entry[key] for key in ("carrier_low", "carrier_high", "halved_low", "halved_high")]
 
 
 def sensitivity(point, length, workers):
@@ -230,10 +231,8 @@ def sensitivity(point, length, workers):
 
 def report(point, workers):
     loop = make_loop(point)
-    figures = {name: sosdm.farthest(sosdm.carrier_runs(loop, sosdm.CORNERS[name], None, windows=LENGTHS))
-               for name in MAIN}
-    spread = np.max([sosdm.spread(figures[name]) for name in MAIN], axis=0)
-    length = sosdm.shortest(LENGTHS, spread) or LENGTHS[-1]
+    length, spread, figures = sosdm.scatter_length(loop, MAIN, LENGTHS)
+    length = length or LENGTHS[-1]
     longest = {name: [float(figures[name][-1].min()), float(figures[name][-1].max())] for name in MAIN}
     with multiprocessing.Pool(workers) as pool:
         corners = dict(pool.map(report_corner, [(name, point, length) for name in sosdm.CORNERS]))

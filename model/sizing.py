@@ -60,10 +60,7 @@ def comparator_gain(d_t, tau, hysteresis=0.0):
 def orbit_start(filt, n):
     """Filter state at the DAC edge to +1 on the zero-input orbit of half period n clocks."""
     size = len(filt.a)
-    block = np.zeros((size + 1, size + 1))
-    block[:size, :size] = filt.a
-    block[:size, size] = filt.by
-    stepped = expm(block * n)
+    stepped = expm(sosdm.driven(filt, filt.by) * n)
     phi, gamma = stepped[:size, :size], stepped[:size, size]
     return -np.linalg.solve(np.eye(size) + phi, gamma)
 
@@ -77,9 +74,7 @@ def lag(loop, n, corner=None):
     size = len(filt.a)
     start = orbit_start(filt, n)
     threshold = -scaled.hysteresis * sosdm.change_per_clock(scaled) / 2
-    block = np.zeros((size + 1, size + 1))
-    block[:size, :size] = filt.a
-    block[:size, size] = filt.by
+    block = sosdm.driven(filt, filt.by)
 
     def level(t):
         stepped = expm(block * t)
@@ -161,17 +156,8 @@ def orbit_carriers(loop, corner, n, length, seeds=20, settle=sosdm.SETTLE):
     """Bench figures (farthest of 0 and +-0.5 mV) from the exact orbit of half period n in either
     polarity, with input noise: array [polarity, seed]."""
     state = orbit_state(loop, corner, n)
-    inputs = sosdm.CARRIER_INPUTS
-    starts, dc, seed = [], [], []
-    for polarity in (1, -1):
-        for s in range(1, seeds + 1):
-            for i, value in enumerate(inputs):
-                starts.append(polarity * state)
-                dc.append(value)
-                seed.append(1000 * (i + 1) + s)
-    runs = sosdm.simulate(loop, corner, settle + length, np.array(starts), dc=np.array(dc),
-                          seeds=np.array(seed), noise=True)
-    values = sosdm.carrier(runs.bits[:, settle:], loop.fs).reshape(2, seeds, len(inputs))
+    values = sosdm.carrier_runs(loop, corner, length, seeds=seeds, settle=settle,
+                                start=lambda polarity: polarity * state)
     return sosdm.farthest(values)
 
 
@@ -223,9 +209,7 @@ def loop_gain(loop, frequencies, gain):
     filt = sosdm.loop_filter(loop)
     size = len(filt.a)
     d = loop_delay(loop) * loop.fs
-    block = np.zeros((size + 1, size + 1))
-    block[:size, :size] = filt.a
-    block[:size, size] = -filt.by
+    block = sosdm.driven(filt, -filt.by)
 
     def response(t):
         """c at time t after the start of a unit pulse of one clock, zero state before it."""

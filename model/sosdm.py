@@ -273,14 +273,21 @@ def loop_filter(loop):
     return Filter(a, bx, by, cvec, names)
 
 
+def driven(filt, *inputs):
+    """The filter's matrix with held inputs appended as states, so that expm of it times t
+    steps the filter and holds the inputs."""
+    size = len(filt.a)
+    block = np.zeros((size + len(inputs), size + len(inputs)))
+    block[:size, :size] = filt.a
+    for i, column in enumerate(inputs):
+        block[:size, size + i] = column
+    return block
+
+
 def discrete(filt, substeps):
     """Exact step of 1/substeps clock with the inputs held."""
     size = len(filt.a)
-    block = np.zeros((size + 2, size + 2))
-    block[:size, :size] = filt.a
-    block[:size, size] = filt.bx
-    block[:size, size + 1] = filt.by
-    stepped = expm(block / substeps)
+    stepped = expm(driven(filt, filt.bx, filt.by) / substeps)
     return stepped[:size, :size].copy(), stepped[:size, size].copy(), stepped[:size, size + 1].copy()
 
 
@@ -458,13 +465,17 @@ SETTLE = 200
 
 
 def carrier_runs(loop, corner, length, seeds=20, states=(1, -1), inputs=CARRIER_INPUTS, settle=SETTLE,
-                 windows=None):
+                 windows=None, start=None):
     """Mean carriers of the carrier bench's runs: from reset in each comparator state, at each DC
     input in V, with the input noise of seed 1 to `seeds`, measured after `settle` cycles.
+    `start`, given a state, returns another start for it than reset.
 
     Returns an array [state, seed, input], or [window, state, seed, input] for a list of lengths.
     """
     size = len(loop_filter(loop.at(corner)).a)
+    if start is None:
+        def start(state):
+            return reset_start(size, state)
     lengths = [length] if windows is None else list(windows)
     cycles = settle + max(lengths)
     count = len(states) * seeds * len(inputs)
@@ -475,7 +486,7 @@ def carrier_runs(loop, corner, length, seeds=20, states=(1, -1), inputs=CARRIER_
     for state in states:
         for s in range(1, seeds + 1):
             for i, value in enumerate(inputs):
-                starts[row] = reset_start(size, state)
+                starts[row] = start(state)
                 dc[row] = value
                 seed[row] = 1000 * (i + 1) + s
                 row += 1
@@ -513,12 +524,14 @@ def shortest(candidates, spreads, limit=0.5e6):
 
 def scatter_length(loop, corners, candidates, seeds=20, limit=0.5e6):
     """Shortest measurement length whose bench figure scatters by under `limit` over the seeds
-    at every corner and comparator state, with the scatter of each candidate."""
+    at every corner and comparator state, with the scatter of each candidate and the figures
+    [length, state, seed] of each corner."""
     worst = np.zeros(len(candidates))
+    figures = {}
     for name in corners:
-        values = carrier_runs(loop, corner(name), None, seeds=seeds, windows=candidates)
-        worst = np.maximum(worst, spread(farthest(values)))
-    return shortest(candidates, worst, limit), worst
+        figures[name] = farthest(carrier_runs(loop, corner(name), None, seeds=seeds, windows=candidates))
+        worst = np.maximum(worst, spread(figures[name]))
+    return shortest(candidates, worst, limit), worst, figures
 
 
 SQNR_POINTS = 4096

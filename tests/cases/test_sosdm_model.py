@@ -282,13 +282,13 @@ def test_scatter_length_picks_the_shortest_length_under_the_limit(monkeypatch):
         return values
 
     monkeypatch.setattr(sosdm, "carrier_runs", fake_runs)
-    length, spread = sosdm.scatter_length(sosdm.Loop(), ("typical", "slow"), candidates, seeds=3)
+    length, spread, _ = sosdm.scatter_length(sosdm.Loop(), ("typical", "slow"), candidates, seeds=3)
     assert list(spread) == pytest.approx([0.8e6, 0.5e6, 0.6e6, 0.2e6])
     # 0.5 MHz is the limit itself, which is not under it
     assert length == 800
 
     spreads["slow"][0][3] = 0.5e6
-    length, spread = sosdm.scatter_length(sosdm.Loop(), ("typical", "slow"), candidates, seeds=3)
+    length, spread, _ = sosdm.scatter_length(sosdm.Loop(), ("typical", "slow"), candidates, seeds=3)
     assert length is None
     assert spread.max() == 0.8e6
 
