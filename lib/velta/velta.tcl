@@ -23,6 +23,9 @@ source [file join $velta::here netlist.tcl]
 # drawing needs Magic
 if {[info commands ::box] ne "" && [info commands ::paint] ne ""} {
     source [file join $velta::here draw.tcl]
+    source [file join $velta::here mos.tcl]
+    source [file join $velta::here rppd.tcl]
+    source [file join $velta::here mim.tcl]
     source [file join $velta::here pair.tcl]
     source [file join $velta::here mirror.tcl]
     source [file join $velta::here caparray.tcl]

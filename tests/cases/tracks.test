@@ -3,7 +3,9 @@ namespace import ::tcltest::*
 package require velta
 
 # the track and jumper procs draw nothing, so tclsh can run them
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib velta draw.tcl]
+set velta_lib [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib velta]
+source [file join $velta_lib draw.tcl]
+source [file join $velta_lib mos.tcl]
 
 proc large_pair_rows {} {
     lmap row [velta::pair_pattern 8] {lmap letter $row {velta::pair_nets $letter}}
