@@ -8,14 +8,19 @@ RECORDS := $(wildcard cells/*.params)
 CELLS := $(notdir $(RECORDS:.params=))
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
+# modulator blocks, drawn from the primitives
+BLOCK_RECORDS := $(wildcard sosdm/cells/*.params)
+BLOCKS := $(notdir $(BLOCK_RECORDS:.params=))
+BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
+BLOCK_SPICE := $(BLOCKS:%=build/spice/%.spice)
 LIB := $(wildcard lib/velta/*.tcl) lib/build.tcl lib/netlist.tcl
 
 .PHONY: all gds spice test layout check datasheet cic loop clean
 
 all: gds spice
 
-gds: $(GDS)
-spice: $(SPICE)
+gds: $(GDS) $(BLOCK_GDS)
+spice: $(SPICE) $(BLOCK_SPICE)
 
 build/gds/%.gds: cells/%.params $(LIB) lib/extblock.py
 	@mkdir -p $(dir $@)
@@ -25,6 +30,16 @@ build/gds/%.gds: cells/%.params $(LIB) lib/extblock.py
 	$(PYTHON) lib/extblock.py $@
 
 build/spice/%.spice: cells/%.params $(LIB)
+	tclsh lib/netlist.tcl $< $@
+
+build/gds/%.gds: sosdm/cells/%.params $(LIB) lib/extblock.py
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	$(MAGIC) lib/build.tcl $< $@ > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -s $@
+	$(PYTHON) lib/extblock.py $@
+
+build/spice/%.spice: sosdm/cells/%.params $(LIB)
 	tclsh lib/netlist.tcl $< $@
 
 # the CIC decimator as a d_cosim library; vlnggen can print an error and still exit 0

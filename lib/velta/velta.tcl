@@ -7,7 +7,7 @@ namespace eval velta {
     variable mim_size {w {4200 30000} l {2900 30000}}
     variable model {nmos sg13_lv_nmos pmos sg13_lv_pmos}
     # record family and the proc that draws it
-    variable generators {pair pair mirror mirror cap caparray res resarray}
+    variable generators {pair pair mirror mirror cap caparray res resarray bias bias cmref cmref}
     # drawn sizes in nm that the resistor array's wiring estimate uses too
     variable track 300
     variable strip_space 480
@@ -19,6 +19,7 @@ namespace eval velta {
 source [file join $velta::here params.tcl]
 source [file join $velta::here pattern.tcl]
 source [file join $velta::here netlist.tcl]
+source [file join $velta::here blocks.tcl]
 
 # drawing needs Magic
 if {[info commands ::box] ne "" && [info commands ::paint] ne ""} {
@@ -30,6 +31,9 @@ if {[info commands ::box] ne "" && [info commands ::paint] ne ""} {
     source [file join $velta::here mirror.tcl]
     source [file join $velta::here caparray.tcl]
     source [file join $velta::here resarray.tcl]
+    source [file join $velta::here block.tcl]
+    source [file join $velta::here bias.tcl]
+    source [file join $velta::here cmref.tcl]
 }
 
 package provide velta 0.1
