@@ -33,7 +33,7 @@ proc velta::bias_params {arguments} {
     return [dict create name $name legs $legs]
 }
 
-# Legs of one polarity, padded with a spare to fill whole mirrors
+# Legs of one polarity in record order
 proc velta::bias_legs {p polarity} {
     set names {}
     foreach {leg kind} [dict get $p legs] {
@@ -78,10 +78,10 @@ proc velta::part {cell family options nets} {
 }
 
 # Threshold-referenced core: M1 holds its V_GS across R through the follower
-# M2, the PMOS mirror returns the current to M1's drain, and C holds the
-# loop's dominant pole on M1's drain as the gate capacitance of an NMOS
-# array. The kick pulls that drain up while the
-# core draws no current and turns off once vbp falls.
+# M2, and the PMOS mirror returns the current to M1's drain. The gate
+# capacitance of an NMOS array on that drain sets the loop's dominant pole.
+# The kick pulls the drain up while the core draws no current and turns off
+# once vbp falls.
 proc velta::bias_parts {p} {
     set name [dict get $p name]
     lassign [bias_outputs $p] sinks sources

@@ -24,6 +24,10 @@ proc check_cell {name expected} {
     set why [drc listall why]
     drc off
     check "$name drc" [expr {$why eq ""}] $why
+    check_ports $name $expected
+}
+
+proc check_ports {name expected} {
     set ports {}
     for {set index [port first]} {$index ne "" && $index >= 0} {set index [port $index next]} {
         lappend ports [port $index name]
@@ -78,6 +82,14 @@ foreach {name options} {
 }
 
 check "bad capacitor parameters stop drawing" [catch {velta::caparray -name bad -w 5 -l 5 -units 6 -ratio 1:5}] "an unpaired A drew"
+
+# blocks, ports only
+velta::bias -name test_bias -legs {a sink b sink c source}
+check_ports test_bias {vdda vstart vss a b c spare_sink spare_source}
+velta::cmref -name test_cmref
+check_ports test_cmref {vdda vss vmid}
+
+check "bad legs stop drawing" [catch {velta::bias -name bad_bias -legs {a sink a source}}] "a leg given twice drew"
 
 puts "magic: $passed passed, $failed failed"
 if {$failed > 0} {
