@@ -53,16 +53,16 @@ foreach leg ota1 ota2 comparator spare
   let keep = 0.9 * i(v$leg)
   set keep = "$&keep"
   dc v$leg 0 $vsupply 5m
-  meas dc edge when i(v$leg)=$keep fall=1
-  let headroom_{$leg}_mv = 1000 * ($vsupply - edge)
+  meas dc knee_$leg when i(v$leg)=$keep fall=1
+  let headroom_{$leg}_mv = 1000 * ($vsupply - knee_$leg)
   print headroom_{$leg}_mv
   destroy
 end
 let keep = 0.9 * i(vdelay)
 set keep = "$&keep"
 dc vdelay $vsupply 0 -5m
-meas dc edge when i(vdelay)=$keep rise=1
-let headroom_delay_mv = 1000 * ($vsupply - edge)
+meas dc knee_delay when i(vdelay)=$keep rise=1
+let headroom_delay_mv = 1000 * ($vsupply - knee_delay)
 print headroom_delay_mv
 .endc
 .end
