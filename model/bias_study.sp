@@ -18,7 +18,7 @@ Xa_p2 vbp_a vbp_a core_a core_a sg13_lv_pmos w=1u l=2u ng=1 m=2
 Xa_m1 sense_a vgs_a 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=2
 Xa_m2 vbp_a sense_a vgs_a 0 sg13_lv_nmos w=1u l=4u ng=1 m=4
 Xa_c 0 sense_a 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=4
-Xa_kick kick_a vbp_a sense_a 0 sg13_lv_nmos w=0.3u l=8u ng=1 m=4
+Xa_kick kick_a vbp_a sense_a 0 sg13_lv_nmos w=0.3u l=12u ng=1 m=4
 * 32 strips in series, as in velta_bias_r
 Xa_r01 vgs_a ra_1 0 rppd w=0.5u l=10u b=0
 Xa_r02 ra_1 ra_2 0 rppd w=0.5u l=10u b=0

@@ -91,7 +91,7 @@ proc velta::bias_parts {p} {
         [part ${name}_mirror mirror $pmos_leg {da sense db vbp g vbp s vdda b vdda}] \
         [part ${name}_m1 mirror $nmos_leg [list da sense db [lindex $sinks 0] g vgs s vss b vss]] \
         [part ${name}_follower mirror {-w 1 -l 4 -fingers 2 -ratio 1:1 -type nmos} {da vbp db vbp g sense s vgs b vss}] \
-        [part ${name}_kick mirror {-w 0.3 -l 8 -fingers 2 -ratio 1:1 -type nmos} {da vstart db vstart g vbp s sense b vss}] \
+        [part ${name}_kick mirror {-w 0.3 -l 12 -fingers 2 -ratio 1:1 -type nmos} {da vstart db vstart g vbp s sense b vss}] \
         [part ${name}_r res {-w 0.5 -l 10 -units 32 -ratio 1:1} {a1 vgs a2 rmid b1 rmid b2 vss sub vss}] \
         [part ${name}_c mirror {-w 4 -l 4 -fingers 2 -ratio 1:1 -type nmos} {da vss db vss g sense s vss b vss}]]
     set k 0

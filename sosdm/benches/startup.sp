@@ -5,7 +5,9 @@ VELTA start-up bench: velta_bias after a 10 ns and a 10 us supply ramp and from 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../../build/spice/velta_bias.spice
 
-.options klu
+* No KLU here: with it the held case stopped at slow on a time step too
+* small, 5 us after it had settled, and the default solver runs through.
+
 
 * fast ramp, slow ramp and a supply that is already up
 Vfast vdd_fast 0 pwl(0 0 100n 0 110n {vdd})
