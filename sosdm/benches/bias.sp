@@ -40,9 +40,9 @@ let iref_typical = 2.17
 let iref_ratio = (ota1_ua + ota2_ua + comparator_ua + spare_source_ua + delay_ua) / (5 * iref_typical)
 print iref_ratio
 
-* The sink leg's current reaches vdda through its block's diode, so it
-* counts with the two cells' own supply current.
-let supply_ua = -1e6 * i(vsupply) + delay_ua
+* The sink leg's load hangs from vdd as its block's diode would, so its
+* current is part of the supply current.
+let supply_ua = -1e6 * i(vsupply)
 let start_pct = 100 * i(vstart) / (i(vbias) - 1e-6 * (ota1_ua + ota2_ua + comparator_ua + spare_source_ua))
 print supply_ua start_pct
 let vsupply = v(vdd)
