@@ -23,7 +23,10 @@ their rows at three corners: `velta_pair_small`, `_medium`, `_large`,
 their datasheet. The layout check passes all of them. The modulator is not
 built yet, but the measurement of its `sndr` row is (the spectrum analysis,
 the CIC decimator inside ngspice and the bench's post script), and so is the
-sizing of its loop (`doc/loop.md`). Everything that is not built or not met stands
+sizing of its loop (`doc/loop.md`). Its first two blocks, the bias reference
+`velta_bias` and the common-mode reference `velta_cmref`, are drawn from the
+primitives and pass drc, lvs, pex and their own rows at three corners
+(`doc/bias.md`). Everything that is not built or not met stands
 in `signoff/pending`, which `make check` prints.
 
 ## Tools
@@ -257,14 +260,37 @@ component values, its orbits, the `carrier` bench's measurement length and
 the trade between SQNR and the carrier window. `doc/attempts.md` records the
 rows that the chosen loop misses.
 
+## Blocks of the modulator
+
+A block is a parameter record in `sosdm/cells/`, drawn by `velta::block`
+(`lib/velta/block.tcl`). The block's own proc turns the record into a list of
+parts, each a primitive generator call with the block net on every port, and
+`velta::block` draws every part, places the cells in one row, each in its own
+guard ring, and joins the ports on Metal3 columns and Metal4 buses in channels
+above and below the row. The netlister writes the parts' subcircuits and the
+block's from the same list. `make` builds the blocks with the primitives.
+
+`velta_bias` is a threshold-referenced current source with one mirrored leg
+for each block. Its record names the legs and their polarity:
+
+    family  bias
+    legs    {ota1 source ota2 source comparator source delay sink}
+
+`velta_cmref` gives vdda/2 from an rppd divider decoupled by a MIM array.
+`doc/bias.md` holds both circuits, the choice of the core, the limits of
+their rows and their results at the three corners and the four crossings.
+The crossings run outside CI, on the extracted netlists:
+
+    python3 sosdm/crossings.py --bench bias,startup,cmref
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `lib/` | Tcl package `velta`, the Magic build script, the netlister and the EXTBlock step |
 | `cells/` | parameter records of the acceptance cells, and their benches |
-| `model/` | spectrum analysis, the ideal second-order modulator, the Python CIC and the VCD reader, the loop model, its sizing and sweep, and the corner probe |
-| `sosdm/` | the modulator's RTL (the CIC) and benches |
+| `model/` | spectrum analysis, the ideal second-order modulator, the Python CIC and the VCD reader, the loop model, its sizing and sweep, the corner probe and the bias core study |
+| `sosdm/` | the modulator's block records, RTL (the CIC), benches and the crossings runner |
 | `signoff/` | sign-off configurations, the locked specification, the open list |
 | `check/` | the layout check |
 | `tests/` | `cases/` tests, `faults/` planted bugs and the build steps that damage a built GDS |

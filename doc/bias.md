@@ -1,0 +1,235 @@
+# Bias and common-mode reference
+
+Every analog block of the modulator takes its current from `velta_bias` and
+its common mode from `velta_cmref`. Both are drawn from the primitive
+generators, listed in `signoff/sosdm.toml`, clean in its drc, lvs and pex, and
+measured on their extracted netlists (`parasitics = "rc"`).
+
+## velta_bias
+
+The core is a threshold-referenced source. M1 holds its own V_GS across the
+resistor R through the follower M2, and the PMOS mirror P1/P2 returns the
+current through R to M1's drain. The loop around M1 and M2 has a large gain at
+M1's drain (`sense`), so the gate capacitance of an NMOS array on that node
+sets its dominant pole. Without it the core oscillates in a relaxation cycle
+of about 20 us.
+
+| device | drawn as | W / L | role |
+|---|---|---|---|
+| P1, P2 | `velta_bias_mirror`, PMOS mirror 1:1 | 1 / 2 um, 2 + 2 fingers | P2 is the diode at `vbp`, P1 feeds `sense` |
+| M1 | `velta_bias_m1`, NMOS mirror 1:1, side A | 1 / 4 um, 2 fingers | reference device, gate `vgs` |
+| first sink leg | `velta_bias_m1`, side B | 1 / 4 um, 2 fingers | copy of M1 |
+| M2 | `velta_bias_follower`, both sides in parallel | 1 / 4 um, 4 fingers | drives `vgs` from `sense` |
+| R | `velta_bias_r`, rppd array, A and B in series | 32 strips of 0.5 by 10 um | about 169 kOhm from `vgs` to `vss` |
+| C | `velta_bias_c`, NMOS array, gates on `sense` | 4 / 4 um, 4 fingers | compensation |
+| kick | `velta_bias_kick`, both sides in parallel | 0.3 / 12 um, 4 fingers | start-up, from `vstart` into `sense`, gate `vbp` |
+| source legs | `velta_bias_source1`, ... PMOS mirrors 1:1 | 1 / 2 um, 2 fingers a leg | copies of P1 |
+| further sink legs | `velta_bias_sink1`, ... NMOS mirrors 1:1 | 1 / 4 um, 2 fingers a leg | copies of M1 |
+
+While the core carries no current, `vbp` sits near vdda and `sense` near vss,
+so the kick is strongly on and pulls `sense` up until M2 conducts. Once the
+core runs, `vbp` falls to vdda minus a PMOS V_GS and `sense` rises to about
+0.6 V, which leaves the kick below threshold. At fast and hot the kick's gate
+is still about 0.15 V over its source, so it is long (12 um) to keep its
+leakage under 1 % of the core current. Its drain has its own pin, `vstart`,
+which the modulator ties to vdda, so that a bench can measure it.
+
+### Legs
+
+Each block gets its own leg and mirrors it locally. The record names the legs
+and their polarity, and the generator, the netlister and the ports follow it:
+
+    # velta_bias
+    family  bias
+    legs    {ota1 source ota2 source comparator source delay sink}
+
+A source leg is a PMOS copy of P1 and feeds the block's NMOS diode. A sink leg
+is an NMOS copy of M1 and pulls from the block's PMOS diode. Legs come in 1:1
+mirrors of two. The first sink leg shares M1's mirror, so an even count of sink
+legs or an odd count of source legs leaves one device over, and that device
+becomes a spare leg with a port of its own (`spare_sink`, `spare_source`).
+
+| port | function |
+|---|---|
+| `vdda`, `vss` | supply and ground, `vss` also the substrate |
+| `vstart` | the kick's drain, tied to vdda |
+| `ota1`, `ota2`, `comparator` | source legs, 2.16 uA at typical |
+| `delay` | sink leg |
+| `spare_source` | spare source leg |
+
+A leg left open carries no current.
+
+## Choice of the core
+
+The modulator's 275 uA budget at typical meets the 400 uA limit only while the
+reference stays within 1.45 of its typical current at every corner and
+crossing. We compared the drawn core (A) with a constant-gm beta multiplier
+(B, K = 8, N1 of 4 by 0.5 um, R of 1 by 150 um for the same typical current)
+at schematic level. `python3 model/bias_study.py --markdown` on commit 8c3f100
+gave:
+
+| case | A: I / I(typ) | A: gm R / typ | A: kick % | B: I / I(typ) | B: gm R / typ | B: start-up branch % |
+|---|---|---|---|---|---|---|
+| typical | 1.000 | 1.000 | 0.00001 | 1.000 | 1.000 | 4.49 |
+| slow | 0.896 | 0.782 | 0.00003 | 1.077 | 0.934 | 2.25 |
+| fast | 1.064 | 1.158 | 0.002 | 1.197 | 1.284 | 6.27 |
+| slow_cold | 1.056 | 1.362 | 0.0000003 | 0.637 | 0.919 | 5.48 |
+| fast_hot | 0.828 | 0.628 | 0.72 | **1.475** | 1.019 | 2.26 |
+| slow_bcs | 1.168 | 0.751 | 0.00002 | 1.306 | 0.903 | 1.85 |
+| fast_wcs | 0.836 | 1.220 | 0.036 | 1.162 | 1.530 | 6.45 |
+
+gm R is the gm of an M1-sized NMOS diode fed with the reference, times a
+40 kOhm rppd resistor at the same case. Core A's devices add up to 270 um2 of
+gate and strip, core B's to 213 um2, and both draw about 4.4 uA at typical.
+Start-up takes 0.25 to 0.9 us for A and under 0.11 us for B.
+
+B rises to 1.475 at fast, hot and 1.08 V, where its 1/(mu R^2) current follows
+the mobility. Across the scratch runs that preceded the study, every beta
+multiplier between 1.5 and 6 uA read 1.44 to 1.63 there. B also cannot use A's
+kick: its `vbp` sits about 0.37 V over `vbn`, so a kick gated by `vbp` stays
+on, and its start-up needs a weak inverter whose pull-up draws 2 to 6 % of the
+core current. A holds 0.83 to 1.17, so we keep A.
+
+The price is the spread of gm R, 0.63 to 1.36 of typical against B's 0.90 to
+1.53 in this study (B's copies at L = 0.5 um follow its reference poorly). With
+OTA1 biased from A, its gm at slow is about 0.70 of typical and at fast about
+1.03. The loop model assumes transistor delays of 1.55 and 0.70 times typical.
+We ran the chosen loop in `model/sosdm.py` with the transistor factor set from
+A's gm (1.43 at slow, 0.97 at fast, 1.46 at fast and hot):
+
+    import dataclasses, sosdm, loops
+    loop = loops.named("chosen")
+    corner = dataclasses.replace(sosdm.CORNERS["fast"], transistor=0.97)
+    sosdm.farthest(sosdm.carrier_runs(loop, corner, loops.CARRIER_LENGTH).reshape(-1))
+
+The carrier figure read 12.86, 15.98 and 16.02 MHz, against 12.84 and
+16.36 MHz with the loop rule's factors, all inside 12 to 20 MHz. OTA1's own
+delay bench will replace these factors.
+
+## Hand calculation
+
+The core current is V_GS1 / R. R is 32 strips of 260 Ohm/sq times 10 / 0.506
+squares plus two 70 Ohm heads, 168.9 kOhm. M1's square law fitted through its
+V_GS at 1 and 4 uA at typical (312.0 and 433.4 mV, two operating points of one
+M1-sized diode) gives beta = 136 uA/V^2 and an intercept of 0.191 V. Solving
+I = (0.191 + sqrt(2 I / beta)) / R gives 2.19 uA. The extracted netlist's legs
+carry 2.16 uA at typical, 1.4 % lower.
+
+## velta_cmref
+
+An rppd divider of vdda gives `vmid`. It is 24 strips of 0.5 by 32 um, 12 in
+each half, about 200 kOhm a half, so it draws 3.0 uA at typical and its output
+resistance is about 100 kOhm. A MIM array decouples `vmid`. Half of its eight
+9 by 9 um units go to vss and half to vdda, about 0.5 pF each, so that `vmid`
+follows vdda/2 at high frequency as it does at DC.
+
+| port | function |
+|---|---|
+| `vdda`, `vss` | supply and ground |
+| `vmid` | vdda/2 for the integrators' CMFB |
+
+The noise at `vmid` is the divider's 4kTR filtered by R and C. With R =
+98.6 kOhm and C = 1.0 pF the pole sits at 1.61 MHz, and the integral from
+100 Hz to 1 MHz is 38.2 uV rms. The bench reads 37.8 uV at typical.
+
+## Limits
+
+Each own row of `signoff/sosdm.toml` takes its limit from the budget as
+follows.
+
+| figure | limit | reason |
+|---|---|---|
+| each leg current | 1.52 to 3.15 uA | 0.7 to 1.45 of 2.17 uA; 1.45 is the budget's current ratio, and at 0.7 an OTA's gm stays above the 1/1.55 of typical that the loop model's slow transistor factor allows |
+| reference ratio | 0.7 to 1.45 | the same, for the mean of the legs |
+| reference ratio at typical | 0.98 to 1.02 | keeps the bench's 2.17 uA at the extracted netlist's value |
+| supply current of both cells | 25 uA at typical | the budget's bias and CM share; every leg loaded, the sink leg's current from vdda |
+| start-up branch | 1 % of the core current | the issue's limit, after each start and at the operating point |
+| leg headroom | 450 mV | the voltage across a leg at which it keeps 90 % of its current at the nominal load; a block's diode leaves at least 0.58 V at slow |
+| start-up time | 2 us after a 10 ns ramp or from zero current, 12 us from the start of a 10 us ramp | within the reset that follows power-up; a leg within 2 % of its final current |
+| vmid error | 10 mV, also as \|mean\| + 3 sigma of 40 samples | 5 % of the 0.18 V that an NMOS pair's tail keeps at slow (budget, headroom) |
+| vmid output resistance | 150 kOhm at 1 kHz | a 20 nA load, such as CMFB input leakage, moves vmid by 3 mV at most |
+| vmid noise | 100 uV rms, 100 Hz to 1 MHz | common-mode noise reaches the output through 1 % of mismatch at most, 1 uV against the 60 uV of input-referred thermal noise |
+| vmid settling | 2 us to within 1 mV | as the start-up time |
+
+## Results
+
+`signoff run signoff/sosdm.toml` on commit SIGNOFF_COMMIT, extracted with
+resistance and capacitance:
+
+RESULTS_TABLE
+
+## Crossings
+
+`python3 sosdm/crossings.py --bench bias,startup,cmref --cases
+typical,slow,fast,slow_cold,fast_hot,slow_bcs,fast_wcs` ran the three benches
+on the extracted netlists of commit 8c3f100 (the bias bench again on eb3c661,
+after its supply sum was mended). No row missed.
+
+| figure | typical | slow | fast | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|
+| ota1 leg, uA | 2.163 | 1.940 | 2.299 | 2.288 | 1.789 | 2.526 | 1.810 |
+| delay leg, uA | 2.140 | 1.871 | 2.358 | 1.986 | 1.839 | 2.340 | 1.876 |
+| reference ratio | 0.995 | 0.888 | 1.065 | 1.027 | 0.829 | 1.147 | 0.840 |
+| supply of both cells, uA | 18.15 | 15.95 | 19.88 | 18.10 | 15.58 | 20.40 | 15.79 |
+| start-up branch, % | 0.00001 | 0.00004 | 0.002 | 0.0000002 | 0.78 | 0.00002 | 0.038 |
+| ota1 headroom, mV | 159 | 176 | 146 | 143 | 167 | 193 | 135 |
+| delay headroom, mV | 279 | 205 | 388 | 247 | 202 | 207 | 414 |
+| settling after 10 ns ramp, us | 0.44 | 0.75 | 0.26 | 1.06 | 0.53 | 0.85 | 0.27 |
+| settling from 10 us ramp start, us | 8.31 | 10.00 | 6.69 | 10.02 | 7.26 | 10.01 | 6.36 |
+| settling from zero current, us | 0.42 | 0.75 | 0.24 | 0.80 | 0.55 | 0.83 | 0.25 |
+| vmid error, mV | 0.0001 | 0.0001 | 0.0002 | 0.0001 | 0.0002 | 0.0002 | 0.00002 |
+| vmid output resistance, kOhm | 98.6 | 110.5 | 88.0 | 107.3 | 90.5 | 90.5 | 107.3 |
+| vmid noise, uV | 37.8 | 44.9 | 32.1 | 34.0 | 42.4 | 42.4 | 34.0 |
+| vmid settling, us | 0.44 | 0.51 | 0.38 | 0.49 | 0.37 | 0.37 | 0.52 |
+
+The reference spreads from 0.83 to 1.15 of its typical value over all seven
+cases, so the modulator's 275 uA at typical becomes at most 316 uA, under the
+400 uA limit with room. The source legs settle only at the end of the 10 us
+ramp at slow because their current follows vdda through their output
+conductance until vdda is final.
+
+Two earlier versions missed here and were mended. With the follower at
+L = 1 um and the kick at L = 8 um the kick carried 2.84 % of the core current
+at fast and hot. A longer follower raised `sense` and brought it to 1.04 %,
+and a 12 um kick to 0.78 %.
+
+## Layout
+
+`velta::block` draws each part with its primitive generator and places the
+cells in one row, each in its own guard ring. Every port label gets a Via2, a
+Metal3 jog to a column of its own and the column up to its net's Metal4 bus
+in a channel above the row. The MIM array's bottom ports (`tb`, `ba` and its
+ring) go down to a second channel below the row, and nets with buses in both
+channels are joined by Metal3 risers at the end of the row. The block's ports
+are labelled on their buses.
+
+| cell | area | parts |
+|---|---|---|
+| `velta_bias` | 12,939 um2 | 8 primitives |
+| `velta_cmref` | 6,627 um2 | 2 primitives |
+
+The row leaves most of the space above the short MOS cells empty, and the
+kick's 12 um fingers make its cell 80 um wide. Together the two cells take
+19,600 um2, 29 % of the modulator's 68,000 um2 budget, which is more than a
+bias block should. A second row for the MOS cells would roughly halve
+`velta_bias`.
+
+## Simulation cost
+
+`signoff sim signoff/sosdm.toml BENCH --corner typical` ran each bench once
+on commit eb3c661, with the netlist extracted with resistance and capacitance
+and again with capacitance alone (a copy of the configuration with
+`parasitics = "c"`). The CPU seconds are those of the whole command, whose
+extraction takes under a second; another job shared the machine.
+
+| bench | what it simulates | rc, CPU s | c, CPU s | figures, rc against c |
+|---|---|---|---|---|
+| bias | operating point and five DC sweeps | 18.2 | 7.7 | legs 2.163 against 2.195 uA |
+| startup | three copies of velta_bias over 20 us | 47.1 | 26.0 | settling 0.44 against 0.44 us |
+| cmref | op, ac, noise and 10 us of two copies | 18.2 a run | 8.9 a run | noise 37.8 against 37.7 uV |
+
+The start-up bench costs about 0.8 CPU s per simulated microsecond of one
+extracted `velta_bias` with `rc` and 0.4 s with `c`. The `cmref_spread` row
+runs the cmref bench 40 more times, 747 CPU s with `rc`. With resistance the
+legs carry 1.4 % less current, from the wiring in series with R, so the rows
+stay on `rc`.
