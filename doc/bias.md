@@ -153,10 +153,33 @@ follows.
 
 ## Results
 
-`signoff run signoff/sosdm.toml` on commit SIGNOFF_COMMIT, extracted with
-resistance and capacitance:
+`signoff run signoff/sosdm.toml` on commit 0fb5c9b, extracted with resistance
+and capacitance, met every own row. Each line gives the range over typical,
+slow and fast.
 
-RESULTS_TABLE
+| row | figure | range | limit |
+|---|---|---|---|
+| `bias_ota1`, `_ota2`, `_comparator`, `_spare_source` | source leg | 1.940 to 2.299 uA | 1.52 to 3.15 uA |
+| `bias_delay` | sink leg | 1.871 to 2.358 uA | 1.52 to 3.15 uA |
+| `bias_reference_ratio` | mean leg over 2.17 uA | 0.888 to 1.065 | 0.7 to 1.45 |
+| `bias_reference_typical` | the same at typical | 0.995 | 0.98 to 1.02 |
+| `bias_supply` | both cells at typical | 18.15 uA | 25 uA |
+| `bias_start_share` and the three after each start | start-up branch | 0.00001 to 0.0024 % | 1 % |
+| `bias_headroom_ota1`, ... `_spare` | source leg headroom | 146 to 176 mV | 450 mV |
+| `bias_headroom_delay` | sink leg headroom | 205 to 388 mV | 450 mV |
+| `bias_settle_fast_ramp` | after a 10 ns ramp | 0.26 to 0.75 us | 2 us |
+| `bias_settle_slow_ramp` | from the start of a 10 us ramp | 6.69 to 10.00 us | 12 us |
+| `bias_settle_from_zero` | from zero current | 0.24 to 0.75 us | 2 us |
+| `cmref_error` | vmid minus vdda/2 | 0.0001 to 0.0002 mV | 10 mV |
+| `cmref_spread` | \|mean\| + 3 sigma, 40 samples at typical | 1.98 mV (sigma 0.63 mV) | 10 mV |
+| `cmref_output_resistance` | at 1 kHz | 88.0 to 110.4 kOhm | 150 kOhm |
+| `cmref_noise` | 100 Hz to 1 MHz | 32.1 to 44.9 uV | 100 uV |
+| `cmref_settle` | within 1 mV after a 10 ns ramp | 0.38 to 0.51 us | 2 us |
+
+The legs differ by about 1 % through their output conductance (about 25 %
+per volt for the NMOS). At typical the sink leg's drain sits at 0.70 V, a
+little under M1's drain at about 0.73 V, while the source legs have 0.70 V
+across them against P1's 0.47 V.
 
 ## Crossings
 
