@@ -1,21 +1,17 @@
 """Trade study of two bias cores, threshold-referenced (a) and constant-gm (b), over the kit's corners."""
 
 import argparse
-import os
 import re
 import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from kit_cases import CASES, SPICEINIT, DeckError, each_case, markdown, plain, read_figures, run
+from kit_cases import fill as fill_case
+
 DECK = Path(__file__).resolve().parent / "bias_study.sp"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 RUNS = Path("/tmp/velta_bias_study")
 WORKERS = 4
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
-PLACEHOLDER = re.compile(r"\{(mos|res|vdd|temp)\}")
 DEVICE = re.compile(r"^X([ab])_\w+ .* (?:sg13_lv_nmos|sg13_lv_pmos|rppd) (.*)$", re.MULTILINE)
 
 CORES = {"a": "threshold-referenced", "b": "constant-gm"}
@@ -26,48 +22,20 @@ NAMES = tuple(f"{core}_{name}" for core in CORES for name in PER_CORE) + ("r40_k
 SIGNED = ("a_kick_pct", "b_kick_pct")
 STARTS = ("a_start_us", "b_start_us")
 
-# case: MOS section, supply, temperature, rppd corner
-CASES = {
-    "typical": ("tt", 1.2, 27, "typ"),
-    "slow": ("ss", 1.08, 125, "wcs"),
-    "fast": ("ff", 1.32, -40, "bcs"),
-    "slow_cold": ("ss", 1.08, -40, "wcs"),
-    "fast_hot": ("ff", 1.08, 125, "bcs"),
-    "slow_bcs": ("ss", 1.08, 125, "bcs"),
-    "fast_wcs": ("ff", 1.32, -40, "wcs"),
-}
-
 COLUMNS = ("case", "iref_ua", "iref_ratio", "gm_r", "gm_r_ratio", "start_us", "kick_pct", "supply_ua", "area_um2")
 
 
-class StudyError(Exception):
+class StudyError(DeckError):
     pass
 
 
 def fill(template, case):
-    mos, vdd, temp, passive = CASES[case]
-    values = {"mos": f"mos_{mos}", "res": f"res_{passive}", "vdd": str(vdd), "temp": str(temp)}
-    missing = set(values) - set(PLACEHOLDER.findall(template))
-    if missing:
-        raise StudyError(f"{DECK} lacks the placeholders {sorted(missing)}")
-    return PLACEHOLDER.sub(lambda match: values[match.group(1)], template)
+    return fill_case(template, case, ("mos", "res", "vdd", "temp"), DECK)
 
 
 def figures(log, where):
-    """The named figures of one run's log, each a number printed exactly once."""
-    found = {}
-    for name, text in FIGURE.findall(log):
-        if name in found:
-            raise StudyError(f"{where}: {name} printed twice")
-        try:
-            found[name] = float(text)
-        except ValueError:
-            raise StudyError(f"{where}: {name} = {text} is not a number")
-
-    # A failed let or meas leaves its figure unprinted, so a missing name is the failure sign.
-    missing = [name for name in NAMES if name not in found]
-    if missing:
-        raise StudyError(f"{where}: no figure for {', '.join(missing)}")
+    """The study's figures of one run's log, with the sign that each must have."""
+    found = read_figures(log, NAMES, where)
     for name in NAMES:
         if name in STARTS and not found[name] >= 0:
             raise StudyError(f"{where}: {name} = {found[name]} is negative")
@@ -78,20 +46,8 @@ def figures(log, where):
 
 def run_case(case):
     folder = RUNS / case
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "bias_study.sp").write_text(fill(DECK.read_text(), case))
-
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "bias_study.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    where = f"{case} ({folder / 'run.log'})"
-    if result.returncode != 0:
-        raise StudyError(f"{where}: ngspice exited with {result.returncode}")
-    return figures(log, where)
+    log = run(fill(DECK.read_text(), case), folder, "bias_study.sp")
+    return figures(log, f"{case} ({folder / 'run.log'})")
 
 
 def micron(text):
@@ -145,21 +101,6 @@ def doubts(results):
     return lines
 
 
-def plain(rows):
-    widths = [max(len(text) for text in column) for column in zip(COLUMNS, *rows)]
-    lines = ["  ".join(text.ljust(width) for text, width in zip(COLUMNS, widths))]
-    for row in rows:
-        lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)))
-    return "\n".join(lines)
-
-
-def markdown(rows):
-    lines = ["| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
-    for row in rows:
-        lines.append("| " + " | ".join(row) + " |")
-    return "\n".join(lines)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--markdown", action="store_true", help="print markdown tables")
@@ -170,15 +111,7 @@ def main():
     if not SPICEINIT.is_file():
         sys.exit(f"bias study: no {SPICEINIT}")
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {case: pool.submit(run_case, case) for case in CASES}
-    results = {}
-    errors = []
-    for case, future in futures.items():
-        try:
-            results[case] = future.result()
-        except StudyError as error:
-            errors.append(str(error))
+    results, errors = each_case(run_case, CASES, WORKERS)
     if errors:
         for error in errors:
             print(f"bias study: {error}", file=sys.stderr)
@@ -189,9 +122,9 @@ def main():
     for core, name in CORES.items():
         rows = table(results, core, area[core])
         if arguments.markdown:
-            blocks.append(f"### Core {core.upper()} ({name})\n\n{markdown(rows)}")
+            blocks.append(f"### Core {core.upper()} ({name})\n\n{markdown(COLUMNS, rows)}")
         else:
-            blocks.append(f"core {core} ({name})\n{plain(rows)}")
+            blocks.append(f"core {core} ({name})\n{plain(COLUMNS, rows)}")
     print("\n\n".join(blocks))
     for line in doubts(results):
         print(f"bias study: {line}", file=sys.stderr)

@@ -8,7 +8,7 @@ from benches import ROOT
 
 sys.path.insert(0, str(ROOT / "model"))
 import bias_study  # noqa: E402
-from bias_study import StudyError  # noqa: E402
+import kit_cases  # noqa: E402
 
 
 def log_of(figures):
@@ -27,7 +27,7 @@ def good_figures(scale=1.0):
 def test_every_placeholder_is_filled():
     template = bias_study.DECK.read_text()
     for case in bias_study.CASES:
-        assert not bias_study.PLACEHOLDER.search(bias_study.fill(template, case))
+        assert not kit_cases.PLACEHOLDER.search(bias_study.fill(template, case))
     deck = bias_study.fill(template, "slow_bcs")
     assert "cornerMOSlv.lib mos_ss\n" in deck
     assert "cornerRES.lib res_bcs\n" in deck
@@ -37,7 +37,7 @@ def test_every_placeholder_is_filled():
 
 def test_a_missing_placeholder_fails():
     template = bias_study.DECK.read_text().replace(".temp {temp}", ".temp 27")
-    with pytest.raises(StudyError, match="temp"):
+    with pytest.raises(kit_cases.DeckError, match="temp"):
         bias_study.fill(template, "typical")
 
 
@@ -58,7 +58,7 @@ def test_a_good_log_parses():
     (lambda log: log.replace("b_supply_ua = 1.000000e+00", "b_supply_ua = 0.0"), "not positive"),
 ])
 def test_a_bad_log_fails(change, message):
-    with pytest.raises(StudyError, match=message):
+    with pytest.raises(kit_cases.DeckError, match=message):
         bias_study.figures(change(log_of(good_figures())), "typical")
 
 
