@@ -113,8 +113,13 @@ Review of the plan
      - Risks the ``analog_current`` row, and the crossing misses.
      - 275 uA at typical, which gives 322 uA at slow. The crossing is run
        and then mended or listed.
-     - ``sndr`` bench current at three corners, crossing runs. Not built
-       yet.
+     - ``sndr`` bench current at three corners, crossing runs. The bias
+       part is built: the threshold-referenced ``velta_bias`` holds its
+       current at 0.83 to 1.15 of typical over the three corners and the four
+       crossings, on its extracted netlist, so 275 uA reaches at most 316 uA
+       (``doc/bias.md``, rows ``bias_reference_ratio`` and
+       ``bias_supply``). The ``sndr`` bench current and the modulator's
+       crossings are not built yet (``velta:review:l4``).
    * - L5
      - The SNDR script counted DC as in-band noise. An offset of 1 mV alone
        caps SNDR at 49 dB, and any offset over 0.28 mV fails 60 dB.

@@ -15,7 +15,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 CHECK = ROOT / "check" / "layout.py"
 FAULTS = ROOT / "tests" / "faults"
-BUILT = sorted((ROOT / "build" / "gds").glob("*.gds"))
+# the primitives only; a block of several arrays has no single centroid pair
+BUILT = sorted(ROOT / "build" / "gds" / f"{record.stem}.gds" for record in (ROOT / "cells").glob("*.params"))
 
 spec = importlib.util.spec_from_file_location("layout", CHECK)
 layout = importlib.util.module_from_spec(spec)
@@ -495,7 +496,8 @@ def test_usage_error():
 
 # built cells
 def test_built_cells_pass():
-    assert BUILT, "no build/gds/*.gds: run make gds first"
+    missing = [path.name for path in BUILT if not path.exists()]
+    assert BUILT and not missing, f"not built: {missing}; run make gds first"
     code, lines = run(*BUILT)
     assert [line.split(":")[0] for line in lines] == [path.stem for path in BUILT]
     assert all(": pass," in line for line in lines), lines
