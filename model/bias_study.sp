@@ -13,12 +13,13 @@ Vb_supply vdd_b 0 dc {vdd} pwl(0 0 10n {vdd})
 * core a: threshold-referenced, as drawn in velta_bias
 Va_core vdd_a core_a 0
 Va_kick core_a kick_a 0
-Xa_p1 sense_a vbp_a core_a core_a sg13_lv_pmos w=1u l=2u ng=1 m=2
-Xa_p2 vbp_a vbp_a core_a core_a sg13_lv_pmos w=1u l=2u ng=1 m=2
+Xa_p1 sense_a vbp_a core_a core_a sg13_lv_pmos w=2u l=2u ng=1 m=2
+Xa_p2 vbp_a vbp_a core_a core_a sg13_lv_pmos w=2u l=2u ng=1 m=2
 Xa_m1 sense_a vgs_a 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=2
-Xa_m2 vbp_a sense_a vgs_a 0 sg13_lv_nmos w=1u l=4u ng=1 m=4
+Xa_m2 vbp_a sense_a vgs_a 0 sg13_lv_nmos w=1u l=1u ng=1 m=4
 Xa_c 0 sense_a 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=4
-Xa_kick kick_a vbp_a sense_a 0 sg13_lv_nmos w=0.3u l=12u ng=1 m=4
+Xa_kick kick_a vbp_a kmid_a 0 sg13_lv_nmos w=0.3u l=12u ng=1 m=2
+Xa_diode kmid_a kmid_a sense_a 0 sg13_lv_nmos w=0.3u l=12u ng=1 m=2
 * 32 strips in series, as in velta_bias_r
 Xa_r01 vgs_a ra_1 0 rppd w=0.5u l=10u b=0
 Xa_r02 ra_1 ra_2 0 rppd w=0.5u l=10u b=0
@@ -69,7 +70,7 @@ Xb_kick vbp_b su_b 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1
 Xb_r nr_b 0 0 rppd w=1u l=150u b=0
 
 * output legs, 0.5 V from the far rail
-Xlegp_a legp_a vbp_a vdd_a vdd_a sg13_lv_pmos w=1u l=2u ng=1 m=2
+Xlegp_a legp_a vbp_a vdd_a vdd_a sg13_lv_pmos w=2u l=2u ng=1 m=2
 Va_legp legp_a 0 0.5
 Xlegn_a legn_a vgs_a 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=2
 Va_legn vdd_a legn_a 0.5
@@ -79,7 +80,7 @@ Xlegn_b legn_b vbn_b 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=2
 Vb_legn vdd_b legn_b 0.5
 
 * gm probes, a diode of the core's nmos size on a pmos copy of the reference
-Xgmp_a gm_a vbp_a vdd_a vdd_a sg13_lv_pmos w=1u l=2u ng=1 m=2
+Xgmp_a gm_a vbp_a vdd_a vdd_a sg13_lv_pmos w=2u l=2u ng=1 m=2
 Xgmn_a gm_a gm_a 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=2
 Igm_a 0 gm_a dc 0 ac 1
 Xgmp_b gm_b vbp_b vdd_b vdd_b sg13_lv_pmos w=1u l=2u ng=1 m=2

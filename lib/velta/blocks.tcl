@@ -2,7 +2,7 @@
 
 namespace eval velta {
     # net names inside velta_bias, which no leg may take
-    variable bias_nets {vdda vss vstart vgs sense vbp rmid spare_sink spare_source}
+    variable bias_nets {vdda vss vstart vgs sense vbp kmid rmid spare_sink spare_source}
 }
 
 # Bias legs from a list of name and polarity pairs
@@ -80,18 +80,19 @@ proc velta::part {cell family options nets} {
 # Threshold-referenced core: M1 holds its V_GS across R through the follower
 # M2, and the PMOS mirror returns the current to M1's drain. The gate
 # capacitance of an NMOS array on that drain sets the loop's dominant pole.
-# The kick pulls the drain up while the core draws no current and turns off
-# once vbp falls.
+# The kick, side A of a pair with side B as a diode under it, pulls the
+# drain up while the core draws no current. It turns off once vbp falls,
+# and the diode's threshold keeps it off up to 1.32 V.
 proc velta::bias_parts {p} {
     set name [dict get $p name]
     lassign [bias_outputs $p] sinks sources
     set nmos_leg {-w 1 -l 4 -fingers 2 -ratio 1:1 -type nmos}
-    set pmos_leg {-w 1 -l 2 -fingers 2 -ratio 1:1 -type pmos}
+    set pmos_leg {-w 2 -l 2 -fingers 2 -ratio 1:1 -type pmos}
     set parts [list \
         [part ${name}_mirror mirror $pmos_leg {da sense db vbp g vbp s vdda b vdda}] \
         [part ${name}_m1 mirror $nmos_leg [list da sense db [lindex $sinks 0] g vgs s vss b vss]] \
-        [part ${name}_follower mirror {-w 1 -l 4 -fingers 2 -ratio 1:1 -type nmos} {da vbp db vbp g sense s vgs b vss}] \
-        [part ${name}_kick mirror {-w 0.3 -l 12 -fingers 2 -ratio 1:1 -type nmos} {da vstart db vstart g vbp s sense b vss}] \
+        [part ${name}_follower mirror {-w 1 -l 1 -fingers 2 -ratio 1:1 -type nmos} {da vbp db vbp g sense s vgs b vss}] \
+        [part ${name}_kick pair {-w 0.3 -l 12 -fingers 2 -type nmos} {da vstart db sense ga vbp gb kmid s kmid b vss}] \
         [part ${name}_r res {-w 0.5 -l 10 -units 32 -ratio 1:1} {a1 vgs a2 rmid b1 rmid b2 vss sub vss}] \
         [part ${name}_c mirror {-w 4 -l 4 -fingers 2 -ratio 1:1 -type nmos} {da vss db vss g sense s vss b vss}]]
     set k 0

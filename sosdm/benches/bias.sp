@@ -48,6 +48,20 @@ print supply_ua start_pct
 let vsupply = v(vdd)
 set vsupply = "$&vsupply"
 
+* supply sensitivity of the legs, from a second operating point 10 mV higher
+let source_low = i(vota1)
+let sink_low = i(vdelay)
+set source_low = "$&source_low"
+set sink_low = "$&sink_low"
+let raised = vsupply + 0.01
+alter vsupply dc = $&raised
+op
+let ota1_supply_pct_per_v = 100 * (i(vota1) / $source_low - 1) / 0.01
+let delay_supply_pct_per_v = 100 * (i(vdelay) / $sink_low - 1) / 0.01
+print ota1_supply_pct_per_v delay_supply_pct_per_v
+alter vsupply dc = $vsupply
+op
+
 * headroom: the voltage across a leg at which it still gives 90 % of its current at the nominal load
 foreach leg ota1 ota2 comparator spare
   let keep = 0.9 * i(v$leg)

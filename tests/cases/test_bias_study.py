@@ -81,5 +81,5 @@ def test_ratios_are_taken_against_typical():
 
 def test_areas_count_every_core_device():
     areas = bias_study.areas(bias_study.DECK.read_text())
-    assert areas["a"] == pytest.approx(4 + 4 + 8 + 16 + 64 + 14.4 + 32 * 5)
+    assert areas["a"] == pytest.approx(8 + 8 + 8 + 4 + 64 + 7.2 + 7.2 + 32 * 5)
     assert areas["b"] == pytest.approx(4 + 4 + 4 + 32 + 150 + 18 + 1 + 0.3)
