@@ -1344,3 +1344,113 @@ five screened points near the window that the screen left out, all rejected
 in full. Not checked by the reviewer: ``spectrum.py`` and the stability
 thresholds beyond reading, the linear-noise figures, a rerun of the sweep,
 the crossings' halved figures, and ``tests/cases/test_loop_choice.py``.
+
+Review of the bias and common-mode reference (R10)
+--------------------------------------------------
+
+``velta_bias`` and ``velta_cmref`` changed the plan in one place: the core is
+threshold-referenced, not constant-gm, because no constant-gm core held the
+budget's 1.45 ratio at fast, hot and 1.08 V (``doc/bias.md``, Choice of the
+core). The change went to a reviewer who had no part in it, with the
+specification, the plan's sub-block table and budgets, finding L4, the study
+and the cells as of commit eb3c661. The reviewer rebuilt and extracted the
+cells in a clone and simulated every case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 42 10 30
+
+   * - id
+     - part
+     - failing case
+     - severity
+     - outcome
+   * - R10-1
+     - kick
+     - Its turn-off margin, vbp minus ``sense``, grows with vdda and with
+       temperature. At fast and hot with 40 mismatch samples the kick
+       read 1.21 % of the core current as mean + 3 sigma (5 of 40 over
+       1 %), and at ff, 1.32 V and 125 C, outside the crossing list, 9.1 %
+       with ``bcs`` and 18.6 % with ``wcs`` passives. The share is taken
+       against both branches, half as strict as against one.
+     - risks a row
+     - Mended in part: the kick now turns on through a diode, two
+       thresholds over ``sense`` (9a17884). Fast and hot reads 0.44 %,
+       and ff at 1.32 V and 125 C about 2 % (schematic). The share stays
+       against the core current, both branches, as ``doc/bias.md`` states.
+       Listed: ``velta:bias:kick_mismatch``,
+       ``velta:bias:kick_high_supply``.
+   * - R10-2
+     - core headroom
+     - At slow and cold the follower sat at 39 mV of V_DS and P1 at
+       161 mV, the loop gain fell to 5 dB, and the legs moved by 77 %/V
+       (source) and 405 %/V (sink) of vdda against 5.4 %/V at typical.
+     - risks a row
+     - Mended: PMOS mirror at W 2 um and follower at L 1 um; rows
+       ``bias_supply_source`` and ``bias_supply_sink`` added. Slow and cold
+       now reads 10.3 and 53.1 %/V. The diode under the kick slows the start
+       there to 3.6 to 4.2 us. Listed: ``velta:bias:start_cold``,
+       ``velta:bias:supply_cold``.
+   * - R10-3
+     - sink leg
+     - The NMOS copy's output resistance is 2.4 MOhm (19 %/V), and the
+       sink against source ratio ran from -13 % to +23 % over the cases.
+     - risks the delay block
+     - Listed: ``velta:bias:sink_copy``. The delay block must mirror its
+       leg from a diode near 0.5 V below vdda.
+   * - R10-4
+     - loop model
+     - The model's corner factors do not follow this bias. OTA1's gm runs
+       0.69 to 1.30 of typical, so its delay scales by 1.46 at fast and hot
+       where the model holds 0.998, and by 0.80 at slow and cold where it
+       holds 1.597. The first-order carrier moves from 18.26 to 17.17 MHz
+       and from 13.67 to 14.91 MHz, inside 12 to 20 MHz, and the admissible
+       orbits narrow to {3, 4, 5} at both.
+     - risks the carrier prediction
+     - ``doc/bias.md`` gives the carrier with the factors set from the
+       bias; ``velta:review:m4`` says that OTA1's own delay bench replaces
+       them.
+   * - R10-5
+     - benches
+     - The start-up bench judges settling against each run's own final
+       current, not the operating point, so a start into a steady wrong
+       state would pass (none was found). The cmref settling cannot see
+       the divider's R, which the output-resistance row covers.
+     - minor
+     - Kept; the reviewer's starts from other states (``sense`` at vdda and
+       ``vbp`` at 0, a ramp held at 0.7 V, a dip to 0.3 V) all reached the
+       operating point.
+   * - R10-6
+     - vbp, vgs
+     - No decoupling: a 0.6 V, 0.2 ns step on a leg moves vbp by 4.9 mV
+       and another leg's current by 15 % for 0.9 ns.
+     - minor
+     - Listed: ``velta:bias:bias_decoupling``.
+   * - R10-7
+     - cmref
+     - At 100 kOhm a DC load of 0.1 uA takes the whole 10 mV, and the
+       time constant of about 100 ns is longer than a carrier period.
+     - note
+     - ``doc/bias.md`` tells the OTA designers that vmid feeds gates only.
+   * - R10-8
+     - documents
+     - ``doc/bias.md`` was not committed at review; the plan still says
+       constant-gm; the loop model's hysteresis comment assumes a
+       constant-gm current; ``model/bias_study.py`` always writes to one
+       folder; how ``spare_source`` is terminated was not stated.
+     - cosmetic
+     - ``doc/bias.md`` is committed and states that a leg left open carries
+       no current. The plan is not the project's to edit; this page and
+       ``doc/bias.md`` record the change. The loop model's hysteresis
+       factor stays until the comparator bench measures its own.
+
+Sound in the reviewer's cases: the core's loop (phase margin 88 to 141
+degrees, crossover 0.8 to 3.6 MHz, at 12 cases); one operating point only, by
+supply sweeps both ways and starts from three other states at 9 cases; the
+start with 8 mismatch samples each at slow and cold, fast and hot, and ss at
+-40 C with ``bcs``; a leg pulled to either rail moves the others by under
+0.003 %; the cmref error, spread, output resistance, noise and settling; vmid
+following vdda/2 at 16 and 128 MHz with half the MIM to vdda; the supply sum
+after its double count was mended. Not checked by the reviewer: the version
+after 9a17884, which the crossings run in ``doc/bias.md`` covers, and the
+layout router beyond drc and lvs.

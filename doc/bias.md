@@ -16,23 +16,25 @@ of about 20 us.
 
 | device | drawn as | W / L | role |
 |---|---|---|---|
-| P1, P2 | `velta_bias_mirror`, PMOS mirror 1:1 | 1 / 2 um, 2 + 2 fingers | P2 is the diode at `vbp`, P1 feeds `sense` |
+| P1, P2 | `velta_bias_mirror`, PMOS mirror 1:1 | 2 / 2 um, 2 + 2 fingers | P2 is the diode at `vbp`, P1 feeds `sense` |
 | M1 | `velta_bias_m1`, NMOS mirror 1:1, side A | 1 / 4 um, 2 fingers | reference device, gate `vgs` |
 | first sink leg | `velta_bias_m1`, side B | 1 / 4 um, 2 fingers | copy of M1 |
-| M2 | `velta_bias_follower`, both sides in parallel | 1 / 4 um, 4 fingers | drives `vgs` from `sense` |
+| M2 | `velta_bias_follower`, both sides in parallel | 1 / 1 um, 4 fingers | drives `vgs` from `sense` |
 | R | `velta_bias_r`, rppd array, A and B in series | 32 strips of 0.5 by 10 um | about 169 kOhm from `vgs` to `vss` |
 | C | `velta_bias_c`, NMOS array, gates on `sense` | 4 / 4 um, 4 fingers | compensation |
-| kick | `velta_bias_kick`, both sides in parallel | 0.3 / 12 um, 4 fingers | start-up, from `vstart` into `sense`, gate `vbp` |
-| source legs | `velta_bias_source1`, ... PMOS mirrors 1:1 | 1 / 2 um, 2 fingers a leg | copies of P1 |
+| kick | `velta_bias_kick`, pair, side A | 0.3 / 12 um, 2 fingers | start-up, from `vstart` to `kmid`, gate `vbp` |
+| kick diode | `velta_bias_kick`, pair, side B | 0.3 / 12 um, 2 fingers | from `kmid` into `sense`, gate `kmid` |
+| source legs | `velta_bias_source1`, ... PMOS mirrors 1:1 | 2 / 2 um, 2 fingers a leg | copies of P1 |
 | further sink legs | `velta_bias_sink1`, ... NMOS mirrors 1:1 | 1 / 4 um, 2 fingers a leg | copies of M1 |
 
 While the core carries no current, `vbp` sits near vdda and `sense` near vss,
-so the kick is strongly on and pulls `sense` up until M2 conducts. Once the
-core runs, `vbp` falls to vdda minus a PMOS V_GS and `sense` rises to about
-0.6 V, which leaves the kick below threshold. At fast and hot the kick's gate
-is still about 0.15 V over its source, so it is long (12 um) to keep its
-leakage under 1 % of the core current. Its drain has its own pin, `vstart`,
-which the modulator ties to vdda, so that a bench can measure it.
+so the kick and the diode under it conduct and pull `sense` up until M2
+conducts. Once the core runs, `vbp` falls to vdda minus a PMOS V_GS and
+`sense` rises to about 0.7 V. The kick's turn-off margin, vbp minus `sense`,
+grows with vdda, so the diode adds a threshold to the path, and both devices
+are long (12 um), which keeps the leakage at fast and hot under 0.5 % of the
+core current. Its drain has its own pin, `vstart`, which the modulator ties to
+vdda, so that a bench can measure it.
 
 ### Legs
 
@@ -53,49 +55,53 @@ becomes a spare leg with a port of its own (`spare_sink`, `spare_source`).
 |---|---|
 | `vdda`, `vss` | supply and ground, `vss` also the substrate |
 | `vstart` | the kick's drain, tied to vdda |
-| `ota1`, `ota2`, `comparator` | source legs, 2.16 uA at typical |
+| `ota1`, `ota2`, `comparator` | source legs, 2.18 uA at typical |
 | `delay` | sink leg |
 | `spare_source` | spare source leg |
 
-A leg left open carries no current.
+A leg left open carries no current. The NMOS copies have an output resistance
+of about 2.4 MOhm, so a block should mirror a sink leg from a diode near 0.5 V
+below vdda, where the rows measure it.
 
 ## Choice of the core
 
 The modulator's 275 uA budget at typical meets the 400 uA limit only while the
 reference stays within 1.45 of its typical current at every corner and
-crossing. We compared the drawn core (A) with a constant-gm beta multiplier
-(B, K = 8, N1 of 4 by 0.5 um, R of 1 by 150 um for the same typical current)
-at schematic level. `python3 model/bias_study.py --markdown` on commit 8c3f100
-gave:
+crossing. We compared the drawn core (A)
+with a constant-gm beta multiplier (B, K = 8, N1 of 4 by 0.5 um, R of 1 by
+150 um for the same typical current) at schematic level.
+`python3 model/bias_study.py --markdown` on commit 9a17884 gave:
 
 | case | A: I / I(typ) | A: gm R / typ | A: kick % | B: I / I(typ) | B: gm R / typ | B: start-up branch % |
 |---|---|---|---|---|---|---|
-| typical | 1.000 | 1.000 | 0.00001 | 1.000 | 1.000 | 4.49 |
-| slow | 0.896 | 0.782 | 0.00003 | 1.077 | 0.934 | 2.25 |
-| fast | 1.064 | 1.158 | 0.002 | 1.197 | 1.284 | 6.27 |
-| slow_cold | 1.056 | 1.362 | 0.0000003 | 0.637 | 0.919 | 5.48 |
-| fast_hot | 0.828 | 0.628 | 0.72 | **1.475** | 1.019 | 2.26 |
-| slow_bcs | 1.168 | 0.751 | 0.00002 | 1.306 | 0.903 | 1.85 |
-| fast_wcs | 0.836 | 1.220 | 0.036 | 1.162 | 1.530 | 6.45 |
+| typical | 1.000 | 1.000 | 0.00006 | 1.000 | 1.000 | 4.49 |
+| slow | 0.899 | 0.783 | 0.0002 | 1.077 | 0.934 | 2.25 |
+| fast | 1.065 | 1.159 | 0.0005 | 1.197 | 1.284 | 6.27 |
+| slow_cold | 1.063 | 1.367 | 0.0000001 | 0.637 | 0.919 | 5.48 |
+| fast_hot | 0.833 | 0.631 | 0.42 | **1.475** | 1.019 | 2.26 |
+| slow_bcs | 1.190 | 0.759 | 0.00002 | 1.306 | 0.903 | 1.85 |
+| fast_wcs | 0.836 | 1.220 | 0.002 | 1.162 | 1.530 | 6.45 |
 
 gm R is the gm of an M1-sized NMOS diode fed with the reference, times a
-40 kOhm rppd resistor at the same case. Core A's devices add up to 270 um2 of
+40 kOhm rppd resistor at the same case. Core A's devices add up to 266 um2 of
 gate and strip, core B's to 213 um2, and both draw about 4.4 uA at typical.
-Start-up takes 0.25 to 0.9 us for A and under 0.11 us for B.
+Start-up takes 0.43 to 2.3 us for A, longest at slow and cold, and under
+0.11 us for B.
 
 B rises to 1.475 at fast, hot and 1.08 V, where its 1/(mu R^2) current follows
 the mobility. Across the scratch runs that preceded the study, every beta
 multiplier between 1.5 and 6 uA read 1.44 to 1.63 there. B also cannot use A's
 kick: its `vbp` sits about 0.37 V over `vbn`, so a kick gated by `vbp` stays
 on, and its start-up needs a weak inverter whose pull-up draws 2 to 6 % of the
-core current. A holds 0.83 to 1.17, so we keep A.
+core current. A holds 0.83 to 1.19, so we keep A.
 
-The price is the spread of gm R, 0.63 to 1.36 of typical against B's 0.90 to
+The price is the spread of gm R, 0.63 to 1.37 of typical against B's 0.90 to
 1.53 in this study (B's copies at L = 0.5 um follow its reference poorly). With
 OTA1 biased from A, its gm at slow is about 0.70 of typical and at fast about
 1.03. The loop model assumes transistor delays of 1.55 and 0.70 times typical.
-We ran the chosen loop in `model/sosdm.py` with the transistor factor set from
-A's gm (1.43 at slow, 0.97 at fast, 1.46 at fast and hot):
+We ran the chosen loop in `model/sosdm.py` on commit eb3c661, whose gm R
+spread was the same within 0.01, with the transistor factor set from A's gm
+(1.43 at slow, 0.97 at fast, 1.46 at fast and hot):
 
     import dataclasses, sosdm, loops
     loop = loops.named("chosen")
@@ -113,7 +119,7 @@ squares plus two 70 Ohm heads, 168.9 kOhm. M1's square law fitted through its
 V_GS at 1 and 4 uA at typical (312.0 and 433.4 mV, two operating points of one
 M1-sized diode) gives beta = 136 uA/V^2 and an intercept of 0.191 V. Solving
 I = (0.191 + sqrt(2 I / beta)) / R gives 2.19 uA. The extracted netlist's legs
-carry 2.16 uA at typical, 1.4 % lower.
+carry 2.18 uA at typical, 0.5 % lower.
 
 ## velta_cmref
 
@@ -127,6 +133,10 @@ follows vdda/2 at high frequency as it does at DC.
 |---|---|
 | `vdda`, `vss` | supply and ground |
 | `vmid` | vdda/2 for the integrators' CMFB |
+
+`vmid` must feed gates only. At 100 kOhm a DC load of 0.1 uA takes the whole
+10 mV error budget, and its time constant of about 100 ns is longer than a
+carrier period, so the charge that one CMFB kicks into it reaches the other.
 
 The noise at `vmid` is the divider's 4kTR filtered by R and C. With R =
 98.6 kOhm and C = 1.0 pF the pole sits at 1.61 MHz, and the integral from
@@ -144,6 +154,8 @@ follows.
 | reference ratio at typical | 0.98 to 1.02 | keeps the bench's 2.17 uA at the extracted netlist's value |
 | supply current of both cells | 25 uA at typical | the budget's bias and CM share; every leg loaded, the sink leg's current from vdda |
 | start-up branch | 1 % of the core current | the issue's limit, after each start and at the operating point |
+| source leg supply sensitivity | 15 %/V | a 50 mV droop of vdda moves a block's current by under 0.75 % |
+| sink leg supply sensitivity | 50 %/V | the same, with the sink's own load following vdda through its output conductance |
 | leg headroom | 450 mV | the voltage across a leg at which it keeps 90 % of its current at the nominal load; a block's diode leaves at least 0.58 V at slow |
 | start-up time | 2 us after a 10 ns ramp or from zero current, 12 us from the start of a 10 us ramp | within the reset that follows power-up; a leg within 2 % of its final current |
 | vmid error | 10 mV, also as \|mean\| + 3 sigma of 40 samples | 5 % of the 0.18 V that an NMOS pair's tail keeps at slow (budget, headroom) |
@@ -153,68 +165,82 @@ follows.
 
 ## Results
 
-`signoff run signoff/sosdm.toml` on commit 0fb5c9b, extracted with resistance
+`signoff run signoff/sosdm.toml` on commit 9a17884, extracted with resistance
 and capacitance, met every own row. Each line gives the range over typical,
 slow and fast.
 
 | row | figure | range | limit |
 |---|---|---|---|
-| `bias_ota1`, `_ota2`, `_comparator`, `_spare_source` | source leg | 1.940 to 2.299 uA | 1.52 to 3.15 uA |
-| `bias_delay` | sink leg | 1.871 to 2.358 uA | 1.52 to 3.15 uA |
-| `bias_reference_ratio` | mean leg over 2.17 uA | 0.888 to 1.065 | 0.7 to 1.45 |
-| `bias_reference_typical` | the same at typical | 0.995 | 0.98 to 1.02 |
-| `bias_supply` | both cells at typical | 18.15 uA | 25 uA |
-| `bias_start_share` and the three after each start | start-up branch | 0.00001 to 0.0024 % | 1 % |
-| `bias_headroom_ota1`, ... `_spare` | source leg headroom | 146 to 176 mV | 450 mV |
-| `bias_headroom_delay` | sink leg headroom | 205 to 388 mV | 450 mV |
-| `bias_settle_fast_ramp` | after a 10 ns ramp | 0.26 to 0.75 us | 2 us |
-| `bias_settle_slow_ramp` | from the start of a 10 us ramp | 6.69 to 10.00 us | 12 us |
-| `bias_settle_from_zero` | from zero current | 0.24 to 0.75 us | 2 us |
+| `bias_ota1`, `_ota2`, `_comparator`, `_spare_source` | source leg | 1.961 to 2.318 uA | 1.52 to 3.15 uA |
+| `bias_delay` | sink leg | 1.921 to 2.400 uA | 1.52 to 3.15 uA |
+| `bias_reference_ratio` | mean leg over 2.17 uA | 0.900 to 1.075 | 0.7 to 1.45 |
+| `bias_reference_typical` | the same at typical | 1.004 | 0.98 to 1.02 |
+| `bias_supply` | both cells at typical | 18.28 uA | 25 uA |
+| `bias_start_share` and the three after each start | start-up branch | 0.00007 to 0.0044 % | 1 % |
+| `bias_supply_source` | source leg against vdda | 5.2 to 7.2 %/V | 15 %/V |
+| `bias_supply_sink` | sink leg against vdda | 26.0 to 29.6 %/V | 50 %/V |
+| `bias_headroom_ota1`, ... `_spare` | source leg headroom | 122 to 145 mV | 450 mV |
+| `bias_headroom_delay` | sink leg headroom | 205 to 386 mV | 450 mV |
+| `bias_settle_fast_ramp` | after a 10 ns ramp | 0.41 to 0.81 us | 2 us |
+| `bias_settle_slow_ramp` | from the start of a 10 us ramp | 7.24 to 8.19 us | 12 us |
+| `bias_settle_from_zero` | from zero current | 0.55 to 1.11 us | 2 us |
 | `cmref_error` | vmid minus vdda/2 | 0.0001 to 0.0002 mV | 10 mV |
 | `cmref_spread` | \|mean\| + 3 sigma, 40 samples at typical | 1.98 mV (sigma 0.63 mV) | 10 mV |
 | `cmref_output_resistance` | at 1 kHz | 88.0 to 110.4 kOhm | 150 kOhm |
 | `cmref_noise` | 100 Hz to 1 MHz | 32.1 to 44.9 uV | 100 uV |
 | `cmref_settle` | within 1 mV after a 10 ns ramp | 0.38 to 0.51 us | 2 us |
 
-The legs differ by about 1 % through their output conductance (about 25 %
-per volt for the NMOS). At typical the sink leg's drain sits at 0.70 V, a
-little under M1's drain at about 0.73 V, while the source legs have 0.70 V
-across them against P1's 0.47 V.
+The sink leg's supply sensitivity is mostly its own: its load follows vdda, and
+the NMOS copy's output conductance is about 20 % per volt (2.4 MOhm at
+2.2 uA).
 
 ## Crossings
 
 `python3 sosdm/crossings.py --bench bias,startup,cmref --cases
 typical,slow,fast,slow_cold,fast_hot,slow_bcs,fast_wcs` ran the three benches
-on the extracted netlists of commit 8c3f100 (the bias bench again on eb3c661,
-after its supply sum was mended). No row missed.
+on the extracted netlists of commit 9a17884.
 
 | figure | typical | slow | fast | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|
-| ota1 leg, uA | 2.163 | 1.940 | 2.299 | 2.288 | 1.789 | 2.526 | 1.810 |
-| delay leg, uA | 2.140 | 1.871 | 2.358 | 1.986 | 1.839 | 2.340 | 1.876 |
-| reference ratio | 0.995 | 0.888 | 1.065 | 1.027 | 0.829 | 1.147 | 0.840 |
-| supply of both cells, uA | 18.15 | 15.95 | 19.88 | 18.10 | 15.58 | 20.40 | 15.79 |
-| start-up branch, % | 0.00001 | 0.00004 | 0.002 | 0.0000002 | 0.78 | 0.00002 | 0.038 |
-| ota1 headroom, mV | 159 | 176 | 146 | 143 | 167 | 193 | 135 |
-| delay headroom, mV | 279 | 205 | 388 | 247 | 202 | 207 | 414 |
-| settling after 10 ns ramp, us | 0.44 | 0.75 | 0.26 | 1.06 | 0.53 | 0.85 | 0.27 |
-| settling from 10 us ramp start, us | 8.31 | 10.00 | 6.69 | 10.02 | 7.26 | 10.01 | 6.36 |
-| settling from zero current, us | 0.42 | 0.75 | 0.24 | 0.80 | 0.55 | 0.83 | 0.25 |
+| ota1 leg, uA | 2.179 | 1.962 | 2.318 | 2.317 | 1.813 | 2.589 | 1.824 |
+| delay leg, uA | 2.179 | 1.921 | 2.400 | 2.119 | 1.886 | 2.507 | 1.907 |
+| reference ratio | 1.004 | 0.900 | 1.075 | 1.049 | 0.842 | 1.185 | 0.848 |
+| supply of both cells, uA | 18.28 | 16.13 | 20.03 | 18.49 | 15.76 | 21.01 | 15.90 |
+| start-up branch, % | 0.00007 | 0.0002 | 0.0005 | 0.0000001 | 0.44 | 0.00002 | 0.002 |
+| ota1 leg against vdda, %/V | 5.8 | 7.2 | 5.2 | 10.3 | 11.9 | 8.6 | 5.2 |
+| delay leg against vdda, %/V | 27.5 | 29.6 | 26.0 | **53.1** | 39.1 | 32.0 | 27.5 |
+| ota1 headroom, mV | 130 | 145 | 122 | 118 | 139 | 158 | 115 |
+| delay headroom, mV | 277 | 205 | 386 | 241 | 201 | 208 | 412 |
+| settling after 10 ns ramp, us | 0.56 | 0.81 | 0.41 | **4.22** | 0.67 | 0.71 | 0.44 |
+| settling from 10 us ramp start, us | 7.31 | 8.19 | 7.24 | **13.0** | 7.57 | 8.81 | 7.11 |
+| settling from zero current, us | 0.85 | 1.11 | 0.55 | **3.59** | 0.72 | 1.04 | 0.59 |
 | vmid error, mV | 0.0001 | 0.0001 | 0.0002 | 0.0001 | 0.0002 | 0.0002 | 0.00002 |
 | vmid output resistance, kOhm | 98.6 | 110.5 | 88.0 | 107.3 | 90.5 | 90.5 | 107.3 |
 | vmid noise, uV | 37.8 | 44.9 | 32.1 | 34.0 | 42.4 | 42.4 | 34.0 |
 | vmid settling, us | 0.44 | 0.51 | 0.38 | 0.49 | 0.37 | 0.37 | 0.52 |
 
-The reference spreads from 0.83 to 1.15 of its typical value over all seven
-cases, so the modulator's 275 uA at typical becomes at most 316 uA, under the
-400 uA limit with room. The source legs settle only at the end of the 10 us
-ramp at slow because their current follows vdda through their output
-conductance until vdda is final.
+The reference spreads from 0.84 to 1.19 of its typical value over all seven
+cases, so the modulator's 275 uA at typical becomes at most 326 uA, under the
+400 uA limit with room.
 
-Two earlier versions missed here and were mended. With the follower at
-L = 1 um and the kick at L = 8 um the kick carried 2.84 % of the core current
-at fast and hot. A longer follower raised `sense` and brought it to 1.04 %,
-and a 12 um kick to 0.78 %.
+Slow and cold misses four rows, each listed in `signoff/pending`. The kick
+turns on only when `vbp` is two thresholds over `sense`, and at ss and -40 C
+with 1.08 V the off-state `vbp` barely reaches that, so the start takes 3.6 to
+4.2 us where the rows allow 2 us (13 us from the start of the slow ramp, 12
+allowed). The sink leg's supply sensitivity reads 53 %/V against 50.
+
+The design got here in three steps, each run through the crossings.
+
+| version | kick at fast and hot | source legs against vdda at slow and cold | what missed |
+|---|---|---|---|
+| follower L 1 um, kick L 8 um, PMOS W 1 um | 2.84 % | not measured | kick at fast and hot |
+| follower L 4 um, kick L 12 um, PMOS W 1 um | 0.78 % | 51 %/V (sink 298 %/V) | supply sensitivity at three crossings, and in review R10 the kick under mismatch and at 1.32 V and 125 C |
+| follower L 1 um, kick L 12 um over a diode, PMOS W 2 um | 0.44 % | 10.3 %/V (sink 53 %/V) | start-up time and sink sensitivity at slow and cold |
+
+In the second version the follower sat at 36 mV of V_DS at slow and cold, so
+the loop had almost no gain there. A wider PMOS mirror and a shorter follower
+gave it 87 mV (schematic), and the diode took over the turn-off margin that
+the longer follower had given the kick.
 
 ## Layout
 
@@ -228,14 +254,14 @@ are labelled on their buses.
 
 | cell | area | parts |
 |---|---|---|
-| `velta_bias` | 12,939 um2 | 8 primitives |
+| `velta_bias` | 12,351 um2 | 8 primitives |
 | `velta_cmref` | 6,627 um2 | 2 primitives |
 
 The row leaves most of the space above the short MOS cells empty, and the
-kick's 12 um fingers make its cell 80 um wide. Together the two cells take
-19,600 um2, 29 % of the modulator's 68,000 um2 budget, which is more than a
-bias block should. A second row for the MOS cells would roughly halve
-`velta_bias`.
+kick's 12 um fingers make its cell about 80 um wide. Together the two cells
+take 19,000 um2, 28 % of the modulator's 68,000 um2 budget, which is more than
+a bias block should. Packing the MOS cells in a second row beside the
+resistor array would save much of it; the router draws one row only.
 
 ## Simulation cost
 
@@ -254,5 +280,5 @@ extraction takes under a second; another job shared the machine.
 The start-up bench costs about 0.8 CPU s per simulated microsecond of one
 extracted `velta_bias` with `rc` and 0.4 s with `c`. The `cmref_spread` row
 runs the cmref bench 40 more times, 747 CPU s with `rc`. With resistance the
-legs carry 1.4 % less current, from the wiring in series with R, so the rows
-stay on `rc`.
+legs carry 1.4 % less current. The rows stay on `rc`, which includes the
+wiring.
