@@ -265,20 +265,21 @@ resistor array would save much of it; the router draws one row only.
 
 ## Simulation cost
 
-`signoff sim signoff/sosdm.toml BENCH --corner typical` ran each bench once
-on commit eb3c661, with the netlist extracted with resistance and capacitance
-and again with capacitance alone (a copy of the configuration with
-`parasitics = "c"`). The CPU seconds are those of the whole command, whose
-extraction takes under a second; another job shared the machine.
+`signoff sim signoff/sosdm.toml BENCH --corner typical` ran each bench once,
+with the netlist extracted with resistance and capacitance and again with
+capacitance alone (a copy of the configuration with `parasitics = "c"`): the
+bias and start-up benches on commit 9a17884, the cmref bench, whose cell has
+not changed since, on eb3c661. The CPU seconds are those of the whole command,
+whose extraction takes under a second.
 
 | bench | what it simulates | rc, CPU s | c, CPU s | figures, rc against c |
 |---|---|---|---|---|
-| bias | operating point and five DC sweeps | 18.2 | 7.7 | legs 2.163 against 2.195 uA |
-| startup | three copies of velta_bias over 20 us | 47.1 | 26.0 | settling 0.44 against 0.44 us |
+| bias | two operating points and five DC sweeps | 17.9 | 9.0 | legs 2.179 against 2.213 uA |
+| startup | three copies of velta_bias over 20 us | 40.4 | 23.5 | settling after the fast ramp 0.66 against 0.65 us |
 | cmref | op, ac, noise and 10 us of two copies | 18.2 a run | 8.9 a run | noise 37.8 against 37.7 uV |
 
-The start-up bench costs about 0.8 CPU s per simulated microsecond of one
+The start-up bench costs about 0.7 CPU s per simulated microsecond of one
 extracted `velta_bias` with `rc` and 0.4 s with `c`. The `cmref_spread` row
 runs the cmref bench 40 more times, 747 CPU s with `rc`. With resistance the
-legs carry 1.4 % less current. The rows stay on `rc`, which includes the
+legs carry 1.6 % less current. The rows stay on `rc`, which includes the
 wiring.
