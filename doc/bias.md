@@ -275,7 +275,7 @@ whose extraction takes under a second.
 | bench | what it simulates | rc, CPU s | c, CPU s | figures, rc against c |
 |---|---|---|---|---|
 | bias | two operating points and five DC sweeps | 17.9 | 9.0 | legs 2.179 against 2.213 uA |
-| startup | three copies of velta_bias over 20 us | 40.4 | 23.5 | settling after the fast ramp 0.66 against 0.65 us |
+| startup | three copies of velta_bias over 20 us | 40.4 | 23.5 | settling after the fast ramp 0.56 against 0.55 us |
 | cmref | op, ac, noise and 10 us of two copies | 18.2 a run | 8.9 a run | noise 37.8 against 37.7 uV |
 
 The start-up bench costs about 0.7 CPU s per simulated microsecond of one
