@@ -11,8 +11,8 @@ The core is a threshold-referenced source. M1 holds its own V_GS across the
 resistor R through the follower M2, and the PMOS mirror P1/P2 returns the
 current through R to M1's drain. The loop around M1 and M2 has a large gain at
 M1's drain (`sense`), so the gate capacitance of an NMOS array on that node
-sets its dominant pole. Without it the core oscillates in a relaxation cycle
-of about 20 us.
+sets its dominant pole. Without it the core oscillated in schematic runs at
+typical, slow, fast and hot, and fast with `wcs` passives.
 
 | device | drawn as | W / L | role |
 |---|---|---|---|
@@ -67,9 +67,9 @@ below vdda, where the rows measure it.
 
 The modulator's 275 uA budget at typical meets the 400 uA limit only while the
 reference stays within 1.45 of its typical current at every corner and
-crossing. We compared the drawn core (A)
-with a constant-gm beta multiplier (B, K = 8, N1 of 4 by 0.5 um, R of 1 by
-150 um for the same typical current) at schematic level.
+crossing. We compared the drawn core (A) with a constant-gm beta multiplier
+(B, K = 8, N1 of 4 by 0.5 um, R of 1 by 150 um for the same typical current)
+at schematic level.
 `python3 model/bias_study.py --markdown` on commit 9a17884 gave:
 
 | case | A: I / I(typ) | A: gm R / typ | A: kick % | B: I / I(typ) | B: gm R / typ | B: start-up branch % |
