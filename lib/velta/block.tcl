@@ -70,12 +70,7 @@ proc velta::draw::block {name parts ports} {
         dict for {port point} [dict get $cell labels] {
             lassign $point lx ly
             set side [expr {$port in $downs ? "down" : "up"}]
-            set pin [list [dict get $part nets $port] [expr {$lx + $dx}] [expr {$ly + $dy}] $side [expr {$port in {b sub}}]]
-            if {$port in $downs} {
-                lappend down $pin
-            } else {
-                lappend up $pin
-            }
+            lappend $side [list [dict get $part nets $port] [expr {$lx + $dx}] [expr {$ly + $dy}] $side [expr {$port in {b sub}}]]
         }
         set column $last_column
         foreach pin [concat [lsort -real -decreasing -index 2 $up] [lsort -real -increasing -index 2 $down]] {
@@ -119,7 +114,8 @@ proc velta::draw::block {name parts ports} {
         column_wire $lx $ly $column $level $ring
         dict lappend spans "$side $net" $column
     }
-    set riser_x [expr {$last_column + $column_pitch}]
+    # risers clear of the last cell's own wiring, which may reach past its columns
+    set riser_x [expr {max($last_column, $x - $cell_gap) + $column_pitch}]
     foreach net $risers {
         riser $riser_x [dict get $levels down $net] [dict get $levels up $net]
         dict lappend spans "up $net" $riser_x

@@ -255,11 +255,11 @@ are labelled on their buses.
 | cell | area | parts |
 |---|---|---|
 | `velta_bias` | 12,351 um2 | 8 primitives |
-| `velta_cmref` | 6,627 um2 | 2 primitives |
+| `velta_cmref` | 6,740 um2 | 2 primitives |
 
 The row leaves most of the space above the short MOS cells empty, and the
 kick's 12 um fingers make its cell about 80 um wide. Together the two cells
-take 19,000 um2, 28 % of the modulator's 68,000 um2 budget, which is more than
+take 19,100 um2, 28 % of the modulator's 68,000 um2 budget, which is more than
 a bias block should. Packing the MOS cells in a second row beside the
 resistor array would save much of it; the router draws one row only.
 
