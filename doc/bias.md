@@ -223,6 +223,10 @@ The reference spreads from 0.84 to 1.19 of its typical value over all seven
 cases, so the modulator's 275 uA at typical becomes at most 326 uA, under the
 400 uA limit with room.
 
+Commit 0f06bc9 then moved `velta_cmref`'s Metal3 riser out past its MIM
+array. `signoff sim signoff/sosdm.toml cmref` at the three corners read the
+same to four digits after it.
+
 Slow and cold misses four rows, each listed in `signoff/pending`. The kick
 turns on only when `vbp` is two thresholds over `sense`, and at ss and -40 C
 with 1.08 V the off-state `vbp` barely reaches that, so the start takes 3.6 to
