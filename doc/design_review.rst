@@ -10,9 +10,10 @@ This page lists the findings of both with the test or run that covers each.
 
 The issues so far built the repository and its sign-off wiring, the four
 primitive families with the layout check, the SNDR measurement (spectrum
-analysis, CIC decimator and the ``sndr`` post script) and the loop sizing
-(the sampled loop model and its sweep), so most covers of the modulator below
-are still named but not built. Each finding whose cover is
+analysis, CIC decimator and the ``sndr`` post script), the loop sizing (the
+sampled loop model and its sweep) and the first two blocks, the bias and
+common-mode references, so most covers of the modulator below are still named
+but not built. Each finding whose cover is
 not built holds a row ``velta:review:<id>`` in ``signoff/pending`` until the
 cover exists.
 
