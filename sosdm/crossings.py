@@ -2,7 +2,6 @@
 """Runs the benches of velta_bias and velta_cmref on their extracted netlists at the corner crossings."""
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -13,25 +12,20 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import kit_cases  # noqa: E402
+
 CONFIG = "signoff/sosdm.toml"
 BENCHES = ROOT / "sosdm" / "benches"
 EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "crossings"
 CELLS = ("velta_bias", "velta_cmref")
 KIT = "ihp-sg13g2"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+PDK_ROOT = kit_cases.PDK_ROOT
+SPICEINIT = kit_cases.SPICEINIT
 
 # case: MOS corner, supply, temperature, rppd corner, MIM corner
-CASES = {
-    "typical": ("tt", 1.2, 27, "typ", "typ"),
-    "slow": ("ss", 1.08, 125, "wcs", "wcs"),
-    "fast": ("ff", 1.32, -40, "bcs", "bcs"),
-    "slow_cold": ("ss", 1.08, -40, "wcs", "wcs"),
-    "fast_hot": ("ff", 1.08, 125, "bcs", "bcs"),
-    "slow_bcs": ("ss", 1.08, 125, "bcs", "bcs"),
-    "fast_wcs": ("ff", 1.32, -40, "wcs", "wcs"),
-}
+CASES = {case: (mos, vdd, temp, passive, passive) for case, (mos, vdd, temp, passive) in kit_cases.CASES.items()}
 SPEC_CORNERS = ("typical", "slow", "fast")
 CROSSINGS = ("slow_cold", "fast_hot", "slow_bcs", "fast_wcs")
 DEFAULT_BENCHES = ("bias", "startup", "cmref")
@@ -169,22 +163,16 @@ def extract(jobs):
 
 def run_case(bench, case, netlists, options):
     folder = RUNS / bench / case
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
     text = (BENCHES / f"{bench}.sp").read_text()
-    (folder / f"{bench}.sp").write_text(deck_for(text, case, netlists, PDK_ROOT, options))
-
     run = Run(bench, case, folder / "run.log")
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=KIT, OMP_NUM_THREADS="1")
     # No time-out on purpose: a run that hangs is stopped by hand.
-    done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    run.log.write_text(log)
-    reasons = [f"ngspice exited with {done.returncode}"] if done.returncode != 0 else []
     try:
-        run.figures = read_figures(log)
+        kit_cases.run(deck_for(text, case, netlists, PDK_ROOT, options), folder, f"{bench}.sp")
+        reasons = []
+    except kit_cases.DeckError as error:
+        reasons = [str(error)]
+    try:
+        run.figures = read_figures(run.log.read_text())
     except RunFailure as error:
         reasons.append(str(error))
     run.failure = "; ".join(reasons)
