@@ -34,6 +34,12 @@ SUBSTEPS = 32
 SUM_POLE = 0.2e-9
 WINDOW = (12e6, 20e6)
 CENTRE = 16e6
+# Rin C1 and R2 C2 of the sized circuit against the model's tau1 (40 kOhm with 1.209 pF and
+# 1.185 pF, against 40 ns), and Rdac/Rin. The model's states are scaled (s1 = 1 is FS/1.209 at
+# INT1's output), so OTA1's leak takes these real time constants, not tau1.
+INT1_SCALE = 1.209
+INT2_SCALE = 1.185
+DAC_RATIO = 1.5
 
 
 class ModelError(Exception):
@@ -125,6 +131,7 @@ class Loop:
     comparator_pole: float = SUM_POLE
     tau1: float = 40e-9
     ota_pole: float = 0.5e-9
+    ota_gain: float = math.inf
     comparator_delay: float = 0.8e-9
     detector_delay: float = 0.2e-9
     clock_to_dac: float = 0.2e-9
@@ -139,6 +146,8 @@ class Loop:
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ModelError(f"{name} = {value} must be a finite number of at least 0")
+        if not self.ota_gain > 0:
+            raise ModelError(f"ota_gain = {self.ota_gain} must be positive")
         if not (self.tau1 > 0 and self.fs > 0):
             raise ModelError("tau1 and fs must be positive")
         if self.clocked not in (0, 0.5, 1):
@@ -241,6 +250,8 @@ def loop_filter(loop):
     bx[i1] = 1 / tau1
     by[i1] = -1 / tau1
     a[i1, i2] = -1 / tau_r
+    if math.isfinite(loop.ota_gain):
+        a[i1, i1] = -int1_leak(loop) * ts
     if loop.ota_pole > 0:
         tp = loop.ota_pole / ts
         a[o1, i1] = 1 / tp
@@ -271,6 +282,17 @@ def loop_filter(loop):
     else:
         cvec = summed
     return Filter(a, bx, by, cvec, names)
+
+
+def int1_leak(loop):
+    """INT1's decay rate in 1/s from OTA1's finite gain A: (1 + Rin/Rdac + Rin/Rr)/(A Rin C1).
+    Rin C1 and R2 C2 follow tau1 across the corners, and Rin/Rr = wr^2 Rin C1 R2 C2."""
+    if not math.isfinite(loop.ota_gain):
+        return 0.0
+    rc1 = INT1_SCALE * loop.tau1
+    rc2 = INT2_SCALE * loop.tau1
+    node = 1 + 1 / DAC_RATIO + (2 * math.pi * loop.fr) ** 2 * rc1 * rc2
+    return node / (loop.ota_gain * rc1)
 
 
 def driven(filt, *inputs):

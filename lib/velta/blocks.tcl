@@ -97,11 +97,13 @@ proc velta::bias_parts {p} {
         [part ${name}_c mirror {-w 4 -l 4 -fingers 2 -ratio 1:1 -type nmos} {da vss db vss g sense s vss b vss}]]
     set k 0
     foreach {first second} [lrange $sinks 1 end] {
-        lappend parts [part ${name}_sink[incr k] mirror $nmos_leg [list da $first db $second g vgs s vss b vss]]
+        lappend parts \
+        [part ${name}_sink[incr k] mirror $nmos_leg [list da $first db $second g vgs s vss b vss]]
     }
     set k 0
     foreach {first second} $sources {
-        lappend parts [part ${name}_source[incr k] mirror $pmos_leg [list da $first db $second g vbp s vdda b vdda]]
+        lappend parts \
+        [part ${name}_source[incr k] mirror $pmos_leg [list da $first db $second g vbp s vdda b vdda]]
     }
     return $parts
 }
@@ -121,6 +123,79 @@ proc velta::cmref_parts {p} {
     return [list \
         [part ${name}_r res {-w 0.5 -l 32 -units 24 -ratio 1:1} {a1 vdda a2 vmid b1 vmid b2 vss sub vss}] \
         [part ${name}_c cap {-w 9 -l 9 -units 8 -ratio 1:1} {ta vmid ba vss tb vmid bb vdda sub vss}]]
+}
+
+proc velta::ota1_params {arguments} {
+    set given [options ota1 $arguments {} {name}]
+    return [dict create name [cell_name ota1 $given velta_ota1]]
+}
+
+proc velta::ota1_ports {p} {
+    return {vdda vss ibias vmid inp inn outp outn}
+}
+
+# Two-stage Miller OTA. The NMOS pair works into PMOS sources carrying about
+# two thirds of its current and resistors to node r, whose level the CMFB
+# sets through a PMOS mirror, so the first stage's common mode places the
+# second stage's current at that of its NMOS sinks. The sense pair compares
+# the outputs' mean with vmid; capacitors across the sense resistors keep
+# the sensed mean flat with frequency.
+proc velta::ota1_parts {p} {
+    return [ota1_core [dict get $p name] {} {}]
+}
+
+# OTA1's parts for a block that holds it: cells named from `name`, inner
+# nets prefixed with `inner` and ports renamed by `nets`
+proc velta::ota1_core {name inner nets} {
+    set net [dict merge {vdda vdda vss vss ibias ibias vmid vmid inp inp inn inn outp outp outn outn} $nets]
+    foreach port {vdda vss ibias vmid inp inn outp outn} {
+        set $port [dict get $net $port]
+    }
+    foreach node {vbp tail cmtail o1a o1b r vy vcm za zb} {
+        set $node $inner$node
+    }
+    # placed so that the first stage's outputs, the outputs and the inputs
+    # each run over neighbouring cells
+    return [list \
+        [part ${name}_bias mirror {-w 2 -l 2 -fingers 2 -ratio 1:1 -type nmos} [list da $ibias db $vbp g $ibias s $vss b $vss]] \
+        [part ${name}_tails mirror {-w 4 -l 2 -fingers 2 -ratio 1:5 -type nmos} [list da $cmtail db $tail g $ibias s $vss b $vss]] \
+        [part ${name}_pbias mirror {-w 0.5 -l 2 -fingers 2 -ratio 1:1 -type pmos} [list da $vbp db $vbp g $vbp s $vdda b $vdda]] \
+        [part ${name}_cmfb mirror {-w 2 -l 0.5 -fingers 2 -ratio 1:4 -type pmos} [list da $vy db $r g $vy s $vdda b $vdda]] \
+        [part ${name}_sense pair {-w 1 -l 4 -fingers 2 -type nmos} [list da $vy db $vdda ga $vcm gb $vmid s $cmtail b $vss]] \
+        [part ${name}_rs res {-w 0.5 -l 24.3 -units 16 -ratio 1:1} [list a1 $outp a2 $vcm b1 $outn b2 $vcm sub $vss]] \
+        [part ${name}_cs cap {-w 4.2 -l 2.9 -units 4 -ratio 1:1} [list ta $vcm ba $outp tb $vcm bb $outn sub $vss]] \
+        [part ${name}_sink mirror {-w 10 -l 4 -fingers 6 -ratio 1:1 -type nmos} [list da $outp db $outn g $ibias s $vss b $vss]] \
+        [part ${name}_cc cap {-w 5.35 -l 5.35 -units 16 -ratio 1:1} [list ta $za ba $outp tb $zb bb $outn sub $vss]] \
+        [part ${name}_rz res {-w 0.5 -l 8 -units 4 -ratio 1:1} [list a1 $o1a a2 $za b1 $o1b b2 $zb sub $vss]] \
+        [part ${name}_load mirror {-w 8 -l 4 -fingers 2 -ratio 1:1 -type pmos} [list da $o1a db $o1b g $vbp s $vdda b $vdda]] \
+        [part ${name}_rl res {-w 1 -l 29 -units 16 -ratio 1:1} [list a1 $r a2 $o1a b1 $r b2 $o1b sub $vss]] \
+        [part ${name}_drive pair {-w 6 -l 0.5 -fingers 4 -type pmos} [list da $outp db $outn ga $o1a gb $o1b s $vdda b $vdda]] \
+        [part ${name}_input pair {-w 10 -l 2.5 -fingers 16 -type nmos} [list da $o1a db $o1b ga $inp gb $inn s $tail b $vss]]]
+}
+
+proc velta::int1_params {arguments} {
+    set given [options int1 $arguments {} {name}]
+    return [dict create name [cell_name int1 $given velta_int1]]
+}
+
+proc velta::int1_ports {p} {
+    return {vdda vss ibias vmid rst vinp vinn sump sumn resp resn outp outn}
+}
+
+# Active-RC integrator: Rin and Rr into the summing nodes, which the DAC's
+# Rdac reaches through sump and sumn, and C1 from each summing node to the
+# opposite output, so that outp - outn integrates vinp - vinn. While rst is
+# high, one switch pair joins the outputs and another the summing nodes.
+proc velta::int1_parts {p} {
+    set name [dict get $p name]
+    set parts [ota1_core ${name}_ota ota_ {inp sump inn sumn}]
+    lappend parts \
+        [part ${name}_reset_out pair {-w 1 -l 0.13 -fingers 2 -type nmos} {da outp db outn ga rst gb rst s reset_out b vss}] \
+        [part ${name}_c1 cap {-w 9.985 -l 9.985 -units 16 -ratio 1:1} {ta outn ba sump tb outp bb sumn sub vss}] \
+        [part ${name}_reset_in pair {-w 1 -l 0.13 -fingers 2 -type nmos} {da sump db sumn ga rst gb rst s reset_in b vss}] \
+        [part ${name}_rin res {-w 0.5 -l 7.6 -units 20 -ratio 1:1} {a1 vinp a2 sump b1 vinn b2 sumn sub vss}] \
+        [part ${name}_rr res {-w 0.5 -l 100.5 -units 48 -ratio 1:1} {a1 resp a2 sump b1 resn b2 sumn sub vss}]
+    return $parts
 }
 
 # Port order of a primitive family's subcircuit

@@ -149,7 +149,7 @@ proc velta::netlist {family arguments} {
         mirror {return [netlist_mirror $arguments]}
         cap {return [netlist_cap $arguments]}
         res {return [netlist_res $arguments]}
-        bias - cmref {return [netlist_block $family $arguments]}
+        bias - cmref - ota1 - int1 {return [netlist_block $family $arguments]}
     }
     error "velta: no netlister for family '$family'"
 }

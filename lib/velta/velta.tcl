@@ -7,7 +7,7 @@ namespace eval velta {
     variable mim_size {w {4200 30000} l {2900 30000}}
     variable model {nmos sg13_lv_nmos pmos sg13_lv_pmos}
     # record family and the proc that draws it
-    variable generators {pair pair mirror mirror cap caparray res resarray bias bias cmref cmref}
+    variable generators {pair pair mirror mirror cap caparray res resarray bias bias cmref cmref ota1 ota1 int1 int1}
     # drawn sizes in nm that the resistor array's wiring estimate uses too
     variable track 300
     variable strip_space 480
@@ -34,6 +34,8 @@ if {[info commands ::box] ne "" && [info commands ::paint] ne ""} {
     source [file join $velta::here block.tcl]
     source [file join $velta::here bias.tcl]
     source [file join $velta::here cmref.tcl]
+    source [file join $velta::here ota1.tcl]
+    source [file join $velta::here int1.tcl]
 }
 
 package provide velta 0.1
