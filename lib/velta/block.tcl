@@ -53,11 +53,14 @@ proc velta::draw::block {name parts ports} {
     set x 0
     set top 0
     set pins {}
+    set risers {}
+    set part_index 0
     set last_column -1000000000
+    set clear -1000000000
     foreach part $parts cell $drawn {
         lassign [dict get $cell outline] x0 y0 x1 y1
         set first_label [tcl::mathfunc::min {*}[lmap point [dict values [dict get $cell labels]] {lindex $point 0}]]
-        set x [expr {max($x, $last_column + $column_pitch - ($first_label - $x0))}]
+        set x [expr {max($x, $last_column + $column_pitch - ($first_label - $x0), $clear)}]
         set dx [expr {$x - $x0}]
         set dy [expr {-$y0}]
         box [um $dx] [um $dy] [um $dx] [um $dy]
@@ -75,13 +78,31 @@ proc velta::draw::block {name parts ports} {
         set column $last_column
         foreach pin [concat [lsort -real -decreasing -index 2 $up] [lsort -real -increasing -index 2 $down]] {
             set column [expr {max($column + $column_pitch, [lindex $pin 1] + $column_pitch)}]
-            lappend pins [linsert $pin end $column]
+            lappend pins [linsert $pin end $column $part_index]
+        }
+
+        # each net leaving downwards rises again just right of its own cell,
+        # so that its lower bus stays as short as the cell
+        set rising {}
+        foreach pin $down {
+            if {[lindex $pin 0] ni $rising} {
+                lappend rising [lindex $pin 0]
+            }
+        }
+        if {[llength $rising]} {
+            set column [expr {max($column, $dx + $x1 + $cell_gap / 2 - $column_pitch)}]
+            foreach net $rising {
+                set column [expr {$column + $column_pitch}]
+                lappend risers [list $net $column $part_index]
+            }
+            set clear [expr {$column + $column_pitch}]
         }
         set last_column $column
         set x [expr {$x + $x1 - $x0 + $cell_gap}]
+        incr part_index
     }
 
-    # one bus a net in each channel, nets on both joined by risers beyond the row
+    # one bus a net above the row, and below it one piece a cell
     set channels [dict create up {} down {}]
     foreach pin $pins {
         lassign $pin net - - side
@@ -89,10 +110,10 @@ proc velta::draw::block {name parts ports} {
             dict lappend channels $side $net
         }
     }
-    set risers {}
-    foreach net [dict get $channels up] {
-        if {$net in [dict get $channels down]} {
-            lappend risers $net
+    foreach riser $risers {
+        set net [lindex $riser 0]
+        if {$net ni [dict get $channels up]} {
+            dict lappend channels up $net
         }
     }
     set levels [dict create]
@@ -109,18 +130,20 @@ proc velta::draw::block {name parts ports} {
 
     set spans [dict create]
     foreach pin $pins {
-        lassign $pin net lx ly side ring column
+        lassign $pin net lx ly side ring column part_index
         set level [dict get $levels $side $net]
         column_wire $lx $ly $column $level $ring
-        dict lappend spans "$side $net" $column
+        if {$side eq "up"} {
+            dict lappend spans "up $net" $column
+        } else {
+            dict lappend spans "down $net $part_index" $column
+        }
     }
-    # risers clear of the last cell's own wiring, which may reach past its columns
-    set riser_x [expr {max($last_column, $x - $cell_gap) + $column_pitch}]
-    foreach net $risers {
-        riser $riser_x [dict get $levels down $net] [dict get $levels up $net]
-        dict lappend spans "up $net" $riser_x
-        dict lappend spans "down $net" $riser_x
-        incr riser_x $column_pitch
+    foreach riser $risers {
+        lassign $riser net column part_index
+        riser $column [dict get $levels down $net] [dict get $levels up $net]
+        dict lappend spans "up $net" $column
+        dict lappend spans "down $net $part_index" $column
     }
     dict for {key xs} $spans {
         lassign $key side net

@@ -170,7 +170,7 @@ proc velta::ota1_core {name inner nets} {
         [part ${name}_load mirror {-w 8 -l 4 -fingers 2 -ratio 1:1 -type pmos} [list da $o1a db $o1b g $vbp s $vdda b $vdda]] \
         [part ${name}_rl res {-w 1 -l 29 -units 16 -ratio 1:1} [list a1 $r a2 $o1a b1 $r b2 $o1b sub $vss]] \
         [part ${name}_drive pair {-w 6 -l 0.5 -fingers 4 -type pmos} [list da $outp db $outn ga $o1a gb $o1b s $vdda b $vdda]] \
-        [part ${name}_input pair {-w 10 -l 2.5 -fingers 16 -type nmos} [list da $o1a db $o1b ga $inp gb $inn s $tail b $vss]]]
+        [part ${name}_input pair {-w 10 -l 2.5 -fingers 24 -type nmos} [list da $o1a db $o1b ga $inp gb $inn s $tail b $vss]]]
 }
 
 proc velta::int1_params {arguments} {

@@ -145,6 +145,57 @@ test cmref-option "cmref takes no option but -name" -body {
 } -match glob -result {velta::cmref: unknown option -legs*}
 
 # a stand-in part lists its nets out of port order
+# nets of one X line of a block, found by its instance name
+proc instance_nets {text block instance} {
+    foreach line [instance_lines $text $block] {
+        if {[lindex $line 0] eq $instance} {
+            return [lrange $line 1 end-1]
+        }
+    }
+    return "no $instance"
+}
+
+test ota1-ports "the block's subcircuit line" -body {
+    regexp -line {^\.subckt velta_ota1 .*$} [velta::netlist ota1 {}] line
+    set line
+} -result {.subckt velta_ota1 vdda vss ibias vmid inp inn outp outn}
+test ota1-input "the pair's gates are the inputs, its drains the first stage" -body {
+    instance_nets [velta::netlist ota1 {}] velta_ota1 Xinput
+} -result {o1a o1b inp inn tail vss}
+test ota1-drive "the second stage takes o1a to outp" -body {
+    instance_nets [velta::netlist ota1 {}] velta_ota1 Xdrive
+} -result {outp outn o1a o1b vdda vdda}
+test ota1-miller "each Miller capacitor's bottom plate is on an output" -body {
+    instance_nets [velta::netlist ota1 {}] velta_ota1 Xcc
+} -result {za outp zb outn vss}
+test ota1-cmfb "the sense side's drain is the mirror's diode" -body {
+    list [instance_nets [velta::netlist ota1 {}] velta_ota1 Xsense] [instance_nets [velta::netlist ota1 {}] velta_ota1 Xcmfb]
+} -result {{vy vdda vcm vmid cmtail vss} {vy r vy vdda vdda}}
+test ota1-option "ota1 takes no option but -name" -body {
+    catch {velta::ota1_params {-w 1}} message
+    set message
+} -match glob -result {velta::ota1: unknown option -w*}
+test int1-ports "the block's subcircuit line" -body {
+    regexp -line {^\.subckt velta_int1 .*$} [velta::netlist int1 {}] line
+    set line
+} -result {.subckt velta_int1 vdda vss ibias vmid rst vinp vinn sump sumn resp resn outp outn}
+test int1-ota-nets "OTA1 inside INT1 takes the summing nodes and prefixed inner nets" -body {
+    instance_nets [velta::netlist int1 {}] velta_int1 Xota_input
+} -result {ota_o1a ota_o1b sump sumn ota_tail vss}
+test int1-c1 "C1 joins each summing node to the opposite output, top plate on the output" -body {
+    instance_nets [velta::netlist int1 {}] velta_int1 Xc1
+} -result {outn sump outp sumn vss}
+test int1-rin "Rin and Rr feed the summing nodes" -body {
+    list [instance_nets [velta::netlist int1 {}] velta_int1 Xrin] [instance_nets [velta::netlist int1 {}] velta_int1 Xrr]
+} -result {{vinp sump vinn sumn vss} {resp sump resn sumn vss}}
+test int1-reset "reset joins the outputs and the summing nodes" -body {
+    list [instance_nets [velta::netlist int1 {}] velta_int1 Xreset_out] [instance_nets [velta::netlist int1 {}] velta_int1 Xreset_in]
+} -result {{outp outn rst rst reset_out vss} {sump sumn rst rst reset_in vss}}
+test int1-cells "every part's cell is named after the block" -body {
+    set names [subckt_names [velta::netlist int1 {-name myint}]]
+    list [lindex $names end] [llength [lsearch -all -not -glob $names myint*]]
+} -result {myint 0}
+
 test block-port-order "nets go in the primitive's port order, whatever the part's order" -setup {
     rename velta::cmref_parts velta::cmref_parts_saved
     proc velta::cmref_parts {p} {

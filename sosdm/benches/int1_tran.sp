@@ -1,0 +1,56 @@
+VELTA INT1 carrier bench: the output's peak with the DAC at 16 MHz and 0.7 of full scale at the input
+
+* standalone models and cells, which signoff replaces with its own
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../../build/spice/velta_bias.spice
+.include ../../build/spice/velta_int1.spice
+
+.subckt rdac sum dac
+XR sum dac dac rppd w=0.5u l=117.9u b=0 m=1
+.ends
+.subckt int1_load out vmid
+XR out vmid vmid rppd w=0.5u l=39.1u b=0 m=1
+.ends
+
+.param fs = {0.8 * vdd / 1.2}
+.param level = {0.7 * fs}
+.param period = 62.5n
+* the DAC's duty that balances the input; the run starts in the middle of
+* a high phase with both C1 empty, so the triangle is centred on zero
+.param duty = {(1 - 0.7) / 2}
+
+Vsupply vdd 0 {vdd}
+Vstart vdd vstart 0
+Xbias vdd vstart 0 ibias ota2 comparator delay spare velta_bias
+Vota2 ota2 0 0.5
+Vcomparator comparator 0 0.5
+Vspare spare 0 0.5
+Vdelay vdd delay 0.5
+Vmid vmid 0 {vdd/2}
+
+Vrst rst 0 0
+Vinp vinp 0 {vdd/2 + level/2}
+Vinn vinn 0 {vdd/2 - level/2}
+Vdacp dacp 0 pulse({vdd} 0 {duty * period / 2} 0.2n 0.2n {(1 - duty) * period - 0.2n} {period})
+Vdacn dacn 0 pulse(0 {vdd} {duty * period / 2} 0.2n 0.2n {(1 - duty) * period - 0.2n} {period})
+Xint1 vdd 0 ibias vmid rst vinp vinn sump sumn vmid vmid outp outn velta_int1
+Xdacp sump dacp rdac
+Xdacn sumn dacn rdac
+Xloadp outp vmid int1_load
+Xloadn outn vmid int1_load
+
+.ic v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd/2} v(sumn)={vdd/2}
+.options klu abstol=1e-10
+.control
+set num_threads=1
+* four carrier periods
+tran 0.1n 250n
+let out = v(outp) - v(outn)
+meas tran top max out from=0 to=250n
+meas tran bottom min out from=0 to=250n
+let peak_v = max(abs(top), abs(bottom))
+print peak_v
+.endc
+.end
