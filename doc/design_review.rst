@@ -78,8 +78,14 @@ Review of the plan
        feedback factor goes into the sizing model.
      - OTA bench printing its excess delay at the three corners, sizing
        model. The sizing model holds OTA1 as a pole of 0.5 ns at typical
-       in the carrier path, scaled with the transistors. The OTA bench is
-       not built yet.
+       in the carrier path, scaled with the transistors. Built in the
+       sixteenth issue: the ``int1`` bench prints INT1's excess delay at
+       16 MHz at the three corners, and ``model/ota1_requirements.py``
+       finds that the loop tolerates at most 0.75 ns at typical. The
+       extracted INT1 reads 6.97 ns (3.89 ns in schematic), and no
+       two-stage OTA within 120 uA reaches the limit, so the rows are
+       printed as missed and ``velta:review:m4`` and ``velta:ota1:delay``
+       hold the loop's resizing with OTA1's measured pole.
    * - M5
      - OTA1's offset reaches the input multiplied by 1 + Rin/Rdac + Rin/Rr,
        about 1.7. With the kit's NMOS mismatch of 3.9 mV um the planned shares
@@ -88,8 +94,14 @@ Review of the plan
      - Budget at the input of 0.5 mV for the mean and 2.5 mV for 3 sigma.
        The OTA1 pair (large NMOS, or PMOS with a shifted common mode) is
        chosen by a trade study.
-     - OTA1 trade study, ``offset`` and ``offset_extremes`` rows. Not built
-       yet.
+     - OTA1 trade study, ``offset`` and ``offset_extremes`` rows. The
+       study is built (``model/ota1_study.py``, sixteenth issue): the NMOS
+       pair at vdda/2 reads 1.17 mV of 3 sigma at the input against 2.97 mV
+       for the PMOS pair, whose level shift raises the offset gain to 2.26
+       and turns resistor mismatch into offset. OTA1's share is held by the
+       own rows ``int1_offset`` (2.12 mV of |mean| + 3 sigma against 2.5)
+       and ``int1_offset_systematic``. The modulator's rows wait for the
+       modulator (``velta:review:m5``).
    * - L2
      - The offset bench's charge balance left out the resonator current
        through Rr. Over 96 cycles the error reached 1.2 to 2.6 mV, and a true
@@ -1207,14 +1219,19 @@ blocks, so each holds a row ``velta:review:e<n>``.
        source swings at every carrier edge, the probe's 1,000-times case.
      - wrong cost decision
      - INT1 and the comparator measured with ``rc`` and ``c`` before
-       assembly, and 1 us of the assembled loop timed. Not built yet.
+       assembly, and 1 us of the assembled loop timed. INT1's records are
+       in ``doc/bench_cost.md`` (sixteenth issue); the comparator's and the
+       loop's are not made yet (``velta:review:e2``).
    * - E3
      - With ``c`` extraction, 10 Ohm more in one source strap of OTA1's
        pair gives 0.51 mV at the input, the whole mean budget, unseen.
      - risks the offset row
      - The systematic offset of INT1 and the comparator from a DC
        operating point on their ``rc`` netlists at three corners, as own
-       rows. Not built yet.
+       rows. INT1's is built as ``int1_offset_systematic`` (at most
+       0.009 mV at the input over the three corners), and the short-W fault
+       moves it to 2.99 mV; the comparator's is not built yet
+       (``velta:review:e3``).
    * - E4
      - The offset budget has no margin, metal is about 37 % more
        resistive at 125 C, and a typical ``rc`` difference goes stale.
@@ -1455,3 +1472,154 @@ following vdda/2 at 16 and 128 MHz with half the MIM to vdda; the supply sum
 after its double count was mended. Not checked by the reviewer: the version
 after 9a17884, which the crossings run in ``doc/bias.md`` covers, and the
 layout router beyond drc and lvs.
+
+Review of OTA1 and the first integrator (R11)
+---------------------------------------------
+
+OTA1 and INT1 keep the plan's structure: a two-stage Miller OTA with
+continuous-time CMFB, biased from a ``velta_bias`` leg, in an active-RC
+integrator. They went to a reviewer who had no part in them, with the
+specification, the plan's sub-blocks, budgets and benches, findings M4, M5,
+E2, E3 and E5, the loop model's requirement run and the cells, benches and
+rows as of commit ddd1869. The reviewer simulated every case below on
+schematic and extracted netlists, with decks of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 42 10 30
+
+   * - id
+     - part
+     - failing case
+     - severity
+     - outcome
+   * - R11-1
+     - offset bench
+     - The resistor equal to Rin across each C1 adds Rin/Rf to the offset
+       gain, so the bench read 2.70 times OTA1's offset instead of 1.70. A
+       1 mV source in series with one input read -2.709 mV, and -1.707 mV
+       with Rf at 1 GOhm. At 24 fingers a side the 40 samples read 2.10 mV
+       of |mean| + 3 sigma, 1.32 mV correctly referred. The row's 2.5 mV was
+       also looser than OTA1's 2.2 mV share.
+     - fault
+     - Mended: an ideal 4 MOhm across each C1 (0.6 % high), the row's limit
+       is 2.2 mV, and the pair is back to 16 fingers a side, which the
+       reviewer's correct referral put at 1.56 mV.
+   * - R11-2
+     - CMFB bench
+     - The AC on vmid also reached the outputs through the loads, the
+       summing-node copy and the second OTA, so H/(1 - H) was not the loop
+       gain. A break at the sense pair's gate read 55.7, 62.6 and 52.7
+       degrees on the extracted netlist where the bench read 71.0, 91.1 and
+       64.1.
+     - fault
+     - Mended: the loads and the copy sit on a quiet vdda/2, and CS grew to
+       about 150 fF a side so that the sensed mean is flat.
+       ``model/ota1_cm_check.py`` breaks the loop at the sense gate in the
+       schematic: 69.9, 73.2 and 68.2 degrees against the bench's 72.5,
+       86.4 and 69.2. The bench still reads high at slow, where the sense
+       pair's tail has no headroom and the gain from vmid is no longer the
+       negative of the gain from the sensed mean; both readings clear 45.
+   * - R11-3
+     - CMFB
+     - At slow the CMFB output device has 0.2 mV and the sense tail -16 mV
+       of Vds - Vdsat; with slow transistors and ``bcs`` passives -2.6 and
+       -43 mV, and at fast, hot and 1.08 V the CM loop's DC gain falls to
+       15 dB and the mean sits 67 mV high. No second operating point was
+       found.
+     - risk
+     - Listed: ``velta:ota1:cmfb_headroom``. The crossing runs print the
+       mean's error.
+   * - R11-4
+     - excess delay
+     - 7.0 ns at typical and 10.9 ns at slow on the extracted netlist,
+       about nine times the model's limits, which the requirement run never
+       swept. Without parasitic capacitance the extracted INT1 reads
+       3.65 ns; the summing nodes cost 1.15 ns, the first stage's outputs
+       0.95 ns and the outputs 0.80 ns. The reviewer's own estimate for
+       0.75 ns asks for 200 to 280 uA in the second stage alone.
+     - fault
+     - Confirmed as out of reach within 120 uA and listed:
+       ``velta:ota1:delay``, ``velta:ota1:layout_parasitics``. The loop
+       must be sized again with OTA1's measured transfer.
+   * - R11-5
+     - gain error
+     - INT1's gain at 1 MHz is 9 to 15 % low, because the mid-band loop
+       gain is 2 pi f_u Rp C1, only 11 to 19; the model's leak predicts
+       under 0.2 %.
+     - risk
+     - Listed: ``velta:ota1:gain_error``. The requirement must come from
+       OTA1's A(s), not its DC gain alone.
+   * - R11-6
+     - fault
+     - The short-W patch's text was stale (fifteen other fingers, and
+       figures from the bench of R11-1).
+     - remark
+     - Mended with the figures of the mended bench.
+   * - R11-7
+     - reset
+     - The NMOS switches read 20.7 kOhm at typical, 57 kOhm at slow and
+       1.2 MOhm at slow and cold from ``outp`` to ``outn``, where their
+       V_GS is about 0.5 V, so an input during reset drives INT1 towards a
+       rail.
+     - risk
+     - Listed: ``velta:int1:reset_switches`` (transmission gates need
+       ``rst_n`` at INT1).
+   * - R11-8
+     - Rr
+     - Rr lags 10.2 degrees at 0.6 MHz from its own capacitance, which
+       moves the resonator's poles; the loop model has neither this nor
+       the finite gain's damping.
+     - remark
+     - Listed with the loop's resizing, ``velta:ota1:delay``.
+   * - R11-9
+     - C1 plates
+     - The bottom plates on the summing nodes carry 77 to 93 fF to vss and
+       54 fF between the sides; the reviewer would put the top plates on
+       the summing nodes. The extraction also shows asymmetric couplings
+       (``outp`` to ``sump`` 17.0 fF against ``outn`` to ``sumn`` 3.7 fF).
+     - remark
+     - Kept: the other orientation read 0.26 ns more delay at slow in two
+       runs made during the design (``doc/ota1.md``). The asymmetry leaves
+       the systematic offset at 0.009 mV; its effect on the carrier waits
+       for the modulator.
+   * - R11-10
+     - swing
+     - ``int1_peak`` cannot fail: the bench carries only the carrier
+       triangle, 0.16 V against 0.507 V.
+     - fault
+     - Mended: the row is dropped. The DC range row ``int1_swing`` holds
+       the model's 0.507 V, and the carrier deck stays as a hand-run bench
+       for the cost page.
+   * - R11-11
+     - swing
+     - The 10 % slope criterion with a gain of -1 ends where OTA1's own gain
+       is 14.5; with INT1's real load 30 dB holds to 0.62 V. The two agree
+       within 3 %.
+     - remark
+     - Kept, stated in ``doc/ota1.md``.
+   * - R11-12
+     - area
+     - ``velta_int1`` is 113,855 um2, above the modulator's whole limit.
+     - risk
+     - Listed: ``velta:int1:area``.
+   * - R11-13
+     - records
+     - ``doc/ota1.md`` and the pending rows named in the commit were not
+       committed; the pending row of M4 held placeholders; the extracted
+       netlist in ``build`` predated the GDS; OTA1's current reads 105.9 uA
+       extracted against 115.6 uA in schematic, 114.4 uA with the supply
+       wiring merged.
+     - remark
+     - The documents and rows are committed with this issue. The ground
+       drop between the bias diode and the sinks is listed:
+       ``velta:ota1:ground_drop``.
+
+Sound in the reviewer's cases: the ideal-integrator reference and the sign
+of the delay; the loop cut with a second OTA as the gate load; the noise
+referral (unit excitation, no factor of 2); the passives against their
+single-device stand-ins (within 0.03 %); the pair's threshold mismatch as
+the offset's main part; the systematic row on a netlist of 3,513 resistors;
+one operating point from either rail at slow and cold and at fast, hot and
+1.08 V. Not checked by the reviewer: the pair study and the requirement run
+themselves, and the version after ddd1869.

@@ -56,13 +56,16 @@ def read_figures(log, names, where):
     return found
 
 
-def run(text, folder, name):
-    """Runs a filled deck with ngspice in its own emptied folder and returns the log."""
+def run(text, folder, name, extra=None):
+    """Runs a filled deck with ngspice in its own emptied folder and returns the log.
+    `extra` maps the names of further files that the deck includes to their text."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     (folder / name).write_text(text)
+    for other, content in (extra or {}).items():
+        (folder / other).write_text(content)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True)
     log = result.stdout + result.stderr

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the benches of velta_bias and velta_cmref on their extracted netlists at the corner crossings."""
+"""Runs the benches of the modulator's blocks on their extracted netlists at the corner crossings."""
 
 import argparse
 import re
@@ -19,7 +19,6 @@ CONFIG = "signoff/sosdm.toml"
 BENCHES = ROOT / "sosdm" / "benches"
 EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "crossings"
-CELLS = ("velta_bias", "velta_cmref")
 KIT = "ihp-sg13g2"
 PDK_ROOT = kit_cases.PDK_ROOT
 SPICEINIT = kit_cases.SPICEINIT
@@ -56,8 +55,8 @@ class Run:
 
 
 def read_settings(config=CONFIG, root=ROOT):
-    """The configuration with its included files merged: kit, spice options and spec rows."""
-    settings = {"kit": None, "options": "", "spec": []}
+    """The configuration with its included files merged: kit, spice options, library cells and spec rows."""
+    settings = {"kit": None, "options": "", "cells": [], "spec": []}
     todo = [Path(root) / config]
     while todo:
         path = todo.pop(0)
@@ -67,6 +66,7 @@ def read_settings(config=CONFIG, root=ROOT):
         todo += [Path(root) / name for name in ([includes] if isinstance(includes, str) else includes)]
         settings["kit"] = table.get("kit", settings["kit"])
         settings["options"] = table.get("spice", {}).get("options", settings["options"])
+        settings["cells"] += table.get("library", {}).get("cells", [])
         settings["spec"] += table.get("spec", [])
     if settings["kit"] != KIT:
         raise RunFailure(f"{config} is for the kit {settings['kit']}, and the header here loads {KIT} models")
@@ -151,9 +151,11 @@ def read_figures(log):
 # runs
 
 
-def extract(jobs):
-    done = subprocess.run(["signoff", "extract", "-j", str(jobs), CONFIG, *CELLS], cwd=ROOT)
-    netlists = [EXTRACTED / f"{cell}.spice" for cell in CELLS]
+def extract(jobs, cells):
+    if not cells:
+        raise RunFailure(f"{CONFIG} lists no library cells")
+    done = subprocess.run(["signoff", "extract", "-j", str(jobs), CONFIG, *cells], cwd=ROOT)
+    netlists = [EXTRACTED / f"{cell}.spice" for cell in cells]
     if done.returncode != 0 or not all(path.is_file() for path in netlists):
         absent = [str(path.relative_to(ROOT)) for path in netlists if not path.is_file()]
         wrote = f" and wrote no {', '.join(absent)}" if absent else ""
@@ -255,7 +257,7 @@ def main():
         sys.exit(1)
     try:
         settings = read_settings()
-        netlists = extract(arguments.jobs)
+        netlists = extract(arguments.jobs, settings["cells"])
     except (RunFailure, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"crossings: {error}")
 

@@ -163,14 +163,14 @@ proc velta::ota1_core {name inner nets} {
         [part ${name}_cmfb mirror {-w 2 -l 0.5 -fingers 2 -ratio 1:4 -type pmos} [list da $vy db $r g $vy s $vdda b $vdda]] \
         [part ${name}_sense pair {-w 1 -l 4 -fingers 2 -type nmos} [list da $vy db $vdda ga $vcm gb $vmid s $cmtail b $vss]] \
         [part ${name}_rs res {-w 0.5 -l 24.3 -units 16 -ratio 1:1} [list a1 $outp a2 $vcm b1 $outn b2 $vcm sub $vss]] \
-        [part ${name}_cs cap {-w 4.2 -l 2.9 -units 4 -ratio 1:1} [list ta $vcm ba $outp tb $vcm bb $outn sub $vss]] \
+        [part ${name}_cs cap {-w 7 -l 7 -units 4 -ratio 1:1} [list ta $vcm ba $outp tb $vcm bb $outn sub $vss]] \
         [part ${name}_sink mirror {-w 10 -l 4 -fingers 6 -ratio 1:1 -type nmos} [list da $outp db $outn g $ibias s $vss b $vss]] \
         [part ${name}_cc cap {-w 5.35 -l 5.35 -units 16 -ratio 1:1} [list ta $za ba $outp tb $zb bb $outn sub $vss]] \
         [part ${name}_rz res {-w 0.5 -l 8 -units 4 -ratio 1:1} [list a1 $o1a a2 $za b1 $o1b b2 $zb sub $vss]] \
         [part ${name}_load mirror {-w 8 -l 4 -fingers 2 -ratio 1:1 -type pmos} [list da $o1a db $o1b g $vbp s $vdda b $vdda]] \
         [part ${name}_rl res {-w 1 -l 29 -units 16 -ratio 1:1} [list a1 $r a2 $o1a b1 $r b2 $o1b sub $vss]] \
         [part ${name}_drive pair {-w 6 -l 0.5 -fingers 4 -type pmos} [list da $outp db $outn ga $o1a gb $o1b s $vdda b $vdda]] \
-        [part ${name}_input pair {-w 10 -l 2.5 -fingers 24 -type nmos} [list da $o1a db $o1b ga $inp gb $inn s $tail b $vss]]]
+        [part ${name}_input pair {-w 10 -l 2.5 -fingers 16 -type nmos} [list da $o1a db $o1b ga $inp gb $inn s $tail b $vss]]]
 }
 
 proc velta::int1_params {arguments} {

@@ -23,9 +23,11 @@ Vspare spare 0 0.5
 Vdelay vdd delay 0.5
 
 * The DAC sits at its mean and INT2 at vdda/2, as in the loop at zero input.
-* A resistor equal to Rin across each C1 gives the integrator a DC gain of
-* -1, so the input that nulls the output is the offset at the modulator's
-* input, with Rdac and Rr already in the balance.
+* An ideal 4 Mohm across each C1 gives the integrator a DC gain of about -100,
+* so the input that nulls the output is the offset at the modulator's input
+* with Rdac and Rr in the balance. The feedback resistor's own conductance
+* reads 0.6 % high (1 + Rin/Rdac + Rin/Rr + Rin/Rf against 1.699); a resistor
+* equal to Rin would read 1.59 times high.
 Vmid vmid 0 {vdd/2}
 Vrst rst 0 0
 Vdiff diff 0 0
@@ -36,16 +38,16 @@ Xdacp sump vmid rdac
 Xdacn sumn vmid rdac
 Xloadp outp vmid int1_load
 Xloadn outn vmid int1_load
-XRfp sump outn vmid rppd w=0.5u l=78.5u b=0 m=1
-XRfn sumn outp vmid rppd w=0.5u l=78.5u b=0 m=1
+Rfp sump outn 4meg
+Rfn sumn outp 4meg
 
 .control
 set num_threads=1
 op
 let out_first = v(outp) - v(outn)
 set out_first = "$&out_first"
-* the output moves by -1 for each volt of input, so one step of Newton on
-* a second point 1 mV away finds the null
+* the output is linear in the input near the null, so a second point 1 mV
+* away finds it
 alter vdiff dc = 1m
 op
 let out_second = v(outp) - v(outn)

@@ -17,9 +17,10 @@ XR out vmid vmid rppd w=0.5u l=39.1u b=0 m=1
 .param fs = {0.8 * vdd / 1.2}
 .param level = {0.7 * fs}
 .param period = 62.5n
-* the DAC's duty that balances the input; the run starts in the middle of
-* a high phase with both C1 empty, so the triangle is centred on zero
+* the DAC's duty that balances the input; switches across C1 open in the
+* middle of a high phase at 5 ns, so the triangle is centred on zero
 .param duty = {(1 - 0.7) / 2}
+.param start = 5n
 
 Vsupply vdd 0 {vdd}
 Vstart vdd vstart 0
@@ -33,23 +34,29 @@ Vmid vmid 0 {vdd/2}
 Vrst rst 0 0
 Vinp vinp 0 {vdd/2 + level/2}
 Vinn vinn 0 {vdd/2 - level/2}
-Vdacp dacp 0 pulse({vdd} 0 {duty * period / 2} 0.2n 0.2n {(1 - duty) * period - 0.2n} {period})
-Vdacn dacn 0 pulse(0 {vdd} {duty * period / 2} 0.2n 0.2n {(1 - duty) * period - 0.2n} {period})
+Vdacp dacp 0 pulse(0 {vdd} {start - duty * period / 2} 0.2n 0.2n {duty * period - 0.2n} {period})
+Vdacn dacn 0 pulse({vdd} 0 {start - duty * period / 2} 0.2n 0.2n {duty * period - 0.2n} {period})
 Xint1 vdd 0 ibias vmid rst vinp vinn sump sumn vmid vmid outp outn velta_int1
 Xdacp sump dacp rdac
 Xdacn sumn dacn rdac
 Xloadp outp vmid int1_load
 Xloadn outn vmid int1_load
 
-.ic v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd/2} v(sumn)={vdd/2}
+* The bench's own switches hold each C1 empty until the start. INT1's reset
+* switches are left open, because their resistance puts the input current's
+* drop across OTA1's inputs.
+Vhold hold 0 pwl(0 1 {start} 1 {start + 0.1n} 0)
+Sholdp sump outn hold 0 hold_switch
+Sholdn sumn outp hold 0 hold_switch
+.model hold_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 .options klu abstol=1e-10
 .control
 set num_threads=1
-* four carrier periods
-tran 0.1n 250n
+* four carrier periods from the start at 5 ns
+tran 0.1n 255n
 let out = v(outp) - v(outn)
-meas tran top max out from=0 to=250n
-meas tran bottom min out from=0 to=250n
+meas tran top max out from=5n to=255n
+meas tran bottom min out from=5n to=255n
 let peak_v = max(abs(top), abs(bottom))
 print peak_v
 .endc

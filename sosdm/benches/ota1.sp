@@ -36,20 +36,23 @@ Vcomparator comparator 0 0.5
 Vspare spare 0 0.5
 Vdelay vdd delay 0.5
 
+* vmid drives OTA1's CMFB alone; the loads sit on a quiet copy, so that the
+* CMFB loop is the only path from vmid to the outputs
 Vmid vmid 0 dc {vdd/2} ac 0
+Vquiet quiet 0 {vdd/2}
 Vinp inp 0 dc {vdd/2} ac 0.5
 Vinn inn 0 dc {vdd/2} ac -0.5
 Xota vdd_ota 0 ibias vmid inp inn outp outn velta_ota1
-Xloadp outp vmid int1_load
-Xloadn outn vmid int1_load
+Xloadp outp quiet int1_load
+Xloadn outn quiet int1_load
 
 * The loop is cut at OTA1's inputs: C1 feeds a copy of the summing nodes,
 * whose gate load is a second OTA1 biased by its own leg.
-Xsidep outn sump vmid int1_side
-Xsiden outp sumn vmid int1_side
-Xcopy vdd 0 ibias_load vmid sump sumn copyp copyn velta_ota1
-Xcopyp copyp vmid int1_load
-Xcopyn copyn vmid int1_load
+Xsidep outn sump quiet int1_side
+Xsiden outp sumn quiet int1_side
+Xcopy vdd 0 ibias_load quiet sump sumn copyp copyn velta_ota1
+Xcopyp copyp quiet int1_load
+Xcopyn copyn quiet int1_load
 
 .control
 set num_threads=1
@@ -74,8 +77,9 @@ let loop_mhz = crossing / 1e6
 let pm_deg = 180 + phase_at
 print ugf_mhz loop_mhz pm_deg
 
-* CMFB loop: with the sensed mean flat, the output's mean against vmid is
-* G/(1+G), so the loop gain G is that ratio over one minus it
+* CMFB loop: with the sensed mean flat (CS is several times the sense
+* pair's gate), the outputs' mean against vmid is G/(1+G), so the loop
+* gain G is that ratio over one minus it
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vmid[acmag] = 1

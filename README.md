@@ -26,7 +26,9 @@ the CIC decimator inside ngspice and the bench's post script), and so is the
 sizing of its loop (`doc/loop.md`). Its first two blocks, the bias reference
 `velta_bias` and the common-mode reference `velta_cmref`, are drawn from the
 primitives and pass drc, lvs, pex and their own rows at three corners
-(`doc/bias.md`). Everything that is not built or not met stands
+(`doc/bias.md`). So do OTA1 and the first integrator, `velta_ota1` and
+`velta_int1`, except for INT1's excess delay, gain error and area, which are
+printed as missed (`doc/ota1.md`). Everything that is not built or not met stands
 in `signoff/pending`, which `make check` prints.
 
 ## Tools
@@ -267,7 +269,8 @@ A block is a parameter record in `sosdm/cells/`, drawn by `velta::block`
 parts, each a primitive generator call with the block net on every port, and
 `velta::block` draws every part, places the cells in one row, each in its own
 guard ring, and joins the ports on Metal3 columns and Metal4 buses in channels
-above and below the row. The netlister writes the parts' subcircuits and the
+above and below the row. A net that leaves a cell downwards rises again just
+right of that cell. The netlister writes the parts' subcircuits and the
 block's from the same list. `make` builds the blocks with the primitives.
 
 `velta_bias` is a threshold-referenced current source with one mirrored leg
@@ -282,6 +285,16 @@ their rows and their results at the three corners and the four crossings.
 The crossings run outside CI, on the extracted netlists:
 
     python3 sosdm/crossings.py --bench bias,startup,cmref
+
+`velta_ota1` is the first integrator's two-stage Miller OTA with an NMOS pair
+and continuous-time CMFB, and `velta_int1` holds the same OTA with Rin, Rr, C1
+and the reset switches; both records take no option. `doc/ota1.md` holds the
+requirements that the loop model sets (`model/ota1_requirements.py`), the pair
+study (`model/ota1_study.py`), the circuits, their rows and results, and why
+the excess delay that the loop model asks for is out of reach. The planted
+fault `ota1_short_w` narrows one input finger and must fail INT1's systematic
+offset row. `doc/bench_cost.md` holds what an extracted INT1 costs to
+simulate.
 
 ## Layout of the repository
 

@@ -69,3 +69,38 @@ where the plan budgeted 1000. The points next in SQNR settle at 768 cycles
 flip-flop first at 51.9 dB), which is within the 5th percentile's own
 scatter of about 0.7 dB, so the `carrier` bench's cost may decide between
 them.
+
+## int1_delay, attempts one to three
+
+The loop model allows OTA1 0.75 ns of excess delay at 16 MHz at typical and
+1.16 ns at slow (OTA1 and the first integrator, Requirements from the loop
+model). Each attempt below was measured as the `int1` bench measures it,
+against an ideal integrator of the same Rin and C1.
+
+1. **Resistor loads alone.** The first stage worked into resistors to vdda
+   and the CMFB added current at the outputs. In scratch schematic runs of a
+   raw-device deck, not kept, the delay read 2.6 to 3.4 ns at typical and 4.2
+   to 5.3 ns at slow over the compensations tried, with 31 to 37 dB of gain.
+   The second stage's current then followed the first stage's resistor drop
+   against a PMOS threshold and ran from 3.7 to 102 uA over the five cases
+   tried, so the common mode was lost.
+2. **The built OTA.** PMOS sources carry two thirds of the first stage's
+   current and the CMFB sets the resistors' common node. With `signoff sim
+   signoff/sosdm.toml int1 --schematic` on the working tree before ddd1869,
+   the delay read 3.05 ns at typical with a pair of 8 fingers a side (and
+   4.80 ns at slow in a scratch run of the same netlist), and 3.47 and
+   5.48 ns at typical and slow with 16. With 24 fingers, which a faulty
+   offset bench seemed to ask for (review R11-1), they read 3.89 and
+   5.67 ns in the pair study on ddd1869 and 6.97 and 10.90 ns on the
+   extracted netlist in the signoff run on ddd1869. The pair is back at 16.
+3. **A PMOS pair with the summing nodes shifted down.** Candidate b of the
+   pair study on ddd1869 read 2.90 and 4.18 ns, with 6 degrees less margin,
+   and missed the offset and noise rows.
+
+No two-stage Miller OTA within 120 uA reaches 0.75 ns with INT1's load: the
+second pole needs about 2.7 mS of second-stage gm a side, three times the
+budget (OTA1 and the first integrator, Why the excess delay is out of
+reach). The best figure is attempt three's 2.90 ns at typical, and the one
+built reads 6.97 ns extracted. The rows stay printed as missed
+(`int1_delay_typical`, `int1_delay_slow`, stretch) and `velta:ota1:delay`
+holds the loop's resizing with OTA1's measured pole.
