@@ -88,6 +88,10 @@ velta::bias -name test_bias -legs {a sink b sink c source}
 check_ports test_bias {vdda vstart vss a b c spare_sink spare_source}
 velta::cmref -name test_cmref
 check_ports test_cmref {vdda vss vmid}
+velta::ota1 -name test_ota1
+check_ports test_ota1 {vdda vss ibias vmid inp inn outp outn}
+velta::int1 -name test_int1
+check_ports test_int1 {vdda vss ibias vmid rst vinp vinn sump sumn resp resn outp outn}
 
 check "bad legs stop drawing" [catch {velta::bias -name bad_bias -legs {a sink a source}}] "a leg given twice drew"
 

@@ -101,6 +101,6 @@ No two-stage Miller OTA within 120 uA reaches 0.75 ns with INT1's load: the
 second pole needs about 2.7 mS of second-stage gm a side, three times the
 budget (OTA1 and the first integrator, Why the excess delay is out of
 reach). The best figure is attempt three's 2.90 ns at typical, and the one
-built reads 6.97 ns extracted. The rows stay printed as missed
+built reads 6.36 ns extracted (signoff run on the tree of 82a54b3). The rows stay printed as missed
 (`int1_delay_typical`, `int1_delay_slow`, stretch) and `velta:ota1:delay`
 holds the loop's resizing with OTA1's measured pole.

@@ -125,7 +125,7 @@ gave.
 `model/ota1_study.py` compares the NMOS pair at vdda/2 (candidate a, the cell
 as built) with a PMOS pair whose summing nodes are shifted down by rppd
 resistors to vss (candidate b), both in INT1 with kit passives at the kit's
-seven cases. Its run on commit COMMIT read:
+seven cases. Its run on commit 82a54b3 read:
 
 | figure | a: NMOS pair at vdda/2 | b: PMOS pair, summing nodes shifted down |
 |---|---|---|
@@ -150,33 +150,30 @@ its own noise, so b misses both the offset and the slow noise limit. Its
 
 ## Results
 
-The figures come from `signoff run signoff/sosdm.toml` on commit ddd1869,
-on the netlists extracted with R and C. The carrier bench's figure is from
-`signoff sim signoff/sosdm.toml int1_tran --corner slow` after its start was
-mended (see below).
+The figures come from `signoff run signoff/sosdm.toml` on the tree of commit
+82a54b3, on the netlists extracted with R and C.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| `ota1_supply` | at most 120 uA | 105.8 | | | met |
-| `ota1_gain` | at least 30 dB | 37.8 | 34.0 | 40.8 | met |
-| `ota1_phase_margin` | at least 45 deg | 56.2 | 63.0 | 50.8 | met |
-| `ota1_cm_phase_margin` | at least 45 deg | 71.0 | 91.1 | 64.1 | met |
-| `int1_offset_systematic` | within 0.3 mV | 0.0087 | 0.0090 | 0.0079 | met |
-| `int1_offset` | within 2.5 mV, |mean| + 3 sigma | 2.12 (mean 0.07) | | | met |
-| `int1_noise` | at most 80.7 uV | 54.0 | 67.2 | 44.5 | met |
-| `int1_swing` | at least 0.507 V | | 0.593 | | met |
-| `int1_peak` | at most 0.507 V | | 0.146 | | met |
-| `int1_delay_typical`, `_slow` | at most 0.75 and 1.16 ns | 6.97 | 10.90 | (5.03) | missed, stretch |
-| `int1_gain_error` | within 1.5 % | -12.1 | -14.6 | -11.1 | missed, stretch |
-| `int1_area` | at most 13,600 um2 | 113,855 | | | missed, stretch |
+| `ota1_supply` | at most 120 uA | 105.1 | | | met |
+| `ota1_gain` | at least 30 dB | 37.5 | 33.7 | 40.4 | met |
+| `ota1_phase_margin` | at least 45 deg | 56.1 | 63.1 | 50.4 | met |
+| `ota1_cm_phase_margin` | at least 45 deg | 58.5 | 72.5 | 54.5 | met |
+| `int1_offset_systematic` | within 0.3 mV | 0.0060 | 0.0062 | 0.0055 | met |
+| `int1_offset` | within 2.2 mV, \|mean\| + 3 sigma | 1.90 (mean -0.13) | | | met |
+| `int1_noise` | at most 80.7 uV | 54.3 | 67.6 | 44.7 | met |
+| `int1_swing` | at least 0.507 V | | 0.603 | | met |
+| `int1_delay_typical`, `_slow` | at most 0.75 and 1.16 ns | 6.36 | 9.93 | (4.60) | missed, stretch |
+| `int1_gain_error` | within 1.5 % | -11.6 | -14.2 | -10.6 | missed, stretch |
+| `int1_area` | at most 13,600 um2 | 111,299 | | | missed, stretch |
 
-The OTA's open-loop unity-gain frequency with INT1's load reads 64, 41 and
-91 MHz at typical, slow and fast, INT1's loop crosses unity at 31, 20 and
-42 MHz, and the CMFB loop at 7.2, 4.7 and 9.2 MHz. The outputs' mean sits 41
-to 49 mV above vmid. The planted fault `ota1_short_w` (one of the 24 fingers
-on side A drawn and netlisted 30 % narrow) reads 2.99 mV at typical and
-3.70 mV at slow on the extracted INT1 and is caught by
-`int1_offset_systematic`.
+The OTA's open-loop unity-gain frequency with INT1's load reads 65, 41 and
+92 MHz at typical, slow and fast, INT1's loop crosses unity at 34, 22 and
+47 MHz, and the CMFB loop at 5.8, 3.6 and 7.7 MHz. The outputs' mean sits 37
+to 44 mV above vmid. The planted fault `ota1_short_w` (one of the 16 fingers
+on side A drawn and netlisted 30 % narrow) reads 1.87 mV at typical and
+2.32 mV at slow on the extracted INT1 (`signoff sim` on a patched copy of
+82a54b3) and is caught by `int1_offset_systematic` in the same signoff run.
 
 ### How the benches measure
 
@@ -251,9 +248,10 @@ for gm2 of about 2.7 mS a side, roughly 180 uA a side at the gm/I of 15 that
 the second stage reaches, three times the whole 120 uA budget before the
 first stage. At 120 uA the second stage's 0.6 mS puts that pole near
 95 MHz, the crossing near 50 MHz and the delay near 3 ns, which is what the
-schematic reads. The three attempts are in Attempts at rows at risk
-(int1_delay). The extraction then adds about 3 ns more at typical (6.97
-against 3.89 ns), because the one-row layout's buses and the MIM arrays'
+schematic reads. The review's own estimate (R11-4) asks for 200 to 280 uA in
+the second stage alone. The three attempts are in Attempts at rows at risk
+(int1_delay). The extraction then adds about 3 ns more at typical (6.36
+against 3.49 ns), because the one-row layout's buses and the MIM arrays'
 lanes add 240 to 360 fF to the first stage's outputs, the outputs and the
 summing nodes.
 
@@ -264,12 +262,40 @@ a corner factor for it, before the modulator is assembled
 (`velta:ota1:delay`). The gain error at 1 MHz follows from the same limited
 loop gain, because INT1's feedback factor at 1 MHz is only about 0.15.
 
+## Crossings
+
+`python3 sosdm/crossings.py --bench ota1 int1 int1_dc int1_swing` ran once
+outside CI on commit 82a54b3, on the netlists extracted with R and C at slow
+and cold, fast and hot at 1.08 V, and slow transistors with `bcs` passives
+and the reverse. The runner judges no sample rows, so the 40-sample offset
+row is not among them. Every row with a limit at these cases is met, but two
+by little.
+
+| figure | slow, cold | fast, hot, 1.08 V | slow MOS, `bcs` | fast MOS, `wcs` |
+|---|---|---|---|---|
+| supply, uA | 122.9 | 85.3 | 116.1 | 96.2 |
+| outputs' mean above vmid, mV | 47 | 66 | 58 | 42 |
+| DC gain, dB | 41.4 | 31.1 | 33.2 | 41.3 |
+| INT1 loop's phase margin, deg | 48.5 | 66.3 | 61.1 | 51.3 |
+| CMFB phase margin, deg | 60.3 | 81.3 | 78.6 | 59.8 |
+| systematic offset at the input, mV | 0.012 | 0.006 | 0.007 | 0.005 |
+| noise at the input, uV | 49.1 | 62.2 | 61.2 | 49.2 |
+| linear output range, V | 0.745 | 0.507 | 0.553 | 0.730 |
+| excess delay at 16 MHz, ns | 4.87 | 10.26 | 8.21 | 5.29 |
+| gain at 1 MHz against the ideal, % | -8.1 | -20.4 | -17.0 | -8.4 |
+
+At fast, hot and 1.08 V the linear range clears the model's 0.507 V by
+0.4 mV, because the CMFB holds the outputs' mean 66 mV high there and the
+gain is 31 dB, 1 dB over its limit (`velta:ota1:cmfb_headroom`). The supply
+at slow and cold reads 122.9 uA, over the 120 uA budget, which is stated at
+typical only.
+
 ## Area
 
-`velta_int1` takes 113,855 um2 as a bounding box and `velta_ota1` 41,457 um2,
+`velta_int1` takes 111,299 um2 as a bounding box and `velta_ota1` 40,194 um2,
 against a fifth of the modulator's 68,000 um2 budget for INT1. The cells
-themselves cover 27,100 um2 of it. The row is as wide as the sum of its
-cells (about 800 um) and as tall as its tallest, Rr at 134 um, so most of
+themselves cover 27,200 um2 of it. The row is 693 um wide, the sum of its
+cells, and 161 um tall, its tallest cell (Rr, 134 um) with the channels, so most of
 the box is empty. Packing the MOS cells and the small arrays into rows of
 similar height beside Rr and C1 would bring it near the cells' own area.
 
