@@ -1244,7 +1244,17 @@ blocks, so each holds a row ``velta:review:e<n>``.
      - risks the offset and carrier rows
      - A 'tool:' row naming the body net, with the ``rc`` netlist with only
        that net merged as the stand-in, and ``abstol=1e-10`` in every
-       bench. Not built yet.
+       bench. Measured on INT1 in the sixteenth issue (``doc/bench_cost.md``):
+       the teraohm links are exact products of signoff's folding of inner
+       nodes and carry no current of note, and dropping them changed no
+       figure, so no 'tool:' row is needed for them. The cost comes from
+       milliohm links in ``velta_bias``'s body mesh under KLU (2,870 CPU s a
+       simulated microsecond against 360 with the default solver). Merging
+       the body nets moves INT1's peak output by 4 to 9 %, so it is no
+       neutral stand-in; shorting the links under 1 Ohm moves no figure by
+       0.01 % and costs 32. Body taps beside the devices were not tried.
+       The stand-in for the modulator's ``rc`` transients stays open
+       (``velta:review:e5``).
 
 
 

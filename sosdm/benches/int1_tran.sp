@@ -49,11 +49,13 @@ Vhold hold 0 pwl(0 1 {start} 1 {start + 0.1n} 0)
 Sholdp sump outn hold 0 hold_switch
 Sholdn sumn outp hold 0 hold_switch
 .model hold_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
-.options klu abstol=1e-10
+* ngspice's default solver: KLU needs many more Newton iterations on the
+* extracted body mesh of velta_bias (see the bench cost page)
+.options abstol=1e-10
 .control
 set num_threads=1
 * four carrier periods from the start at 5 ns
-tran 0.1n 255n
+tran 0.4n 255n 0 0.4n
 let out = v(outp) - v(outn)
 meas tran top max out from=5n to=255n
 meas tran bottom min out from=5n to=255n

@@ -294,7 +294,8 @@ study (`model/ota1_study.py`), the circuits, their rows and results, and why
 the excess delay that the loop model asks for is out of reach. The planted
 fault `ota1_short_w` narrows one input finger and must fail INT1's systematic
 offset row. `doc/bench_cost.md` holds what an extracted INT1 costs to
-simulate.
+simulate, and `sosdm/merge_body.py` writes the stand-in netlists that it
+compares (body nets merged, or links under 1 Ohm shorted).
 
 ## Layout of the repository
 

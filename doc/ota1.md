@@ -309,6 +309,10 @@ next array, would shrink it further; neither is drawn yet.
 
 ## Simulation cost
 
-The bench cost page (Bench cost) holds the measured cost of the extracted
-INT1. `int1_tran` took 316 s for 255 ns at slow with `.options klu
-abstol=1e-10`, about 1,240 CPU seconds a simulated microsecond.
+The bench cost page (Bench cost of the extracted INT1) holds the measured
+cost. At the chosen 0.4 ns step the transient of INT1 with its bias costs
+about 16 CPU s a simulated microsecond on the schematic, 18 with `c` and KLU,
+and 360 with `rc` and ngspice's default solver. KLU on the `rc` netlist is
+slower still (2,870), because of milliohm links in `velta_bias`'s body mesh;
+with the links under 1 Ohm shorted it costs 32 and every figure moves by
+under 0.01 %.
