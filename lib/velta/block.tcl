@@ -186,16 +186,15 @@ proc velta::draw::bus {level first args} {
     rect m4 [expr {$first - $half}] [expr {$level - $half}] [expr {$last + $half}] [expr {$level + $half}]
 }
 
-# Block ports on their bus above the row, or below it where a net has no bus above
+# Block ports on their bus above the row, which every net has
 proc velta::draw::block_labels {ports levels spans} {
     set index 1
     foreach net $ports {
-        set side [expr {[dict exists $levels up $net] ? "up" : "down"}]
-        if {![dict exists $levels $side $net]} {
+        if {![dict exists $levels up $net]} {
             error "velta: block port $net joins no part"
         }
-        set x [lindex [lsort -integer [dict get $spans "$side $net"]] 0]
-        label_port $net m4 $x [dict get $levels $side $net] $index
+        set x [lindex [lsort -integer [dict get $spans "up $net"]] 0]
+        label_port $net m4 $x [dict get $levels up $net] $index
         incr index
     }
 }
