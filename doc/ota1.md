@@ -67,21 +67,22 @@ vmid. Rz and Cc compensate the second stage.
 | CMFB pair | `_sense`, NMOS pair | 1 / 4 um, 2 a side | 2.2 uA a side |
 | RS | `_rs`, rppd array 1:1 | 8 strips of 0.5 by 24.3 um a side, 100 kOhm | |
 | CS | `_cs`, MIM array 1:1 | 2 units of 7 by 7 um a side, 150 fF | |
-| second stage | `_drive`, PMOS pair | 6 / 0.5 um, 4 a side | about 40 uA a side |
-| sinks | `_sink`, NMOS mirror 1:1, gates on `ibias` | 10 / 4 um, 6 + 6 | about 40 uA each |
+| second stage | `_drive`, PMOS pair | 6 / 0.5 um, 4 a side | about 35 uA a side |
+| sinks | `_sink`, NMOS mirror 1:1, gates on `ibias` | 10 / 4 um, 6 + 6 | about 35 uA each |
 | Rz | `_rz`, rppd array 1:1 | 2 strips of 0.5 by 8 um a side, 8.4 kOhm | |
 | Cc | `_cc`, MIM array 1:1 | 8 units of 5.35 by 5.35 um a side, 0.35 pF | |
 
-The cells stand in one row in the order of the table's last rows first, so
-that the first stage's outputs, the outputs and the summing nodes each run
-over neighbouring cells. OTA1's netlist holds 110 transistors, 20 of them
+The cells stand in one row, ordered so that the first stage's outputs, the
+outputs and the summing nodes each run over neighbouring cells. OTA1's netlist holds 110 transistors, 20 of them
 dummies, and INT1's 122, 24 of them dummies. The input pair alone is 32 of
 them, for its 400 um2 a side, and every finger is a PSP instance that the
 modulator benches must solve.
 
 Two sizing facts are worth knowing. The kit's PMOS model loses current as
-the finger width grows past about 16 um at L = 1 um (a W of 24 um gave half
-the current of 12 um), so every finger here is at most 10 um wide. And a
+the finger width grows past about 16 um at L = 1 um (at the same bias a
+24 um finger carried 6.2 uA against 7.2 uA for a 12 um one, and a 40 um
+finger 1.1 uA, in a scratch deck of one device at V_SG 0.45 V that was not
+kept), so every finger here is at most 10 um wide. And a
 first stage loaded by resistors alone has a gain of only (gm/I) times the
 drop across them, about 7 here, while PMOS sources alone leave the common
 mode to a current difference; carrying two thirds of the current in the
