@@ -97,13 +97,11 @@ proc velta::bias_parts {p} {
         [part ${name}_c mirror {-w 4 -l 4 -fingers 2 -ratio 1:1 -type nmos} {da vss db vss g sense s vss b vss}]]
     set k 0
     foreach {first second} [lrange $sinks 1 end] {
-        lappend parts \
-        [part ${name}_sink[incr k] mirror $nmos_leg [list da $first db $second g vgs s vss b vss]]
+        lappend parts [part ${name}_sink[incr k] mirror $nmos_leg [list da $first db $second g vgs s vss b vss]]
     }
     set k 0
     foreach {first second} $sources {
-        lappend parts \
-        [part ${name}_source[incr k] mirror $pmos_leg [list da $first db $second g vbp s vdda b vdda]]
+        lappend parts [part ${name}_source[incr k] mirror $pmos_leg [list da $first db $second g vbp s vdda b vdda]]
     }
     return $parts
 }
