@@ -30,7 +30,7 @@ nodes. In the extraction each bottom plate carries about 120 fF to vss and
 100 fF to the other side. With the plates the other way round the extracted
 INT1 read 9.34 ns of excess delay at slow, and 9.08 ns as drawn, in two
 `signoff sim` runs of the `int1` bench made while the pair had 16 fingers. While `rst` is high, one switch pair joins `outp` to `outn` and
-the other `sump` to `sumn`, which empties C1's differential charge.
+the other `sump` to `sumn`.
 
 | pin | direction | function |
 |---|---|---|
@@ -38,7 +38,7 @@ the other `sump` to `sumn`, which empties C1's differential charge.
 | `sump`, `sumn` | inout | summing nodes, for Rdac |
 | `resp`, `resn` | input | INT2's outputs, through Rr |
 | `outp`, `outn` | output | integrator outputs, common mode vmid |
-| `rst` | input | high holds the integrator empty |
+| `rst` | input | high joins the outputs and the summing nodes, which holds the integrator empty only while the DAC sits at its mean |
 | `ibias` | input | OTA1's bias, a source leg of `velta_bias` (2.18 uA at typical) |
 | `vmid` | input | common-mode reference, from `velta_cmref` |
 | `vdda`, `vss` | supply | |
@@ -159,7 +159,7 @@ The figures come from `signoff run signoff/sosdm.toml` on the tree of commit
 | `ota1_supply` | at most 120 uA | 105.1 | | | met |
 | `ota1_gain` | at least 30 dB | 37.5 | 33.7 | 40.4 | met |
 | `ota1_phase_margin` | at least 45 deg | 56.1 | 63.1 | 50.4 | met |
-| `ota1_cm_phase_margin` | at least 45 deg | 58.5 | 72.5 | 54.5 | met |
+| `ota1_cm_phase_margin` | at least 45 deg | 58.5 | 72.5 | 54.5 | met in the `ota1` bench; fails on the extracted `velta_int1` at typical and fast |
 | `int1_offset_systematic` | within 0.3 mV | 0.0060 | 0.0062 | 0.0055 | met |
 | `int1_offset` | within 2.2 mV, \|mean\| + 3 sigma | 1.90 (mean -0.13) | | | met |
 | `int1_noise` | at most 80.7 uV | 54.3 | 67.6 | 44.7 | met |
@@ -170,7 +170,10 @@ The figures come from `signoff run signoff/sosdm.toml` on the tree of commit
 
 The OTA's open-loop unity-gain frequency with INT1's load reads 65, 41 and
 92 MHz at typical, slow and fast, INT1's loop crosses unity at 34, 22 and
-47 MHz, and the CMFB loop at 5.8, 3.6 and 7.7 MHz. The outputs' mean sits 37
+47 MHz, and the CMFB loop at 5.8, 3.6 and 7.7 MHz. These loop figures come
+from the `ota1` bench, with single-device passives around `velta_ota1`. On
+the extracted `velta_int1` both loops cross unity lower, and the CMFB loop's
+margin falls below 45 degrees at typical and at fast. The outputs' mean sits 37
 to 44 mV above vmid. The planted fault `ota1_short_w` (one of the 16 fingers
 on side A drawn and netlisted 30 % narrow) reads 1.87 mV at typical and
 2.32 mV at slow on the extracted INT1 (`signoff sim` on a patched copy of
